@@ -1,0 +1,246 @@
+"""Figures of Wilrot's whole-circuit benches, from the sampled OUT values and the switch-gate states.
+
+A bench's deck writes a raw file holding these vectors (named by 'let' in the deck):
+  time, out, vref, valid, clk, rst_n, done, i_vdd, i_vddh (supply currents, into the circuit),
+  sp0..sp7, sn0..sn7, so0..so7 (switch gates after the level shifters, VDDH domain).
+Cycle n is the clock cycle that starts at the n-th CLK rise (n = 0 at the first). Its output is
+sampled at VALID's fall, which comes at the CLK rise that ends it (second review, case 1); at that
+instant exactly one OUT switch must be on, with its unit's other two switches off, and that unit is
+the cycle's feedback unit (R-4). Gains are offset-corrected: for each unit j,
+G_j = (Vout_j(Vx) - Vout_j(0)) / Vx, paired by the unit read from the gates; G is their mean.
+
+Usage, from the project's root (a bench's post command):
+  python3 -m measure.wilrot gain RAW --vx 4.088e-3 --lead 3:11 --zero 26:33 --signal 34:41 --release 134e-6
+  python3 -m measure.wilrot linearity RAW --zero 3:10 --levels 2.5e-3:11:18,5e-3:19:26,...
+  python3 -m measure.wilrot cm RAW --vx 4.088e-3 --steps 0:5:12:13:20,0.5:...
+Every failure to read or to find what is asked exits non-zero with the reason.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import rawfile
+
+UNITS = 8
+
+
+class MeasureError(Exception):
+    """The run can't give the figure: the reason says why."""
+
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level upwards (rising) or downwards, by linear interpolation."""
+    above = v > level
+    idx = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def need(run, *names):
+    missing = [name for name in names if name not in run]
+    if missing:
+        raise MeasureError(f"the raw file lacks the vectors {', '.join(missing)}")
+    return [run[name] for name in names]
+
+
+class Run:
+    """One transient run: its samples, each with its cycle, OUT, VREF and feedback unit."""
+
+    def __init__(self, run, vdd, vddh):
+        self.run = run
+        t, valid, clk = need(run, "time", "valid", "clk")
+        if np.any(np.diff(t) <= 0):
+            raise MeasureError("time does not increase throughout the raw file")
+        self.t, self.vdd, self.vddh = t, vdd, vddh
+        self.rises = crossings(t, clk, vdd / 2, True)
+        if len(self.rises) < 2:
+            raise MeasureError("fewer than two CLK rises in the run")
+        self.period = float(np.median(np.diff(self.rises)))
+        self.instants = crossings(t, valid, vdd / 2, False)
+        gates = [f"{kind}{j}" for kind in ("sp", "sn", "so") for j in range(UNITS)]
+        self.gates = dict(zip(gates, need(run, *gates)))
+        out, vref = need(run, "out", "vref")
+        self.samples = {}
+        for when in self.instants:
+            n = int(np.argmin(np.abs(self.rises - when))) - 1  # VALID falls at the rise that ends cycle n
+            if n < 0 or abs(self.rises[n + 1] - when) > 0.05 * self.period:
+                raise MeasureError(f"VALID fell at {when * 1e6:.3f} us, away from any CLK rise")
+            self.samples[n] = (float(np.interp(when, t, out)), float(np.interp(when, t, vref)), self.unit_at(when), when)
+
+    def unit_at(self, when):
+        """The feedback unit at an instant: the one unit whose OUT switch is on while its input switches
+        are off, all other OUT switches off. None where the gates show anything else."""
+        on = {name: float(np.interp(when, self.t, v)) > self.vddh / 2 for name, v in self.gates.items()}
+        closed = [j for j in range(UNITS) if on[f"so{j}"]]
+        if len(closed) != 1 or on[f"sp{closed[0]}"] or on[f"sn{closed[0]}"]:
+            return None
+        return closed[0]
+
+    def window(self, first, last):
+        """The samples of cycles first..last, as {unit: OUT - VREF}; each unit once, every cycle valid."""
+        found = {}
+        for n in range(first, last + 1):
+            if n not in self.samples:
+                raise MeasureError(f"cycle {n} has no VALID fall to sample at (run ends at {self.t[-1] * 1e6:.1f} us)")
+            out, vref, unit, when = self.samples[n]
+            if unit is None:
+                raise MeasureError(f"cycle {n}: at the sampling instant {when * 1e6:.3f} us the gates show no single feedback unit")
+            if unit in found:
+                raise MeasureError(f"cycle {n}: unit {unit} closes the feedback twice in cycles {first}..{last}")
+            found[unit] = out - vref
+        return found
+
+    def units(self, first, last):
+        """Distinct feedback units over cycles first..last, read from the gates; invalid samples count none."""
+        return len({self.samples[n][2] for n in range(first, last + 1) if n in self.samples and self.samples[n][2] is not None})
+
+
+def averaged_gain(zero, signal, vx):
+    """Offset-corrected averaged gain: mean over units of (Vout_j(Vx) - Vout_j(0)) / Vx, paired by unit."""
+    if vx == 0:
+        raise MeasureError("Vx = 0 gives no gain")
+    if sorted(zero) != sorted(signal) or len(zero) != UNITS:
+        raise MeasureError(f"units at zero {sorted(zero)} and at Vx {sorted(signal)} are not the same eight")
+    return float(np.mean([(signal[j] - zero[j]) / vx for j in range(UNITS)]))
+
+
+def spread_pct(gains):
+    """(Gmax - Gmin) / Gmean in percent: the non-linearity or the gain change over a set of gains."""
+    gains = np.asarray(list(gains), dtype=float)
+    if len(gains) < 2 or not np.all(np.isfinite(gains)):
+        raise MeasureError("a spread needs two or more finite gains")
+    return float((gains.max() - gains.min()) / gains.mean() * 100)
+
+
+def gap_min_ns(run, vddh, start=0.0):
+    """Least time, on any bottom plate, from one of its switches opening to another of them closing,
+    after the level shifters (R-1): a gate counts open below 10% of VDDH and closing from 10% up."""
+    t = run["time"]
+    least = np.inf
+    for j in range(UNITS):
+        opens, closes = [], []
+        for kind in ("sp", "sn", "so"):
+            v = run[f"{kind}{j}"]
+            opens += [(x, kind) for x in crossings(t, v, 0.1 * vddh, False) if x >= start]
+            closes += [(x, kind) for x in crossings(t, v, 0.1 * vddh, True) if x >= start]
+        for when, kind in closes:
+            before = [w for w, k in opens if w <= when and k != kind]
+            if before:
+                least = min(least, when - max(before))
+    if not np.isfinite(least):
+        raise MeasureError("no switch of any unit opened and then let another close")
+    return least * 1e9
+
+
+def mean_current_ma(run, t0, t1):
+    t, i_vdd, i_vddh = need(run, "time", "i_vdd", "i_vddh")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError("the current's window lies outside the run")
+    grid = np.linspace(t0, t1, 20001)
+    total = np.interp(grid, t, i_vdd) + np.interp(grid, t, i_vddh)
+    return float(np.trapezoid(total, grid) / (t1 - t0) * 1e3)
+
+
+def cycles_to_done(run, release, vdd):
+    """CLK rises from the reset release at `release` to DONE's rise, counting the one that raises it."""
+    t, clk, done = need(run, "time", "clk", "done")
+    ups = crossings(t, done, vdd / 2, True)
+    ups = ups[ups > release]
+    if not len(ups):
+        raise MeasureError("DONE never rose after the reset release")
+    rises = crossings(t, clk, vdd / 2, True)
+    return int(np.count_nonzero((rises > release) & (rises <= ups[0] + 1e-12)))
+
+
+def _span(text):
+    first, last = (int(x) for x in text.split(":"))
+    if last < first:
+        raise argparse.ArgumentTypeError(f"cycles {text}: the last is before the first")
+    return first, last
+
+
+def figures_gain(args, raw):
+    r = Run(raw, args.vdd, args.vddh)
+    lead, zero, signal = r.window(*args.lead), r.window(*args.zero), r.window(*args.signal)
+    if len(lead) != UNITS:
+        raise MeasureError(f"the leading rotation at code 16 shows units {sorted(lead)}, not eight")
+    gain = averaged_gain(zero, signal, args.vx)
+    off_before = float(np.mean(list(lead.values())))
+    off_after = float(np.mean(list(zero.values())))
+    t_sig0, t_sig1 = r.rises[args.signal[0]], r.rises[args.signal[1] + 1]
+    return {
+        "gain_avg": gain,
+        "feedback_units": min(r.units(*args.lead), r.units(*args.zero), r.units(*args.signal)),
+        "trim_cycles": cycles_to_done(raw, args.release, args.vdd),
+        "offset_before_mv": abs(off_before) / 7 * 1e3,
+        "offset_after_mv": abs(off_after) / 7 * 1e3,
+        "out_offset_after_mv": abs(off_after) * 1e3,
+        "supply_ma": mean_current_ma(raw, t_sig0, t_sig1),
+        "gap_min_ns": gap_min_ns(raw, args.vddh, r.rises[args.zero[0]]),
+        "samples_checked": len(lead) + len(zero) + len(signal),
+    }
+
+
+def figures_linearity(args, raw):
+    r = Run(raw, args.vdd, args.vddh)
+    zero = r.window(*args.zero)
+    gains = {}
+    for vx, first, last in args.levels:
+        gains[vx] = averaged_gain(zero, r.window(first, last), vx)
+    out = {f"gain_at_{vx * 1e3:g}mv".replace(".", "p"): g for vx, g in gains.items()}
+    out["nl_pct"] = spread_pct(gains.values())
+    return out
+
+
+def figures_cm(args, raw):
+    r = Run(raw, args.vdd, args.vddh)
+    gains = {}
+    for cm, z0, z1, s0, s1 in args.steps:
+        gains[cm] = averaged_gain(r.window(z0, z1), r.window(s0, s1), args.vx)
+    out = {f"gain_at_cm_{cm:g}v".replace(".", "p"): g for cm, g in gains.items()}
+    out["gain_change_pct"] = spread_pct(gains.values())
+    return out
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="measure.wilrot", description=__doc__.split("\n")[0])
+    p.add_argument("bench", choices=["gain", "linearity", "cm"])
+    p.add_argument("raw")
+    p.add_argument("--vdd", type=float, required=True)
+    p.add_argument("--vddh", type=float, required=True)
+    p.add_argument("--vx", type=float)
+    p.add_argument("--lead", type=_span)
+    p.add_argument("--zero", type=_span)
+    p.add_argument("--signal", type=_span)
+    p.add_argument("--release", type=float, help="time of the reset release that starts the trim")
+    p.add_argument("--levels", help="VX:FIRST:LAST,... cycles at each input level (linearity)")
+    p.add_argument("--steps", help="CM:Z0:Z1:S0:S1,... zero and signal cycles at each common mode (cm)")
+    args = p.parse_args(argv)
+    try:
+        raw = rawfile.read(args.raw)
+        if args.bench == "gain":
+            if None in (args.vx, args.lead, args.zero, args.signal, args.release):
+                p.error("gain needs --vx --lead --zero --signal --release")
+            result = figures_gain(args, raw)
+        elif args.bench == "linearity":
+            if args.zero is None or not args.levels:
+                p.error("linearity needs --zero and --levels")
+            args.levels = [(float(a), int(b), int(c)) for a, b, c in (x.split(":") for x in args.levels.split(","))]
+            result = figures_linearity(args, raw)
+        else:
+            if args.vx is None or not args.steps:
+                p.error("cm needs --vx and --steps")
+            args.steps = [(float(a), int(b), int(c), int(d), int(e)) for a, b, c, d, e in (x.split(":") for x in args.steps.split(","))]
+            result = figures_cm(args, raw)
+    except (rawfile.RawError, MeasureError, ValueError) as error:
+        print(f"measure.wilrot {args.bench}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

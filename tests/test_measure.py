@@ -1,0 +1,124 @@
+"""Tests of measure/: known answers, worst-of in both orders, and broken inputs that must fail."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import synth  # noqa: E402
+
+from measure import rawfile, wilrot  # noqa: E402
+
+VX = 4.088e-3
+GAINS = [7.0] * 8
+OFFSETS = [1e-3] * 8
+
+
+def gain_run(gains=GAINS, offsets=OFFSETS):
+    # cycles 0..7 at zero, 8..15 at Vx
+    return synth.make(17, lambda n: VX if n >= 8 else 0.0, gains, offsets)
+
+
+def test_known_gain_is_seven():
+    r = wilrot.Run(gain_run(), synth.VDD, synth.VDDH)
+    g = wilrot.averaged_gain(r.window(0, 7), r.window(8, 15), VX)
+    assert abs(g - 7.0) < 1e-6  # a factor of 2 anywhere would be off by 3.5
+
+
+def test_unequal_unit_gains_average_and_pairing():
+    gains = [6.99, 7.01, 7.0, 7.02, 6.98, 7.0, 7.005, 6.995]
+    offsets = [0.5e-3 * j for j in range(8)]  # unit offsets differ: pairing by unit matters
+    r = wilrot.Run(gain_run(gains, offsets), synth.VDD, synth.VDDH)
+    g = wilrot.averaged_gain(r.window(0, 7), r.window(8, 15), VX)
+    assert abs(g - np.mean(gains)) < 1e-6
+
+
+def test_swapped_phase_is_caught():
+    # Sampling at VALID's rise (the start of phi2) in place of its fall reads the phi1 level.
+    run = gain_run()
+    run["valid"] = synth.VDD - run["valid"]
+    with pytest.raises(wilrot.MeasureError):
+        r = wilrot.Run(run, synth.VDD, synth.VDDH)
+        wilrot.averaged_gain(r.window(0, 7), r.window(8, 15), VX)
+
+
+def test_factor_two_in_signal_is_caught():
+    r = wilrot.Run(synth.make(17, lambda n: 2 * VX if n >= 8 else 0.0, GAINS, OFFSETS), synth.VDD, synth.VDDH)
+    g = wilrot.averaged_gain(r.window(0, 7), r.window(8, 15), VX)
+    assert abs(g - 14.0) < 1e-6
+
+
+def test_sign_of_input_is_kept():
+    r = wilrot.Run(synth.make(17, lambda n: -VX if n >= 8 else 0.0, GAINS, OFFSETS), synth.VDD, synth.VDDH)
+    assert wilrot.averaged_gain(r.window(0, 7), r.window(8, 15), VX) == pytest.approx(-7.0, abs=1e-6)
+
+
+def test_frozen_unit_fails_rotation():
+    run = gain_run()
+    run["so3"] = np.zeros_like(run["so3"])  # unit 3's OUT switch never closes
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.units(0, 7) == 7
+    with pytest.raises(wilrot.MeasureError, match="no single feedback unit"):
+        r.window(0, 7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_spread_in_both_orders(order):
+    gains = [7.0, 7.007, 6.9965, 7.001][::order]
+    assert wilrot.spread_pct(gains) == pytest.approx((7.007 - 6.9965) / np.mean(gains) * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_gain_picked_from_levels(order):
+    levels = [2.5e-3, 5e-3, 10e-3][::order]
+    true = {2.5e-3: 7.0, 5e-3: 7.004, 10e-3: 6.999}
+    zero = {j: 0.0 for j in range(8)}
+    gains = [wilrot.averaged_gain(zero, {j: true[v] * v for j in range(8)}, v) for v in levels]
+    assert wilrot.spread_pct(gains) == pytest.approx((7.004 - 6.999) / np.mean(list(true.values())) * 100, rel=1e-6)
+
+
+def test_gap_and_current_and_done():
+    run = synth.make(17, lambda n: 0.0, GAINS, OFFSETS, done_at=synth.T0 + 5 * synth.T + 2e-9, release=2e-6)
+    assert wilrot.gap_min_ns(run, synth.VDDH) == pytest.approx(76, abs=0.5)  # closes at +100 ns (10% at +0.5), last open at +20 ns (10% at +24.5)
+    assert wilrot.mean_current_ma(run, 20e-6, 100e-6) == pytest.approx(0.32, rel=1e-6)
+    assert wilrot.cycles_to_done(run, 2e-6, synth.VDD) == 6
+
+
+def test_raw_round_trip(tmp_path):
+    run = gain_run()
+    synth.write_raw(tmp_path / "ok.raw", run)
+    back = rawfile.read(tmp_path / "ok.raw")
+    assert np.array_equal(back["out"], run["out"])
+
+
+def test_truncated_raw_fails(tmp_path):
+    synth.write_raw(tmp_path / "cut.raw", gain_run(), cut=1000)
+    with pytest.raises(rawfile.RawError, match="cut short"):
+        rawfile.read(tmp_path / "cut.raw")
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "bad.raw").write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\tzz\n")
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(tmp_path / "bad.raw")
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(rawfile.RawError, match="can't open"):
+        rawfile.read(tmp_path / "none.raw")
+
+
+def test_short_run_fails_with_reason():
+    run = synth.make(5, lambda n: 0.0, GAINS, OFFSETS)
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="no VALID fall"):
+        r.window(0, 7)
+
+
+def test_command_line_exits_nonzero_on_cut_file(tmp_path, capsys):
+    synth.write_raw(tmp_path / "cut.raw", gain_run(), cut=10)
+    code = wilrot.main(["gain", str(tmp_path / "cut.raw"), "--vdd", "1.8", "--vddh", "5", "--vx", "4.088e-3",
+                        "--lead", "0:7", "--zero", "0:7", "--signal", "8:15", "--release", "0"])
+    assert code == 1 and "cut short" in capsys.readouterr().err

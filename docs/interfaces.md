@@ -1,0 +1,69 @@
+# Wilrot block interfaces and timing contract
+
+This page fixes what each block owes its neighbours, so that the blocks under cells/ fit the top level
+cells/wilrot.spice. It follows the plan of the architecture (blocks, ports, phases, budgets) and the
+fixes of the design review (R-1 to R-15) and of the second review (cases 1 to 3, docs/review.md).
+
+## Supplies and levels
+- VDD 1.62 / 1.8 / 1.98 V (core, logic), VDDH 4.5 / 5.0 / 5.5 V (input switches), VSS 0 V.
+- Corners: tt (1.8 V, 27 C, 5.0 V), ss_cold (1.62 V, -40 C, 4.5 V), ff_hot (1.98 V, 125 C, 5.5 V).
+- VREF 0.5 V from outside (through 1 kohm with 100 nF in the benches). VG sits at VREF + Vos.
+- OUT in phi2: VREF + Vos + 7 Vx, 0.52 to 0.68 V for Vx 2.5 to 25 mV. VINP, VINN: 0 V to VDDH.
+- Logic signals between blocks are 1.8 V (VDD) logic. Only the core's switch gates are in the VDDH domain.
+
+## Ports (in this order)
+| cell | ports |
+|---|---|
+| wilrot_bias | VDD VSS IBN IBP |
+| wilrot_ota | VDD VSS INP INN OUT IB T0 T1 T2 T3 T4 |
+| wilrot_ls | VDD VDDH VSS IN OFF OUT OUTB |
+| wilrot_tg | A B EN ENB VDDH VSS |
+| wilrot_core | VDD VDDH VSS VINP VINN OUT VG SP0..SP7 SN0..SN7 SO0..SO7 |
+| wilrot_reset | VDD VSS OUT VG VREF RST TRM |
+| wilrot_comp | VDD VSS INP INN CLK Q |
+| wilrot_phases | VDD VSS CLK PTR0..PTR7 MODE0 MODE1 TPH SP0..SP7 SN0..SN7 SO0..SO7 RST TRM CMPCLK VALID |
+
+Connections at the top: OTA INN = VG, INP = VREF, OUT = OUT. Comparator INP = OUT, INN = VREF,
+CLK = CMPCLK. Reset cell between OUT, VG and VREF. Core SPj/SNj/SOj from the phases block (1.8 V logic,
+active high = switch closed); the core's own shifters take them to VDDH.
+
+## Trim polarity (OTA and controller agree on this)
+Code k = T4..T0 (T4 the MSB). With INP = INN the OTA's own offset is Vos(k) ~ (15.5 - k) x step plus its
+mismatch offset, where Vos is the OUT - VREF that a unity-gain OTA (OUT tied to INN, INP = VREF) shows.
+A higher code lowers OUT. Step 0.6 mV nominal, 0.49 to 0.95 mV at every corner, unit current tracking
+gm1 (R-12). In the trim the comparator's Q = 1 means OUT > VREF after open-loop integration: the code is
+too low, so the search keeps the bit under test.
+
+## Modes (MODE1 MODE0 from the controller, changed at CLK rise)
+- 00 OFF: every switch open (SP, SN, SO, RST, TRM all low). Asynchronous reset forces it (R-7).
+- 01 TRIM: every unit on VINP (SPj high, SNj, SOj low). TPH from the controller:
+  - TPH = 0 cycle: phi1 (CLK high) RST on, TRM off; at CLK fall RST opens, then after the gap TRM closes.
+  - TPH = 1 cycle: RST off, TRM on for the whole cycle; CMPCLK = high during CLK low of this cycle
+    (the comparator decides at CLK fall, 10 us after RST opened, and its latch holds Q until the
+    controller reads it at the next CLK rise, R-5).
+- 10 RUN: unit p = the one-hot PTR is the feedback unit.
+  - phi1 (CLK high): RST on; SOp on; SPi on for i != p.
+  - At CLK fall: RST opens first; after a gap the SPi open; after another gap the SNi close (i != p).
+    SOp stays on.
+  - phi2 (CLK low): amplify. VALID is high during phi2: it rises when the SNi have closed (phi2 starts)
+    and falls at CLK rise, at logic level, before any switch moves. The fall of VALID is the sampling
+    instant (second review, case 1); the benches sample OUT there.
+  - At CLK rise: VALID falls; the SN and SO enables fall no sooner than 20 ns after VALID's fall (so a
+    next stage sampling on VALID's fall still sees a closed loop); when every SP, SN, SO enable is low the
+    phases block latches PTR, MODE and TPH (R-1) and, after a gap, RST and the new SP and SO close.
+- Gaps: a bottom plate changes connection only while all three of its switches are off, with at least
+  50 ns between one opening and the next closing, measured after the level shifters at every corner
+  (R-1, R-10). The gaps come from current-starved delays in the phases block, so that they do not eat
+  into the 5 us half-cycles at the slow corner; a gap well under 1 us at ss_cold is the aim.
+
+## Controller (rtl/wilrot_ctrl.sv)
+Outputs PTR0..7, MODE0..1, TPH, T0..T4 (the code, also TRIM_OUT0..4), DONE; inputs CLK, RST_N,
+TRIM_LOAD, TRIM_IN0..4, Q. All change shortly after CLK rise; the phases block latches them only in the
+break, long after they settle.
+
+## Loads the benches use
+Inputs through 1 kohm; VREF through 1 kohm with 100 nF; CLK with 5 ns edges; supplies through 1 ohm;
+OUT carries 2 pF (the next stage). Loops of the OTA (R-13): amplify (C_j = 1 pF from OUT to VG, 7 pF from
+VG to the inputs' 1 kohm, 2 pF on OUT, comparator input), reset (OUT joined to VG through RST, 8 pF of
+top plates, 7 units to VINP through their gates and 1 kohm), trim hold (OUT with the comparator and
+2 pF, VG held at VREF by TRM).
