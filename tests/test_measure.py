@@ -83,7 +83,7 @@ def test_gap_and_current_and_done():
     run = synth.make(17, lambda n: 0.0, GAINS, OFFSETS, done_at=synth.T0 + 5 * synth.T + 2e-9, release=2e-6)
     assert wilrot.gap_min_ns(run, synth.VDDH) == pytest.approx(76, abs=0.5)  # closes at +100 ns (10% at +0.5), last open at +20 ns (10% at +24.5)
     assert wilrot.mean_current_ma(run, 20e-6, 100e-6) == pytest.approx(0.32, rel=1e-6)
-    assert wilrot.cycles_to_done(run, 2e-6, synth.VDD) == 6
+    assert wilrot.cycles_to_done(run, 2e-6, synth.VDD) == 5  # rises at 11, 21, 31, 41 and 51 us
 
 
 def test_raw_round_trip(tmp_path):
