@@ -15,6 +15,8 @@
 
 .include ../cells/wilrot.spice
 .include rig.inc
+xdut vdd vddh 0 vinp vinn vref out valid clk rst_n tl ti_lo ti_lo ti_lo ti_lo ti_hi
++ to0 to1 to2 to3 to4 done wilrot
 
 * Inputs: Vx steps at the start of cycle 34, away from any sampling edge
 vinp  vinp_s 0 pwl(0 {vcm} {tstep} {vcm} {tstep+5n} {vcm+vx/2})

@@ -11,6 +11,8 @@
 
 .include ../cells/wilrot.spice
 .include rig.inc
+xdut vdd vddh 0 vinp vinn vref out valid clk rst_n tl ti_lo ti_lo ti_lo ti_lo ti_hi
++ to0 to1 to2 to3 to4 done wilrot
 
 * Vx(t) = vinp - vinn, split evenly about the common mode; steps at 121, 201, 281, 361, 441, 521 us
 .param t1=121u t2=201u t3=281u t4=361u t5=441u t6=521u e=5n

@@ -1,7 +1,8 @@
 * Wilrot whole-circuit rig, shared by the gain, linearity and cm benches: the sources and loads of the
 * plan (supplies through 1 ohm, VREF through 1 kohm with 100 nF, inputs through 1 kohm, CLK with 5 ns
 * edges, OUT loaded by 2 pF of MIM), and the device under test. A bench that includes it defines the
-* sources vinp_s, vinn_s (input levels), rst_s and tl_s (RST_N, TRIM_LOAD), and ti_hi, ti_lo.
+* sources vinp_s, vinn_s (input levels), rst_s and tl_s (RST_N, TRIM_LOAD), ti_hi and ti_lo, and the
+* device under test xdut on these nets.
 vdd   vdd_s  0 {vdd}
 rdd   vdd_s  vdd 1
 vddh  vddh_s 0 {vddh}
@@ -17,5 +18,3 @@ rclk  clk_s clk 50
 rrst  rst_s rst_n 1k
 rtl   tl_s tl 1k
 xcl   out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xdut vdd vddh 0 vinp vinn vref out valid clk rst_n tl ti_lo ti_lo ti_lo ti_lo ti_hi
-+ to0 to1 to2 to3 to4 done wilrot

@@ -1,7 +1,7 @@
 """Figures of Wilrot's whole-circuit benches, from the sampled OUT values and the switch-gate states.
 
 A bench's deck writes a raw file holding these vectors (named by 'let' in the deck):
-  time, out, vref, valid, clk, rst_n, done, i_vdd, i_vddh (supply currents, into the circuit),
+  time, out, vref, valid, clk, rst_n, done, to0..to4 (TRIM_OUT), i_vdd, i_vddh (supply currents, into the circuit),
   sp0..sp7, sn0..sn7, so0..so7 (switch gates after the level shifters, VDDH domain).
 Cycle n is the clock cycle that starts at the n-th CLK rise (n = 0 at the first). Its output is
 sampled at VALID's fall, which comes at the CLK rise that ends it (second review, case 1); at that
@@ -13,6 +13,7 @@ Usage, from the project's root (a bench's post command):
   python3 -m measure.wilrot gain RAW --vx 4.088e-3 --lead 3:11 --zero 26:33 --signal 34:41 --release 134e-6
   python3 -m measure.wilrot linearity RAW --zero 3:10 --levels 2.5e-3:11:18,5e-3:19:26,...
   python3 -m measure.wilrot cm RAW --vx 4.088e-3 --steps 0:5:12:13:20,0.5:...
+  python3 -m measure.wilrot trim RAW --zero 14:21
 Every failure to read or to find what is asked exits non-zero with the reason.
 """
 
@@ -204,9 +205,21 @@ def figures_cm(args, raw):
     return out
 
 
+def trim_code(run, vdd):
+    """The trim code on TRIM_OUT4..0 at the end of the run."""
+    bits = need(run, "to0", "to1", "to2", "to3", "to4")
+    return sum((1 << k) for k, v in enumerate(bits) if v[-1] > vdd / 2)
+
+
+def figures_trim(args, raw):
+    r = Run(raw, args.vdd, args.vddh)
+    zero = r.window(*args.zero)
+    return {"out_offset_mv": abs(float(np.mean(list(zero.values())))) * 1e3, "trim_code": trim_code(raw, args.vdd)}
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="measure.wilrot", description=__doc__.split("\n")[0])
-    p.add_argument("bench", choices=["gain", "linearity", "cm"])
+    p.add_argument("bench", choices=["gain", "linearity", "cm", "trim"])
     p.add_argument("raw")
     p.add_argument("--vdd", type=float, required=True)
     p.add_argument("--vddh", type=float, required=True)
@@ -224,6 +237,10 @@ def main(argv=None):
             if None in (args.vx, args.lead, args.zero, args.signal, args.release):
                 p.error("gain needs --vx --lead --zero --signal --release")
             result = figures_gain(args, raw)
+        elif args.bench == "trim":
+            if args.zero is None:
+                p.error("trim needs --zero")
+            result = figures_trim(args, raw)
         elif args.bench == "linearity":
             if args.zero is None or not args.levels:
                 p.error("linearity needs --zero and --levels")

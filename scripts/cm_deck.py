@@ -45,6 +45,8 @@ def main():
 
 .include ../cells/wilrot.spice
 .include rig.inc
+xdut vdd vddh 0 vinp vinn vref out valid clk rst_n tl ti_lo ti_lo ti_lo ti_lo ti_hi
++ to0 to1 to2 to3 to4 done wilrot
 
 {pwl("vinp", "vinp_s", p)}
 {pwl("vinn", "vinn_s", n)}
