@@ -28,7 +28,7 @@ vt1 thi 0 {vdd}
 vt0 tlo 0 0
 
 * ---- phi1: reset, the OTA in unity gain through RST, 7 units on VINP, unit j on OUT -------------
-xb1   vdd 0 ibn1 ibp1 wilrot_bias
+xb1   vdd 0 0 ibp1 wilrot_bias
 xota1 vdd 0 vref vg1 out1 ibp1 tlo tlo tlo tlo thi wilrot_ota
 xrst1 vdd 0 out1 vg1 vref rst_on rst_off wilrot_reset
 rin1  cm_s in1 1k
@@ -52,7 +52,7 @@ xcl1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ---- phi2: amplify, unit j from OUT to VG, 7 units on VINN, RST and TRM off --------------------
 * The 1 Tohm resistor, noiseless, only fixes the DC point of VG (no DC path in phi2).
-xb2   vdd 0 ibn2 ibp2 wilrot_bias
+xb2   vdd 0 0 ibp2 wilrot_bias
 xota2 vdd 0 vref vg2 out2 ibp2 tlo tlo tlo tlo thi wilrot_ota
 xrst2 vdd 0 out2 vg2 vref rst_off rst_off wilrot_reset
 rdc2  out2 vg2 1e12 noisy=0

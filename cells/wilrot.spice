@@ -26,7 +26,8 @@ xamp VDD VDDH VSS VINP VINN VREF VREF OUT VALID CLK RST_N TRIM_LOAD
 + TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 DONE
 
 * ---- analog blocks ----------------------------------------------------------------
-xbias VDD VSS IBN IBP wilrot_bias
+* IBN, a spare sink of about 2.7 uA for a later block, is tied to VSS (it then carries nothing).
+xbias VDD VSS VSS IBP wilrot_bias
 xota  VDD VSS VREFA VG OUT IBP TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 wilrot_ota
 xrst  VDD VSS OUT VG VREF RST TRM wilrot_reset
 xcmp  VDD VSS OUT VREF CMPCLK Q wilrot_comp
