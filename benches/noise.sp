@@ -78,14 +78,11 @@ xcl2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .options sparse
 .control
 noise v(in1, vg1) vcm dec 20 10 1g
-setplot noise2
-let s1 = onoise_total
 noise v(out2) vcm dec 20 10 1g
-setplot noise4
-let s2 = onoise_total / 7
-let vn1 = s1 * 1e6
-let vn2 = s2 * 1e6
-let vn = sqrt(s1^2 + s2^2) / sqrt(4000) * 1e6
+setplot const
+let vn1 = noise2.onoise_total * 1e6
+let vn2 = noise4.onoise_total / 7 * 1e6
+let vn = sqrt(vn1^2 + vn2^2) / sqrt(4000)
 echo "vn_phi1_uv = $&vn1"
 echo "vn_phi2_uv = $&vn2"
 echo "vn_40ms_uv = $&vn"
