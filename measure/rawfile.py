@@ -54,7 +54,8 @@ def _header(path, text):
         words = line.split()
         if len(words) < 3 or not words[0].isdigit():
             raise RawError(f"{path}: garbled variable line {line!r}")
-        names.append(words[1].lower())
+        # ngspice writes a vector made by 'let x = v(x)' as v(x), and a current as i(x)
+        names.append(re.sub(r"^[vi]\((\w+)\)$", r"\1", words[1].lower()))
     if len(names) != int(nvars[1]):
         raise RawError(f"{path}: {len(names)} variables listed, {nvars[1]} announced")
     if int(npoints[1]) < 2:
