@@ -1,10 +1,11 @@
 * Wilrot trim-search bench (second review, case 2; R-5): the whole circuit (wilrot_amp, the top level
 * less its one wire from VREF to the OTA's input) with a known offset of +6 mV, then -6 mV, in series
-* with the OTA's non-inverting input, so that the search must meet a real offset at every corner.
+* with the OTA's non-inverting input, so that the search must meet a real offset at every corner
+* (the row trim_residual runs the deck at vos = +6 mV and -6 mV).
 * RST_N rises at 3 us with TRIM_LOAD low: TRIM in cycles 3..12, DONE at the CLK rise of cycle 13,
 * RUN at Vx = 0 in cycles 14..21, sampled at VALID's fall.
-* Figures (post: measure/wilrot.py trim on each raw file): out_offset_mv = |mean(OUT - VREF)| over the
-* rotation after the trim, once for each sign (the budget's 1.5 mV at OUT), and trim_code.
+* Figures (post: measure/wilrot.py trim): out_offset_mv = |mean(OUT - VREF)| over the rotation after
+* the trim (the budget's 1.5 mV at OUT), and trim_code.
 
 .param vdd=1.8 vddh=5.0
 .param vcm=2.5 vos=6m tstop=222u

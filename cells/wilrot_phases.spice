@@ -10,13 +10,15 @@
 *        CMPCLK           comparator clock (high = evaluate): CLK low of a TPH = 1 trim cycle
 *        VALID            high in RUN's phi2, falls at CLK rise (the sampling instant)
 * Timing skeleton: CLK -> C0 -> D1 (about 55 ns) -> C1 -> D2 (about 170 ns) -> C2, both edges
-* delayed alike. At CLK rise: VALID falls at once; every SN, SO, TRM enable and every SP of a trim
-* falls at C1 (D1 after VALID, >= 20 ns); PTR, MODE and TPH are latched in a window that opens
-* about 8 ns after C1 (all enables already low, R-1) and closes at C2; RST and the new SP, SO, TRM
-* close at C2 (gap D2). At CLK fall: RST opens at once, the SP open at C1 (D1 later), the SN (and
-* the TRM of a TPH = 0 cycle) close at C2 (gap D2) and VALID rises with them. SO stays closed.
+* delayed alike. At CLK rise: VALID falls at once; every SN and SO enable falls at C1 (D1 after
+* VALID, >= 20 ns); PTR, MODE and TPH are latched in a window that opens about 8 ns after C1 (all
+* unit enables of RUN already low, R-1) and closes at C2; RST and the new SP, SO close at C2 (gap
+* D2). At CLK fall: RST opens at once, the SP open at C1 (D1 later), the SN (and the TRM of a
+* TPH = 0 cycle) close at C2 (gap D2) and VALID rises with them. SO stays closed.
+* In TRIM every SP stays closed throughout, and TRM stays closed from C2 after the CLK fall of a
+* TPH = 0 cycle to C2 after the CLK rise that ends the following TPH = 1 cycle (see TRM below).
 *   SNE = !C1 & !C2   phi2 enables         SPE = C1 & C2   phi1 SP of RUN
-*   WEN = !(C1 & !C2) low only in the break (SO of RUN, SP of TRIM, TRM of a TPH = 1 cycle)
+*   WEN = !(C1 & !C2) low only in the break (SO of RUN)
 *   RSE = C0 & C2     RST
 * The delays are nfet-starved inverters charging MIM capacitors: two series nfets of L = 15 um
 * with their gates on VDD sink ~1.8 uA, within 20% at every corner (the higher VDD and lower Vth
@@ -122,10 +124,12 @@ XTRMG TRIML ON VSS VSS VDD VDD TRIMG sky130_fd_sc_hd__and2_1
 XSOR WEN RUNG VSS VSS VDD VDD SOR sky130_fd_sc_hd__and2_1
 XNSNR SNE RUNG VSS VSS VDD VDD NSNR sky130_fd_sc_hd__nand2_1
 XNSPR SPE RUNG VSS VSS VDD VDD NSPR sky130_fd_sc_hd__nand2_1
-XNSPT WEN TRIMG VSS VSS VDD VDD NSPT sky130_fd_sc_hd__nand2_1
+* TRIM: every SP stays closed through the whole trim, breaks included: no plate changes connection
+* within TRIM, and an SP opening in a break would kick VG while the OTA integrates open loop.
+XNSPT TRIMG VSS VSS VDD VDD NSPT sky130_fd_sc_hd__inv_1
 
 * ---- per unit j (Lj = latched PTRj): SOj = SOR & Lj; SNj = SNE & RUN & !Lj;
-*      SPj = (SPE & RUN & !Lj) | (WEN & TRIM). Each output drives one shifter input (~15 fF).
+*      SPj = (SPE & RUN & !Lj) | TRIM. Each output drives one shifter input (~15 fF).
 XSO0 SOR L0 VSS VSS VDD VDD SO0 sky130_fd_sc_hd__and2_1
 XSN0 NSNR L0 VSS VSS VDD VDD SN0 sky130_fd_sc_hd__nor2_1
 XSP0 NSPR L0 NSPT VSS VSS VDD VDD SP0 sky130_fd_sc_hd__o21ai_1
@@ -156,8 +160,12 @@ XSP7 NSPR L7 NSPT VSS VSS VDD VDD SP7 sky130_fd_sc_hd__o21ai_1
 XRSEL TRIMG TPHLN RUNG VSS VSS VDD VDD RSEL sky130_fd_sc_hd__a21o_1
 XRSTI RSE RSEL VSS VSS VDD VDD RSTI sky130_fd_sc_hd__and2_1
 XRSTB RSTI VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2
-* TRM: TRIM only; SNE timing in a TPH = 0 cycle (closes a gap after RST opens), WEN in TPH = 1
-XTSEL TPHLN SNE TPHL WEN VSS VSS VDD VDD TSEL sky130_fd_sc_hd__a22o_1
+* TRM: TRIM only, TRM = TPHL | !C2. In a TPH = 0 cycle it closes at C2 after CLK fall (a gap after
+* RST opens) and stays closed through the break into the TPH = 1 cycle, whatever the latch does
+* meanwhile (!C2 holds it until C2, TPHL from the latch on): the open-loop integration from RST
+* opening to the compare runs undisturbed over the whole 10 us (R-5). At the next bit's CLK rise
+* TPHL falls in the window and TRM opens at C2, as RST closes; the decision was latched 5 us before.
+XTSEL TPHL C2B VSS VSS VDD VDD TSEL sky130_fd_sc_hd__or2_1
 XTRMI TSEL TRIMG VSS VSS VDD VDD TRMI sky130_fd_sc_hd__and2_1
 XTRMB TRMI VSS VSS VDD VDD TRM sky130_fd_sc_hd__buf_2
 

@@ -1,7 +1,7 @@
 """Writes the .control blocks shared by the whole-circuit benches:
   benches/probe.inc       one transient to the deck's tstop (.csparam), written to run.raw
-  benches/probe_trim.inc  the trim-search bench's two transients, at vos = +6 mV (run_pos.raw) and
-                          -6 mV (run_neg.raw), on wilrot_amp instantiated directly
+  benches/probe_trim.inc  the same for the trim-search bench, on wilrot_amp instantiated directly
+A deck runs one transient: the controller's Icarus image can't be started twice in one ngspice run.
 The switch gates after the level shifters are the core's nets GP<j>, GN<j>, GO<j> (VINP, VINN and
 OUT switches of unit j); measure/wilrot.py reads them as sp<j>, sn<j>, so<j>.
 Run: python3 scripts/probe_inc.py  (from the project's root)
@@ -30,6 +30,6 @@ open("benches/probe.inc", "w").write(block("xdut.xamp.xcore", [("", "run.raw")],
     "Wilrot whole-circuit probe, shared by the gain, linearity and cm benches: runs the transient to",
     "the deck's tstop (.csparam) and writes run.raw with the vectors that measure/wilrot.py reads: OUT,",
     "VREF, VALID, CLK, RST_N, DONE, TRIM_OUT, the supply currents, and the 24 switch gates after the level shifters."]))
-open("benches/probe_trim.inc", "w").write(block("xdut.xcore", [("vos=6m", "run_pos.raw"), ("vos=-6m", "run_neg.raw")], [
-    "Wilrot trim-search probe: two transients, with +6 mV and -6 mV in series with the OTA's",
-    "non-inverting input, each written to its own raw file for measure/wilrot.py."]))
+open("benches/probe_trim.inc", "w").write(block("xdut.xcore", [("", "run.raw")], [
+    "Wilrot trim-search probe: as probe.inc, with the core one level higher (wilrot_amp is the device",
+    "under test)."]))

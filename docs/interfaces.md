@@ -36,9 +36,12 @@ too low, so the search keeps the bit under test.
 
 ## Modes (MODE1 MODE0 from the controller, changed at CLK rise)
 - 00 OFF: every switch open (SP, SN, SO, RST, TRM all low). Asynchronous reset forces it (R-7).
-- 01 TRIM: every unit on VINP (SPj high, SNj, SOj low). TPH from the controller:
+- 01 TRIM: every unit on VINP (SPj high, SNj, SOj low), with no break: no plate changes connection
+  within TRIM. TPH from the controller:
   - TPH = 0 cycle: phi1 (CLK high) RST on, TRM off; at CLK fall RST opens, then after the gap TRM closes.
-  - TPH = 1 cycle: RST off, TRM on for the whole cycle; CMPCLK = high during CLK low of this cycle
+  - TPH = 1 cycle: RST off, TRM on for the whole cycle, closed without a break from the TPH = 0
+    cycle's phi2 on, so that nothing disturbs the open-loop integration (notes/failures.md);
+    CMPCLK = high during CLK low of this cycle
     (the comparator decides at CLK fall, 10 us after RST opened, and its latch holds Q until the
     controller reads it at the next CLK rise, R-5).
 - 10 RUN: unit p = the one-hot PTR is the feedback unit.

@@ -1,4 +1,74 @@
 # Design failures met
 
-Each entry: symptom, cause, fix. Newest last. "Run" names the bench and corner that showed it.
+Each entry: symptom, cause, fix. Grouped by block, in the order met. Runs were schematic-level
+ngspice runs (signoff sim or plain ngspice in a work folder) during the first cut.
 
+## Bias and OTA
+- **Bias dead at 1.62 V and -40 C.** Symptom: the bias current collapsed. Cause: pfet_01v8 mirrors
+  needed 1.2 to 1.3 V of VSG at this current. Fix: pfet_01v8_lvt mirrors.
+- **Fatal model error at ss.** Symptom: "Pclm not positive" at ss. Cause: a 0.42/20 pfet start-up
+  pull-up lies outside the kit's bins at that corner. Fix: two L = 8 um devices in series.
+- **OTA output at the rail.** Symptom: OUT went to a rail. Cause: the IB port was left unconnected (the
+  diode sat on an internal node). Fix: the diode on IB.
+- **A0 short.** Symptom: a plain five-transistor first stage gave 74 to 78 dB against 84 dB.
+  Cause: gm/gds of one stage at usable lengths. Fix: a folded-cascode first stage (94 to 104 dB).
+- **GBW short at ss_cold.** Symptom: 4.95 MHz against 5.3 MHz with 2 pF and 72 uA in stage 2.
+  Fix: CC 1.75 pF and 100 uA; phase margin at ff_hot stays 69 degrees.
+- **Trim step shrinking with temperature (R-12).** A unit current copied from the tail gives a step
+  proportional to kT/q. Fix, before it was built: the unit reference sums a copy of IB (rising with
+  temperature) and VGS/RT (falling), with RT of the bias resistor's type; steps 0.62 to 0.65 mV at
+  the three corners.
+- **Bench slips** (trim, loop, startup decks): '>' inside a control 'let' is a redirection (use gt);
+  'meas ... fall=last' on derived vectors failed (take the maximum of flag x time); values of one
+  analysis vanish after the next (print each right after its analysis); a 10 Gohm DC path made a
+  settling check drift (1e15 ohm there); two corners of one bench run at once overwrote one folder
+  (run one after another, or give --out).
+
+## Core, switches, shifters, reset
+- **VDD detector too weak on a fast VDDH ramp (R-8).** Symptom: with VDDH first, OFF lagged VDDH by
+  up to 2.3 V on a 1 us ramp and the switch gates reached 0.82 V. Cause: three stacked 0.42/20 pfets
+  (1.4 uA) lost to the off sensing nfet through body effect, and nothing coupled the nodes on a fast
+  ramp. Fix: one 0.42/20 pfet and MIM start-up capacitors; gates now peak at 0.33 V or less.
+- **Detector threshold above the supply range.** Symptom: release at 1.75 to 1.9 V with a diode
+  under the sensing nfet. Fix: drop the diode, a narrow long 2/4 nfet: 1.15 to 1.31 V.
+- **RST on-resistance misread.** Symptom: 1.9 kohm for W = 10. Cause: five devices shared one
+  ammeter in the sweep. Fix: one ammeter each (412 ohm at ss for 10/0.5), hence 20/0.5.
+- **Clamp leakage at ff_hot.** Symptom: 1.3 nA at 20 mV with L = 0.15. Cause: drain-induced threshold
+  lowering. Fix: L = 0.3 (44 pA). The clamp still holds 0.93 to 1.01 V at 1 mA, not 0.6 V (R-9):
+  open, in signoff/pending.
+- **Bench measures.** '.meas' with {param} inside .control, and 'let' on .meas results, fail in
+  ngspice. Fix: control-mode meas with thresholds from the supply nodes.
+
+## Comparator and phases
+- **Comparator offset that depended on history.** Symptom: the threshold sat at +0.1 or -0.1 mV by
+  the previous decision. Cause: the SR latch loaded the StrongARM outputs differently by the held Q.
+  Fix: two kit inverters per side before a NOR latch; +-0.05 mV decides right from either state.
+- **0.1 mV decisions inverted by numerics.** Symptom: both +-0.1 mV decisions wrong at reltol 1e-4.
+  Cause: 0.1 mV is a 1e-4 imbalance of the pair's currents. Fix: reltol 1e-6 in the comparator bench
+  (1e-5 and 1e-6 agree). In whole-circuit runs at 1e-4 a decision near threshold may go by numerical
+  error, like a comparator offset of 0.1 to 0.2 mV against about 80 mV of open-loop integration.
+- **Kit bins.** A 0.42 x 20 um nfet_01v8 fails at ss ("Pclm is not positive"), and L above 20 um at
+  W = 0.42 has no bin. Fix: two L = 15 um devices in series as the delay's current source.
+- **Slow phases bench.** '.tran 1n' capped the step at 1 ns (3 min 40 s). Fix: '.tran 10n'; figures
+  moved by under 1 ns.
+
+## Whole circuit, benches and measurement
+- **16 s of CPU a clock cycle.** Symptom: 4 cycles of the gain deck took 63 s; 3,771 time points.
+  Cause: with XSPICE bridges in the circuit ngspice drops trtol from 7 to 1 for every device; the
+  deck's 50 ns step also capped the internal step; Sparse factored a 1,300-device matrix each step.
+  Fix: 'set xtrtol=7' (the bridges only carry logic events, which are breakpoints anyway), a 1 us
+  maximum step, KLU. 4 cycles then took 21 s; the whole gain deck (42 cycles) 4 min 48 s at tt.
+- **Raw vectors not found.** Symptom: the measurement code found no 'valid' or 'clk'. Cause: ngspice
+  writes a vector made by 'let x = v(x)' as 'v(x)'. Fix: the raw reader unwraps v() and i().
+- **Second transient in one deck failed.** Symptom: "This VVP simulation has already run and can not
+  be reused". Cause: the controller's Icarus image starts once per ngspice run. Fix: one transient a
+  deck; the trim-search row sweeps its offset with 'at' (two runs).
+- **Noise deck.** Symptom: 'RHS invalid' for the first analysis's result. Cause: after a second
+  .noise the first one's vectors are in another plot. Fix: plot-qualified names (noise2.onoise_total).
+- **Trim converging to the wrong code at the corners (second review, case 2).** Symptom: the gain
+  bench's OUT offset after trim was 3.6 mV at ss_cold and 7.2 mV at ff_hot, worse than before trim
+  (0.7 and 3.9 mV at code 16); at tt 0.93 mV. Cause: the phases block opened TRM and every SP in the
+  break at the CLK rise between the two cycles of a bit; with VG floating and the bottom plates
+  switching, VG was kicked while the OTA integrated open loop, and OUT slewed by up to 0.6 V in that
+  break, so the compare read the kick, not the offset. Fix: in TRIM the SPs stay closed throughout
+  and TRM = TPH | !C2 stays closed from the TPH = 0 cycle's phi2 to the end of the bit.
