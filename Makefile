@@ -55,7 +55,7 @@ signoff: rtl
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS) || exit 1; done
 
-test: pytest rtl signoff pending
+test: pytest rtl sizes signoff pending
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet)"; cat signoff/pending

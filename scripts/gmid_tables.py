@@ -25,6 +25,8 @@ DEVICES = {
     # model: (polarity, L list in um, VDS list in V, VGS sweep stop in V)
     "sky130_fd_pr__nfet_01v8": ("n", [0.15, 0.35, 0.5, 1.0, 2.0, 4.0], [0.3, 0.9], 1.8),
     "sky130_fd_pr__pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0, 2.0, 4.0], [0.3, 0.9], 1.8),
+    # pfet_01v8 beside the four of the plan: the comparator's input pair and the logic use it
+    "sky130_fd_pr__pfet_01v8": ("p", [0.15, 0.35, 0.5, 1.0, 2.0, 4.0], [0.3, 0.9], 1.8),
     "sky130_fd_pr__nfet_g5v0d10v5": ("n", [0.5, 1.0, 2.0, 4.0], [0.3, 2.5], 3.3),
     "sky130_fd_pr__pfet_g5v0d10v5": ("p", [0.5, 1.0, 2.0, 4.0], [0.3, 2.5], 3.3),
 }

@@ -17,6 +17,17 @@ W chosen is the designer's width; W from table is the width that the table gives
 | MS1a MS1b (start-up pull-up) | pfet_01v8 | 8 |  | 0.3 | 0.42 |  | always-on weak pull-up, two in series (one L = 20 device is outside the kit's bins at ss) |
 | MS2 MS3 (start-up) | nfet_01v8 | 0.5 |  |  | 2 / 1 |  | MS2 senses NG; MS3 injects PG -> NG only while the core is off |
 
+## comp
+
+| device | model | L um | gm/ID target | I uA | W chosen um | W from table um | reason |
+|---|---|---|---|---|---|---|---|
+| XM1 XM2 input pair | pfet_01v8 | 0.5 | 7 | 10 | 2 | 2.22 | pfet pair: inputs at 0.5 V leave an nfet pair without overdrive at ss -40 C; W L = 1 um2 for about 5 mV offset sigma and about 8 fF on OUT; gm_id and id at the current peak of a decision, from a transient at tt (dynamic, 34 fC a decision) |
+| XM0 tail | pfet_01v8 | 0.15 |  | 20 | 1 |  | switch-like tail, about 20 uA peak for about 1 ns at tt: decision in 1.3 ns tt, 12 ns ss -40 C (limit 1 us) |
+| XM3 XM4 cross-coupled pfets | pfet_01v8 | 0.15 |  |  | 1 |  | half the pair's width: regeneration and cut-off of the losing side; no static path after a decision |
+| XM5 XM6 cross-coupled nfets | nfet_01v8 | 0.15 |  |  | 0.5 |  | pull the losing output back to VSS; small, they only fight the pfets |
+| XMR1..XMR4 resets | nfet_01v8 | 0.15 |  |  | 0.42 |  | minimum: reset OA OB P1 P2 to VSS within the 5 us precharge |
+| XIA XIB XIA2 XIB2 buffers | sky130_fd_sc_hd__inv_1 | 0.15 |  |  |  |  | two kit inverters per side keep the SR latch's state-dependent load off OA and OB (one stage left a +-0.1 mV history-dependent offset) |
+
 ## ota
 
 | device | model | L um | gm/ID target | I uA | W chosen um | W from table um | reason |
@@ -41,3 +52,57 @@ W chosen is the designer's width; W from table is the width that the table gives
 | SH SL (steering switches) | nfet_01v8 | 0.15 |  |  | 0.42 |  | minimum switches; carry tens of nA, their drop is negligible |
 | CC | cap_mim_m3_1 | 29.6 |  |  | 29.6 |  | 1.75 pF Miller capacitor: GBW 5.6 (ss_cold) to 12 MHz (ff_hot) |
 | RZ | res_high_po | 9 |  |  | 1 |  | ~3 kohm > 1/gm2: zero in the left half plane near the second pole |
+
+## phases
+
+| device | model | L um | gm/ID target | I uA | W chosen um | W from table um | reason |
+|---|---|---|---|---|---|---|---|
+| XMS1 XMS2 starving nfets (each starved stage) | nfet_01v8 | 15 |  | 1.8 | 0.42 |  | gate on VDD, two in series: ~1.8 uA at tt, 1.56 ss -40 C, 1.86 ff 125 C (single L 20 um fails the kit's ss bin, Pclm < 0); sets every delay with the MIM |
+| XMP XMN starved inverter switches | nfet_01v8 / pfet_01v8 | 0.15 |  |  | 0.42 |  | minimum: the pull-up is fast, the pull-down is limited by the starving pair |
+| XF followers | nfet_01v8 / pfet_01v8 | 1 |  |  | 0.42 |  | L 1 um limits the crowbar current on the slow ramp (phases total 0.25 uA at tt) |
+| D1 MIM (x2) | cap_mim_m3_1 | 6.8 |  |  | 6.8 |  | ~95 fF: VALID fall to SN/SO fall and RST fall to SP fall 55 ns tt, 46 ns ff 125 C (>= 20 ns), 86 ns ss -40 C |
+| D2 MIM (x2) | cap_mim_m3_1 | 11.7 |  |  | 11.7 |  | ~280 fF: break-before-make gaps 171 ns tt, 151 ns ff 125 C (aim >= 100 ns before the shifters), 246 ns ss -40 C (aim well under 1 us) |
+| DG MIM | cap_mim_m3_1 | 3.2 |  |  | 3.2 |  | ~20 fF: the PTR latch opens 8 ns after the enables fall (R-1 race margin) |
+| RST TRM drivers | sky130_fd_sc_hd__buf_2 | 0.15 |  |  |  |  | tens of fF of reset-cell gates |
+| unit gates | sky130_fd_sc_hd__and2_1 nor2_1 o21ai_1 | 0.15 |  |  |  |  | one shifter input (~15 fF) each |
+
+## wilrot_core
+
+| device | model | L um | gm/ID target | I uA | W chosen um | W from table um | reason |
+|---|---|---|---|---|---|---|---|
+| XC0..XC7 | cap_mim_m3_1 | 22.21 |  |  | 22.21 |  | 1.000 pF units: 2 fF/um2 x (w + 0.15)(l + 0.15) at nominal cap |
+| XMO0..XMO7 | nfet_g5v0d10v5 | 0.5 |  |  | 5 |  | OUT switch: OUT near 0.5 V so a 5 V gate gives ~4 V overdrive; ~150 ohm |
+| XMDP | pfet_g5v0d10v5 | 20 |  | 4 | 0.42 |  | detector pull-up: gate at VSS; ~4 uA static at tt; beats the off sensing nfet from a few tenths of a volt of VDDH |
+| XMDN | nfet_g5v0d10v5 | 4 |  | 4 | 2 |  | VDD sensing nfet: release at VDD 1.15 (ff_hot) to 1.31 V (ss -40 C VDDH 5.5 V) by dc sweep |
+| XMDI1P XMDI1N | pfet_g5v0d10v5 / nfet_g5v0d10v5 | 0.5 |  |  | 0.75 |  | first detector inverter: minimum |
+| XMDI2P XMDI2N | pfet_g5v0d10v5 / nfet_g5v0d10v5 | 0.5 |  |  | 3 / 1.5 |  | OFF driver: 24 shifter OFF gates plus wiring (~0.17 pF) in a few ns |
+| XCDA XCDB | cap_mim_m3_1 | 4.85 |  |  | 4.85 |  | 50 fF start-up caps: DA to VDDH and DB to VSS so a 1 us VDDH ramp starts in the hold state |
+| XCOFF | cap_mim_m3_1 | 9.85 |  |  | 9.85 |  | 200 fF OFF to VDDH: OFF rises with a 1 us VDDH ramp before the inverters work |
+
+## wilrot_ls
+
+| device | model | L um | gm/ID target | I uA | W chosen um | W from table um | reason |
+|---|---|---|---|---|---|---|---|
+| XMN1 XMN2 | nfet_g5v0d10v5 | 0.5 |  |  | 5 |  | pull-downs with only VDD of gate drive (1.62 V at ss -40 C): must beat the 0.75/2 pfets at VDDH 5.5 V (R-10); flips in < 3 ns there |
+| XMN5 | nfet_g5v0d10v5 | 0.5 |  |  | 5 |  | OFFB gate in series with XMN2 cuts IN while OFF is high; VDDH gate drive so little added resistance |
+| XMP1 XMP2 | pfet_g5v0d10v5 | 2 |  |  | 0.75 |  | cross-coupled loads: long and narrow so the 1.62 V pull-downs win by a wide margin; still charge ~30 fF switch gates in ~2 ns |
+| XMN3 | nfet_g5v0d10v5 | 0.5 |  |  | 2 |  | OFF pull-down on OUT: holds OUT at VSS against XMP1 from low VDDH |
+| XMP4 XMN4 | pfet_g5v0d10v5 / nfet_g5v0d10v5 | 0.5 |  |  | 0.75 |  | OFFB inverter: minimum 5 V devices, no static current |
+| XMIP XMIN | pfet_01v8 / nfet_01v8 | 0.15 |  |  | 1 / 0.5 |  | VDD input inverter for INB: minimum logic devices |
+
+## wilrot_reset
+
+| device | model | L um | gm/ID target | I uA | W chosen um | W from table um | reason |
+|---|---|---|---|---|---|---|---|
+| XMR | nfet_01v8 | 0.5 |  |  | 20 |  | RST switch: Ron 175-205 ohm over corners (<= 300); L 0.5 keeps the off channel current at Vgs -0.5 V near 1e-16 A at ff_hot (<= 0.7 pA) |
+| XMRD | nfet_01v8 | 0.5 |  |  | 10 |  | half-size dummy on VG: shorted; gate on RSTB takes back the VG half of RST's channel charge |
+| XMIP XMIN | pfet_01v8 / nfet_01v8 | 0.15 |  |  | 2 / 1 |  | RSTB inverter: switches the dummy within ~100 ps of RST |
+| XMT | nfet_01v8 | 0.5 |  |  | 4 |  | TRM switch: ~1 kohm holds VG at VREF in trim hold (8.3 pF: ~10 ns); off at Vgs -0.5 V |
+| XMC1 XMC2 | nfet_01v8 | 0.3 |  |  | 40 |  | back-to-back diode clamp VG-VREF: ~44 pA at 20 mV ff_hot (L 0.3 not 0.15: less DIBL leakage); ~0.9-1.0 V at 1 mA (R-9 asks 0.6 V: not met) |
+
+## wilrot_tg
+
+| device | model | L um | gm/ID target | I uA | W chosen um | W from table um | reason |
+|---|---|---|---|---|---|---|---|
+| XMN | nfet_g5v0d10v5 | 0.5 |  |  | 6 |  | switch: Ron ~0.3 kohm near 0 V input; tau Ron x 1 pF (few ns) well under the source's 1 kohm x 7 pF |
+| XMP | pfet_g5v0d10v5 | 0.5 |  |  | 15 |  | switch: 2.5x the nfet for hole mobility; keeps Ron <= ~0.4 kohm up to VDDH - 0.5 V and balances n/p injection |
