@@ -72,3 +72,9 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   switching, VG was kicked while the OTA integrated open loop, and OUT slewed by up to 0.6 V in that
   break, so the compare read the kick, not the offset. Fix: in TRIM the SPs stay closed throughout
   and TRM = TPH | !C2 stays closed from the TPH = 0 cycle's phi2 to the end of the bit.
+- **A false latch state at ff_hot (numerical).** Symptom: gap_min_ns 0.1 ns at ff_hot in one gain
+  run: at one CLK rise a phases latch output and its neighbour both read 1.8 V for 1 ns with the
+  latch closed, and one unit's OUT gate pulsed to 5 V. Cause: with trtol raised to 7 for the XSPICE
+  run, a 1.9 ns step ahead of the clock edge let Newton settle on a wrong state of the latch loop;
+  the same 27 cycles with xtrtol 3 and with xtrtol 1 showed no such state (runs in build/work, not
+  kept). Fix: xtrtol 3 in signoff/wilrot.toml.
