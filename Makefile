@@ -41,9 +41,6 @@ build/rtl/wilrot_ctrl.vvp: rtl/wilrot_ctrl.sv
 benches/probe.inc benches/probe_trim.inc: scripts/probe_inc.py
 	$(PYTHON) scripts/probe_inc.py
 
-benches/cm.sp benches/cm.steps: scripts/cm_deck.py
-	$(PYTHON) scripts/cm_deck.py
-
 sim: rtl
 	$(SIGNOFF) sim signoff/wilrot.toml gain --corner $(SIMCORNER) --samples 0 $(foreach a,$(AT),--at $(a))
 

@@ -1,0 +1,92 @@
+"""The cm bench's command: benches/cm.sp once for each common mode, 0 to 4.5 V in 0.5 V steps, all
+at once, one ngspice (one thread) a run and a folder each; then the offset-corrected averaged gain
+of each run and their spread, gain_change_pct = (Gmax - Gmin) / Gavr in percent.
+
+Run by signoff as a command bench, in the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER (models,
+temperature, corner parameters), SIGNOFF_NETLIST (the cells), SIGNOFF_VDD and SIGNOFF_VDDH set.
+Each run steps from the previous common mode, as the specification's sweep does; the first starts
+at 0 V. Exits non-zero, with the reason, when any run fails or gives no gain.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import rawfile, wilrot  # noqa: E402
+
+CMS = [0.5 * i for i in range(10)]
+VX = 4.088e-3
+ZERO, SIGNAL = (6, 13), (14, 21)
+ERROR = re.compile(r"(?m)^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small")
+
+
+def deck_text(path, seen=()):
+    """The deck with its .include files of the project read in (the kit's come from the header)."""
+    out = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if match:
+            other = (path.parent / match[1]).resolve()
+            if other in seen:
+                raise SystemExit(f"cm_sweep: {other} includes itself")
+            out.append(deck_text(other, (*seen, other)))
+        elif line.strip().lower() != ".end":
+            out.append(line)
+    return "\n".join(out)
+
+
+def main():
+    env = os.environ
+    try:
+        here, header, netlist = Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
+    except KeyError as missing:
+        raise SystemExit(f"cm_sweep: {missing} is not set: run it as signoff's cm bench")
+    body = deck_text(ROOT / "benches" / "cm.sp")
+    # The controller's image, linked into each run's folder (ngspice lowers the case of sim_args).
+    body = body.replace("$ROOT/build/rtl/wilrot_ctrl.vvp", "./wilrot_ctrl.vvp")
+    vvp = ROOT / "build" / "rtl" / "wilrot_ctrl.vvp"
+    if not vvp.is_file():
+        raise SystemExit(f"cm_sweep: {vvp} is missing: run make rtl")
+    runs = []
+    for i, cm in enumerate(CMS):
+        folder = here / f"cm_{i}"
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / "wilrot_ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(vvp)
+        cm_from = CMS[i - 1] if i else 0.0
+        text = (f"* Wilrot cm bench, common mode {cm:g} V (from {cm_from:g} V)\n.include {header}\n.include {netlist}\n"
+                f"{body}\n.param vdd={vdd} vddh={vddh} cm_from={cm_from} cm={cm}\n.end\n")
+        (folder / "run.sp").write_text(text)
+        log = open(folder / "run.log", "w")
+        runs.append((cm, folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                                       stderr=subprocess.STDOUT, env=env)))
+    failed = []
+    for cm, folder, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = (folder / "run.log").read_text(errors="replace")
+        errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+        if code or errors or not (folder / "run.raw").is_file():
+            failed.append(f"CM {cm:g} V: exit {code}, {errors[:2] or 'no run.raw'} (see {folder}/run.log)")
+    if failed:
+        raise SystemExit("cm_sweep: " + "; ".join(failed))
+    gains = {}
+    try:
+        for cm, folder, _, _ in runs:
+            r = wilrot.Run(rawfile.read(folder / "run.raw"), vdd, vddh)
+            gains[cm] = wilrot.averaged_gain(r.window(*ZERO), r.window(*SIGNAL), VX)
+    except (rawfile.RawError, wilrot.MeasureError) as error:
+        raise SystemExit(f"cm_sweep: CM {cm:g} V: {error}")
+    for cm, gain in gains.items():
+        print(f"gain_at_cm_{cm:g}v".replace(".", "p") + f" = {gain:.10g}")
+    print(f"gain_change_pct = {wilrot.spread_pct(gains.values()):.10g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -78,3 +78,10 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   run, a 1.9 ns step ahead of the clock edge let Newton settle on a wrong state of the latch loop;
   the same 27 cycles with xtrtol 3 and with xtrtol 1 showed no such state (runs in build/work, not
   kept). Fix: xtrtol 3 in signoff/wilrot.toml.
+- **OUT offset at ff_hot from leakage into VG.** Symptom: after a good trim (unity-gain offset
+  0.22 mV at OUT) the gain bench's OUT offset at Vx = 0 was 5.9 mV at ff_hot: OUT ramps by about
+  3.7 mV over the 5 us of phi2, a current of about 1.5 nA into VG through C_j. Cause: junction
+  leakage at 125 C of the diffusions on VG, most of them the clamp's two 40/0.3 nfets (R-9). It is
+  offset only (the gain is 6.999 there) and within the 1 mV input-referred limit (0.85 mV), but
+  the budget's 1.5 mV at OUT has no line for it. Open: a clamp with less junction on VG, which must
+  also meet R-9; listed in signoff/pending.
