@@ -85,3 +85,10 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   offset only (the gain is 6.999 there) and within the 1 mV input-referred limit (0.85 mV), but
   the budget's 1.5 mV at OUT has no line for it. Open: a clamp with less junction on VG, which must
   also meet R-9; listed in signoff/pending.
+- **CI past its time.** Symptom: the first whole CI run was on course for about 110 minutes: 43 gain
+  runs of about 10.5 minutes each under eight-way load, then the cm bench, one run of 184 cycles
+  that alone passed signoff's 30-minute limit at tt and would have started only after the gain
+  runs. Cause: about 15 s of wall time a whole-circuit cycle under load, and one long run at the
+  end of the queue. Fix: the cm bench runs its ten common modes as ten runs at once
+  (benches/cm_sweep.py), each stepping from the previous common mode, and the gain deck lost two
+  idle cycles (40 cycles).
