@@ -5,6 +5,8 @@
 # make sim      the gain bench at one condition: make sim CORNER=ss VDD=1.62 TEMP=-40
 #               (CORNER tt, ss or ff picks the locked corner tt, ss_cold or ff_hot, whose VDDH,
 #               process and passives it takes; VDD and TEMP default to that corner's)
+# make mc       the gain bench's fixed-seed mismatch samples at the slow, cold corner:
+#               make mc SEEDS=40 VDD=1.62
 # make test     measurement tests, the build, signoff run on each configuration, the pending list
 # make pending  print signoff/pending
 
@@ -22,7 +24,8 @@ VDD  ?=
 TEMP ?=
 AT    = $(strip $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)))
 
-.PHONY: all tables sizes rtl sim pytest signoff test pending clean
+.PHONY: all tables sizes rtl sim mc pytest signoff test pending clean
+SEEDS ?= 40
 
 all: rtl
 
@@ -43,6 +46,9 @@ benches/probe.inc benches/probe_trim.inc: scripts/probe_inc.py
 
 sim: rtl
 	$(SIGNOFF) sim signoff/wilrot.toml gain --corner $(SIMCORNER) --samples 0 $(foreach a,$(AT),--at $(a))
+
+mc: rtl
+	$(SIGNOFF) sim signoff/wilrot.toml gain --corner ss_cold --samples $(SEEDS) $(foreach a,$(AT),--at $(a))
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,11 +4,12 @@
 * 22, 32, 42, 52 us. Loads: 15 fF on each of the 24 unit enables (a core shifter's input inverter
 * and 5 V pull-down gate), 50 fF on RST and TRM (reset cell gates), 10 fF on CMPCLK and VALID.
 * Figures: gap_min_ns, the least time on one unit between an enable falling and an enable rising
-* (every break at CLK rise and fall), and RST falling to SN rising, SN falling to RST rising, RST
+* (every break at CLK rise and fall; in TRIM there is none), and RST falling to SN rising, SN falling to RST rising, RST
 * to TRM and TRM to RST; valid_to_open_ns (VALID fall to the first SN/SO fall), rst_first_ns (RST
 * fall to the first SP fall), i_phases_ua (average over the five cycles), and the feedback-unit
 * check at each sampling instant (CLK rise - 10 ns): exactly one SO high (so_count_min/max = 1),
-* moving by one unit a cycle (so_moves = 1), and no unit with two enables high (en_max = 1).
+* moving by one unit a cycle (so_moves = 1), and no unit with two enables high (en_max = 1);
+* trm_hold_v and sp_hold_v, the least levels of TRM and of unit 0's enables across the 12 us break.
 * The B sources below are measurement helpers of the bench only.
 .param vdd=1.8 vddh=5.0
 
@@ -92,30 +93,6 @@ bsoi soi 0 v=(1*v(so1)+2*v(so2)+3*v(so3)+4*v(so4)+5*v(so5)+6*v(so6)+7*v(so7))/{v
 .save v(clk) v(rst) v(trm) v(valid) v(sn) v(sp) v(sno) v(soc) v(soi) i(vsup) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7)
 
 * unit gaps at each break of CLK rise (every unit opens and closes)
-.meas tran g0_r12f when v(u0)='0.5*vdd' fall=1 td=12u
-.meas tran g0_r12r when v(u0)='0.5*vdd' rise=1 td=12u
-.meas tran g0_r12 param='g0_r12r-g0_r12f'
-.meas tran g1_r12f when v(u1)='0.5*vdd' fall=1 td=12u
-.meas tran g1_r12r when v(u1)='0.5*vdd' rise=1 td=12u
-.meas tran g1_r12 param='g1_r12r-g1_r12f'
-.meas tran g2_r12f when v(u2)='0.5*vdd' fall=1 td=12u
-.meas tran g2_r12r when v(u2)='0.5*vdd' rise=1 td=12u
-.meas tran g2_r12 param='g2_r12r-g2_r12f'
-.meas tran g3_r12f when v(u3)='0.5*vdd' fall=1 td=12u
-.meas tran g3_r12r when v(u3)='0.5*vdd' rise=1 td=12u
-.meas tran g3_r12 param='g3_r12r-g3_r12f'
-.meas tran g4_r12f when v(u4)='0.5*vdd' fall=1 td=12u
-.meas tran g4_r12r when v(u4)='0.5*vdd' rise=1 td=12u
-.meas tran g4_r12 param='g4_r12r-g4_r12f'
-.meas tran g5_r12f when v(u5)='0.5*vdd' fall=1 td=12u
-.meas tran g5_r12r when v(u5)='0.5*vdd' rise=1 td=12u
-.meas tran g5_r12 param='g5_r12r-g5_r12f'
-.meas tran g6_r12f when v(u6)='0.5*vdd' fall=1 td=12u
-.meas tran g6_r12r when v(u6)='0.5*vdd' rise=1 td=12u
-.meas tran g6_r12 param='g6_r12r-g6_r12f'
-.meas tran g7_r12f when v(u7)='0.5*vdd' fall=1 td=12u
-.meas tran g7_r12r when v(u7)='0.5*vdd' rise=1 td=12u
-.meas tran g7_r12 param='g7_r12r-g7_r12f'
 .meas tran g0_r22f when v(u0)='0.5*vdd' fall=1 td=22u
 .meas tran g0_r22r when v(u0)='0.5*vdd' rise=1 td=22u
 .meas tran g0_r22 param='g0_r22r-g0_r22f'
@@ -276,13 +253,10 @@ bsoi soi 0 v=(1*v(so1)+2*v(so2)+3*v(so3)+4*v(so4)+5*v(so5)+6*v(so6)+7*v(so7))/{v
 .meas tran g7_f47f when v(u7)='0.5*vdd' fall=1 td=47u
 .meas tran g7_f47r when v(u7)='0.5*vdd' rise=1 td=47u
 .meas tran g7_f47 param='g7_f47r-g7_f47f'
-* reset cell: RST to TRM at 7 us (TPH 0), TRM to TRM at 12 us (TPH 1), TRM to RST at 22 us
+* reset cell: RST to TRM at 7 us (TPH 0), TRM to RST at 22 us (TRIM to RUN)
 .meas tran t_rst7 when v(rst)='0.5*vdd' fall=1 td=7u
 .meas tran t_trm7 when v(trm)='0.5*vdd' rise=1 td=7u
 .meas tran g_rt7 param='t_trm7-t_rst7'
-.meas tran t_trf12 when v(trm)='0.5*vdd' fall=1 td=12u
-.meas tran t_trr12 when v(trm)='0.5*vdd' rise=1 td=12u
-.meas tran g_tt12 param='t_trr12-t_trf12'
 .meas tran t_trf22 when v(trm)='0.5*vdd' fall=1 td=22u
 .meas tran t_rsr22 when v(rst)='0.5*vdd' rise=1 td=22u
 .meas tran g_tr22 param='t_rsr22-t_trf22'
@@ -305,16 +279,19 @@ bsoi soi 0 v=(1*v(so1)+2*v(so2)+3*v(so3)+4*v(so4)+5*v(so5)+6*v(so6)+7*v(so7))/{v
 .meas tran t_snf52 when v(sn)='0.5*vdd' fall=1 td=52u
 .meas tran t_rstr52 when v(rst)='0.5*vdd' rise=1 td=52u
 .meas tran g_sr52 param='t_rstr52-t_snf52'
-.meas tran gmin0 param='min(min(min(min(min(min(min(g0_r12,g1_r12),g2_r12),g3_r12),g4_r12),g5_r12),g6_r12),g7_r12)'
 .meas tran gmin1 param='min(min(min(min(min(min(min(g0_r22,g1_r22),g2_r22),g3_r22),g4_r22),g5_r22),g6_r22),g7_r22)'
 .meas tran gmin2 param='min(min(min(min(min(min(min(g0_r32,g1_r32),g2_r32),g3_r32),g4_r32),g5_r32),g6_r32),g7_r32)'
 .meas tran gmin3 param='min(min(min(min(min(min(min(g0_r42,g1_r42),g2_r42),g3_r42),g4_r42),g5_r42),g6_r42),g7_r42)'
 .meas tran gmin4 param='min(min(min(min(min(min(min(g0_r52,g1_r52),g2_r52),g3_r52),g4_r52),g5_r52),g6_r52),g7_r52)'
 .meas tran gmin5 param='min(min(min(min(min(min(min(g1_f27,g2_f27),g3_f27),g4_f27),g5_f27),g6_f27),g7_f27),g0_f37)'
 .meas tran gmin6 param='min(min(min(min(min(min(min(g2_f37,g3_f37),g4_f37),g5_f37),g6_f37),g7_f37),g0_f47),g1_f47)'
-.meas tran gmin7 param='min(min(min(min(min(min(min(g3_f47,g4_f47),g5_f47),g6_f47),g7_f47),g_rt7),g_tt12),g_tr22)'
+.meas tran gmin7 param='min(min(min(min(min(min(min(g3_f47,g4_f47),g5_f47),g6_f47),g7_f47),g_rt7),g_tr22),g_tr22)'
 .meas tran gmin8 param='min(min(min(min(min(g_rs27,g_rs37),g_rs47),g_sr32),g_sr42),g_sr52)'
-.meas tran gap_min_ns param='1e9*min(min(min(min(min(min(min(min(gmin0,gmin1),gmin2),gmin3),gmin4),gmin5),gmin6),gmin7),gmin8)'
+.meas tran gap_min_ns param='1e9*min(min(min(min(min(min(min(gmin1,gmin2),gmin3),gmin4),gmin5),gmin6),gmin7),gmin8)'
+* TRIM holds every SP and TRM closed through the break between the two cycles of a bit (12 us):
+* the least level of TRM and of unit 0's enable sum there, in V (about vdd when held)
+.meas tran trm_hold_v min v(trm) from=11.9u to=12.5u
+.meas tran sp_hold_v min v(u0) from=11.9u to=12.5u
 
 * VALID fall to the first SN/SO fall (8 enables high in phi2)
 .meas tran t_vf32 when v(valid)='0.5*vdd' fall=1 td=32u

@@ -44,7 +44,17 @@ drawn yet. The list of what is not met or not built is signoff/pending, which CI
 
 ## Results
 
+Figures of the first cut, all from transistor-level schematics with estimated wire loads (nothing
+is drawn or extracted yet), at the locked corners tt (1.8 V, 27 C, VDDH 5 V), ss_cold (1.62 V,
+-40 C, 4.5 V, passives high) and ff_hot (1.98 V, 125 C, 5.5 V, passives low); mismatch rows over 40
+fixed seeds at ss_cold. The table is signoff's spec/table.md of the run named below it; "met on
+the schematic" means that the row's figure is within its limit on the schematic netlist.
+
 RESULTS_TABLE
+
+Rows not met and parts not built stand in signoff/pending with their reasons; docs/review.md holds
+the review table with the block benches' figures (reset leakage, clamp, shifters, start-up in both
+supply orders, comparator, phases).
 
 ## Commands
 
