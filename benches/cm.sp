@@ -1,6 +1,6 @@
 * Wilrot common-mode bench, one common mode a run: the whole circuit with TRIM_LOAD (code 16),
 * Vx = 4.088 mV. benches/cm_sweep.py runs this deck once for each common mode, 0 to 4.5 V in 0.5 V
-* steps, each run stepping from the previous common mode (cm_from) to its own (cm), all ten at once,
+* steps, each run stepping from the previous common mode (cm_from) to its own (cm), four at a time,
 * and takes the spread of the ten gains (second review, case 3).
 * Cycle n starts at t = 1 us + n x 10 us; RST_N rises at 3 us, RUN from cycle 3 at cm_from.
 *   cycle 4 (41 us): the common-mode step; cycles 4..5 recovery

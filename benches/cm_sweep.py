@@ -1,5 +1,5 @@
-"""The cm bench's command: benches/cm.sp once for each common mode, 0 to 4.5 V in 0.5 V steps, all
-at once, one ngspice (one thread) a run and a folder each; then the offset-corrected averaged gain
+"""The cm bench's command: benches/cm.sp once for each common mode, 0 to 4.5 V in 0.5 V steps, four
+at a time, one ngspice (one thread) a run and a folder each; then the offset-corrected averaged gain
 of each run and their spread, gain_change_pct = (Gmax - Gmin) / Gavr in percent.
 
 Run by signoff as a command bench, in the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER (models,
@@ -19,6 +19,9 @@ sys.path.insert(0, str(ROOT))
 from measure import rawfile, wilrot  # noqa: E402
 
 CMS = [0.5 * i for i in range(10)]
+# Runs at once: each ngspice of the whole circuit holds about 640 MB, and signoff runs the three
+# corners' cm benches beside its other runs.
+AT_ONCE = 4
 VX = 4.088e-3
 ZERO, SIGNAL = (6, 13), (14, 21)
 ERROR = re.compile(r"(?m)^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small")
@@ -52,7 +55,7 @@ def main():
     vvp = ROOT / "build" / "rtl" / "wilrot_ctrl.vvp"
     if not vvp.is_file():
         raise SystemExit(f"cm_sweep: {vvp} is missing: run make rtl")
-    runs = []
+    runs, active = [], []
     for i, cm in enumerate(CMS):
         folder = here / f"cm_{i}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -63,9 +66,12 @@ def main():
         text = (f"* Wilrot cm bench, common mode {cm:g} V (from {cm_from:g} V)\n.include {header}\n.include {netlist}\n"
                 f"{body}\n.param vdd={vdd} vddh={vddh} cm_from={cm_from} cm={cm}\n.end\n")
         (folder / "run.sp").write_text(text)
+        while len(active) >= AT_ONCE:
+            active.pop(0).wait()
         log = open(folder / "run.log", "w")
-        runs.append((cm, folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                       stderr=subprocess.STDOUT, env=env)))
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+        runs.append((cm, folder, log, process))
+        active.append(process)
     failed = []
     for cm, folder, log, process in runs:
         code = process.wait()

@@ -21,11 +21,11 @@ transistors and the controller in Icarus through d_cosim. Runs of 2026-12-22, fi
 | R-8 | shifters coming up on with VDDH first | VDDH-domain VDD-presence detector drives every shifter's OFF; core_startup bench, both supply orders, ramps 1 us and 1 ms, enables low and high | switch gates peak at 0.26 V tt, 0.33 V ss_cold, 0.15 V ff_hot while VDD < 1.0 V; OFF releases at VDD 1.18 to 1.34 V; peak OUT deviation under 0.8 mV | core_startup |
 | R-9 | overload pushing VG onto the input gate | back-to-back nfet clamp VG-VREF; reset_leak prints the clamp voltage at +-1 mA (row vg_clamp <= 0.6 V) | 0.97 V tt, 1.01 V ss_cold, 0.93 V ff_hot: not met, listed in signoff/pending; the whole-circuit overload run (Vx = +-VDDH, CM step) is not made yet | reset_leak |
 | R-10 | shifters slow at VDD 1.62 V, VDDH 5.5 V | core_switch at the crossing ss, -40 C, VDD 1.62 V, VDDH 5.5 V (--corner ss_cold --at vddh=5.5) | shifter delays 2.37 ns rise, 1.48 ns fall at the crossing (2.41 / 1.42 at ss_cold); the whole-circuit gap at the crossing is not run yet (signoff/pending, corners_closed) | core_switch |
-| R-11 | CI cost and numerical tolerance | CPU seconds a whole-circuit cycle; CI time; gain bench rerun at ten times tighter tolerance (reltol 1e-5, chgtol 1e-18) | R11_RESULT | gain tt; .ci/run |
+| R-11 | CI cost and numerical tolerance | CPU seconds a whole-circuit cycle; CI time; gain bench rerun at ten times tighter tolerance (reltol 1e-5, chgtol 1e-18) | CPU: 288 s for the 42 cycles of the first gain deck at tt, 6.9 s a cycle, with trtol 7 and the machine nearly idle; with xtrtol 3 (as signed off) a gain run of 42 cycles took 9 to 10.5 minutes of wall time among eight at once, about 14 s a cycle. CI: CI_TIME. Tighter rerun of that first gain deck at tt (same netlist, xtrtol 7): gain 7.002264 against 7.002303, a change of 0.0006%, under a tenth of the gain row (0.04%) and of the sigma row (0.005%); offset after trim 0.1329 against 0.1335 mV; 68.7 CPU minutes against 4.8 | gain tt (build/work runs, 2026-12-22); .ci/run |
 | R-12 | trim step shrinking as kT/q | trim unit current = copy of IB plus VGS/RT; trim bench, rows trim_range and trim_step | steps 0.623-0.628 mV tt, 0.618-0.626 ss_cold, 0.647-0.652 ff_hot; span 9.6 to 10.1 mV each side | trim |
 | R-13 | phase margin in the reset loop | loop bench in reset, amplify and trim hold, row stability >= 60 deg; gm2 1.3 mS, RST 175 to 205 ohm | 73.9 / 91.8 / 89.6 deg tt, 76.8 / 91.6 / 91.8 ss_cold, 69.1 / 91.8 / 85.0 ff_hot; the loads are kit capacitors and resistors standing for the reset cell, core and comparator, not those cells | loop |
 | R-14 | noise frozen on VG at RST opening left out | noise bench: .noise in phi1 (v(in) - v(VG), weight 1) and phi2 (OUT / 7), summed, over sqrt(4000) | R14_RESULT | noise |
-| R-15 | offset before trim with nothing to measure | leading rotation at code 16 by TRIM_LOAD in the gain deck | R15_RESULT | gain, whole circuit |
+| R-15 | offset before trim with nothing to measure | leading rotation at code 16 by TRIM_LOAD in the gain deck; offset_before_mv printed in every run (stretch row offset_before_trim over 40 samples) | R15_RESULT | gain, whole circuit |
 
 ## Second review (cases found by reading the plan)
 

@@ -92,3 +92,7 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   end of the queue. Fix: the cm bench runs its ten common modes as ten runs at once
   (benches/cm_sweep.py), each stepping from the previous common mode, and the gain deck lost two
   idle cycles (40 cycles).
+- **Memory in CI.** Symptom: with the cm bench's ten runs at once at three corners beside the other
+  runs, 26 ngspice processes held 16.7 GB of the machine's 24 GB, and the third corner would have
+  added 6.4 GB. Cause: each whole-circuit ngspice holds about 640 MB (the kit's models). Fix: the cm
+  runner starts four runs at a time.
