@@ -96,3 +96,11 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   runs, 26 ngspice processes held 16.7 GB of the machine's 24 GB, and the third corner would have
   added 6.4 GB. Cause: each whole-circuit ngspice holds about 640 MB (the kit's models). Fix: the cm
   runner starts four runs at a time.
+- **Two mismatch samples refused (open).** Symptom: in the CI run, samples 3 and 27 of 40 at
+  ss_cold gave no figure: in one cycle of the zero rotation after trim the gates at VALID's fall
+  showed the next unit's OUT switch on (unit 7 for 6 in sample 3) and OUT was 188 mV off. Cause not
+  found yet; a false latch state in the phases block at the break is the first suspect. Listed in
+  signoff/pending under gain_sigma and offset.
+- **cm row at ff_hot (open).** Symptom: gain rising with the common mode at ff_hot, 6.9995 at 0.5 V
+  to 7.0072 at 4.5 V (0.111%, limit 0.05%); 0.028% at tt and 0.032% at ss_cold. Cause not analysed
+  yet. Listed in signoff/pending.
