@@ -12,7 +12,6 @@ G_j = (Vout_j(Vx) - Vout_j(0)) / Vx, paired by the unit read from the gates; G i
 Usage, from the project's root (a bench's post command):
   python3 -m measure.wilrot gain RAW --vx 4.088e-3 --lead 3:11 --zero 26:33 --signal 34:41 --release 134e-6
   python3 -m measure.wilrot linearity RAW --zero 3:10 --levels 2.5e-3:11:18,5e-3:19:26,...
-  python3 -m measure.wilrot cm RAW --vx 4.088e-3 --steps 0:5:12:13:20,0.5:...
   python3 -m measure.wilrot trim RAW --zero 14:21
 Every failure to read or to find what is asked exits non-zero with the reason.
 """
@@ -195,16 +194,6 @@ def figures_linearity(args, raw):
     return out
 
 
-def figures_cm(args, raw):
-    r = Run(raw, args.vdd, args.vddh)
-    gains = {}
-    for cm, z0, z1, s0, s1 in args.steps:
-        gains[cm] = averaged_gain(r.window(z0, z1), r.window(s0, s1), args.vx)
-    out = {f"gain_at_cm_{cm:g}v".replace(".", "p"): g for cm, g in gains.items()}
-    out["gain_change_pct"] = spread_pct(gains.values())
-    return out
-
-
 def trim_code(run, vdd):
     """The trim code on TRIM_OUT4..0 at the end of the run."""
     bits = need(run, "to0", "to1", "to2", "to3", "to4")
@@ -219,7 +208,7 @@ def figures_trim(args, raw):
 
 def main(argv=None):
     p = argparse.ArgumentParser(prog="measure.wilrot", description=__doc__.split("\n")[0])
-    p.add_argument("bench", choices=["gain", "linearity", "cm", "trim"])
+    p.add_argument("bench", choices=["gain", "linearity", "trim"])
     p.add_argument("raw")
     p.add_argument("--vdd", type=float, required=True)
     p.add_argument("--vddh", type=float, required=True)
@@ -229,7 +218,6 @@ def main(argv=None):
     p.add_argument("--signal", type=_span)
     p.add_argument("--release", type=float, help="time of the reset release that starts the trim")
     p.add_argument("--levels", help="VX:FIRST:LAST,... cycles at each input level (linearity)")
-    p.add_argument("--steps", help="CM:Z0:Z1:S0:S1,... zero and signal cycles at each common mode (cm)")
     args = p.parse_args(argv)
     try:
         raw = rawfile.read(args.raw)
@@ -246,11 +234,6 @@ def main(argv=None):
                 p.error("linearity needs --zero and --levels")
             args.levels = [(float(a), int(b), int(c)) for a, b, c in (x.split(":") for x in args.levels.split(","))]
             result = figures_linearity(args, raw)
-        else:
-            if args.vx is None or not args.steps:
-                p.error("cm needs --vx and --steps")
-            args.steps = [(float(a), int(b), int(c), int(d), int(e)) for a, b, c, d, e in (x.split(":") for x in args.steps.split(","))]
-            result = figures_cm(args, raw)
     except (rawfile.RawError, MeasureError, ValueError) as error:
         print(f"measure.wilrot {args.bench}: error: {error}", file=sys.stderr)
         return 1
