@@ -1,6 +1,6 @@
 # Wilrot: switched-capacitor DEM amplifier, gain 7, on SKY130.
 # make tables   gm/ID sweeps of the four device types, at tt (build/tables)
-# make sizes    device sizes from those tables and sizes/*.csv (docs/sizes.md, generated)
+# make sizes    device sizes from those tables and sizes/*.csv (doc/sizes.md, generated)
 # make rtl      the controller for ngspice's d_cosim (build/rtl/wilrot_ctrl.vvp)
 # make sim      the gain bench at one condition: make sim CORNER=ss VDD=1.62 TEMP=-40
 #               (CORNER tt, ss or ff picks the locked corner tt, ss_cold or ff_hot, whose VDDH,
@@ -24,33 +24,47 @@ VDD  ?=
 TEMP ?=
 AT    = $(strip $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)))
 
-.PHONY: all tables sizes rtl sim mc pytest signoff test pending clean
+.PHONY: all deps tables sizes rtl sim mc pytest signoff test pending clean
 SEEDS ?= 40
 
 all: rtl
 
-tables:
+# Python packages that the project imports
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+tables: deps
 	$(PYTHON) scripts/gmid_tables.py
 
 sizes: tables
 	$(PYTHON) scripts/sizes.py
 
-rtl: build/rtl/wilrot_ctrl.vvp
+rtl: build/rtl/wilrot_ctrl.vvp build/rtl/wilrot_progress.vvp
 
 build/rtl/wilrot_ctrl.vvp: rtl/wilrot_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/wilrot_progress.vvp: benches/progress.v
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
 benches/probe.inc benches/probe_trim.inc: scripts/probe_inc.py
 	$(PYTHON) scripts/probe_inc.py
 
-sim: rtl
-	$(SIGNOFF) sim signoff/wilrot.toml gain --corner $(SIMCORNER) --samples 0 $(foreach a,$(AT),--at $(a))
+# progress: the run's log, every 30 s
+WATCH = while kill -0 $$pid 2>/dev/null; do sleep 30; \
+	  for f in $(1)/spec/gain/*/run.log; do [ -f "$$f" ] && echo "$$f: $$(grep -h 'progress:' "$$f" | tail -1)"; done; done; wait $$pid
 
-mc: rtl
-	$(SIGNOFF) sim signoff/wilrot.toml gain --corner ss_cold --samples $(SEEDS) $(foreach a,$(AT),--at $(a))
+sim: deps rtl
+	@rm -rf build/sim; $(SIGNOFF) sim signoff/wilrot.toml gain --corner $(SIMCORNER) --samples 0 \
+	  $(foreach a,$(AT),--at $(a)) --out build/sim -j 1 & pid=$$!; $(call WATCH,build/sim)
 
-pytest:
+mc: deps rtl
+	@rm -rf build/mc; $(SIGNOFF) sim signoff/wilrot.toml gain --corner ss_cold --samples $(SEEDS) \
+	  $(foreach a,$(AT),--at $(a)) --out build/mc -j $(JOBS) & pid=$$!; $(call WATCH,build/mc)
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

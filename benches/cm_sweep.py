@@ -1,12 +1,4 @@
-"""The cm bench's command: benches/cm.sp once for each common mode, 0 to 4.5 V in 0.5 V steps, four
-at a time, one ngspice (one thread) a run and a folder each; then the offset-corrected averaged gain
-of each run and their spread, gain_change_pct = (Gmax - Gmin) / Gavr in percent.
-
-Run by signoff as a command bench, in the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER (models,
-temperature, corner parameters), SIGNOFF_NETLIST (the cells), SIGNOFF_VDD and SIGNOFF_VDDH set.
-Each run steps from the previous common mode, as the specification's sweep does; the first starts
-at 0 V. Exits non-zero, with the reason, when any run fails or gives no gain.
-"""
+"""Wilrot common-mode sweep."""
 
 import os
 import re
@@ -50,18 +42,20 @@ def main():
     except KeyError as missing:
         raise SystemExit(f"cm_sweep: {missing} is not set: run it as signoff's cm bench")
     body = deck_text(ROOT / "benches" / "cm.sp")
-    # The controller's image, linked into each run's folder (ngspice lowers the case of sim_args).
-    body = body.replace("$ROOT/build/rtl/wilrot_ctrl.vvp", "./wilrot_ctrl.vvp")
-    vvp = ROOT / "build" / "rtl" / "wilrot_ctrl.vvp"
-    if not vvp.is_file():
-        raise SystemExit(f"cm_sweep: {vvp} is missing: run make rtl")
+    # Icarus images, linked into each run's folder (ngspice lowers the case of sim_args)
+    images = {name: ROOT / "build" / "rtl" / f"{name}.vvp" for name in ("wilrot_ctrl", "wilrot_progress")}
+    for name, vvp in images.items():
+        if not vvp.is_file():
+            raise SystemExit(f"cm_sweep: {vvp} is missing: run make rtl")
+        body = body.replace(f"$ROOT/build/rtl/{name}.vvp", f"./{name}.vvp")
     runs, active = [], []
     for i, cm in enumerate(CMS):
         folder = here / f"cm_{i}"
         folder.mkdir(parents=True, exist_ok=True)
-        link = folder / "wilrot_ctrl.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(vvp)
+        for name, vvp in images.items():
+            link = folder / f"{name}.vvp"
+            link.unlink(missing_ok=True)
+            link.symlink_to(vvp)
         cm_from = CMS[i - 1] if i else 0.0
         text = (f"* Wilrot cm bench, common mode {cm:g} V (from {cm_from:g} V)\n.include {header}\n.include {netlist}\n"
                 f"{body}\n.param vdd={vdd} vddh={vddh} cm_from={cm_from} cm={cm}\n.end\n")

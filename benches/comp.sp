@@ -1,12 +1,4 @@
-* comp: wilrot_comp decisions at +-0.1 mV and +-10 mV around 0.5 V, decision time, average current
-* CLK at 100 kHz with 5 us high (evaluate) pulses and 5 ns edges, through 1 kohm. The decisions
-* are taken with both inputs through 1 kohm alone (equal source impedances: the figure is the
-* comparator's own resolution). The input steps in the middle of each precharge. Cycle 0 sets
-* Q = 0 (-10 mV), then +0.1 mV (Q rises), -0.1 mV (Q falls), +10 mV, -10 mV. Q drives one kit
-* inverter, standing for the controller's input.
-* A second comparator, on its own supply, sits on the real nodes: INP as OUT (1 kohm, 2 pF next
-* stage), INN as VREF (1 kohm with 100 nF); kick_mv is the peak kickback on that INP during one
-* decision, which adds to the comparator's offset in the trim (the OTA cannot follow in ns).
+* Wilrot comparator bench
 .param vdd=1.8 vddh=5.0
 
 * supplies through 1 ohm

@@ -1,21 +1,4 @@
-Wilrot core start-up: switch gates, OUT and VG while the supplies come up in both orders (R-8)
-* Six copies of wilrot_core, each with its own supplies (through 1 ohm):
-*   h1u, h1m    VDDH first (ramp 1 us or 1 ms from 0.1 ms, VDD = 0 until 1.5 ms), then VDD (same ramp)
-*   d1u, d1m    VDD first (from 0.1 ms), then VDDH (from 1.5 ms)
-*   h1ue, h1me  as h1u, h1m but with every enable high (following VDD): OFF must win while VDD is absent
-* Enables through 1 kohm: held low (the phases block's OFF state) or following VDD. VINP = 0.6 VDDH
-* and VINN = 0.4 VDDH through 1 kohm (inside the input range in both orders). OUT: 2 pF and 100 kohm
-* to 0.5 V (a weak stand-in for the OTA output, so that a closing switch shows); VG: 0.3 pF inside the
-* core and 1 Mohm to 0.5 V (stand-in for the reset cell's off switches and clamp).
-* Figures, for each copy S:
-*   gate_peak_v_S  highest voltage on any of the 24 switch gates (shifter OUT) while VDD < 1.0 V,
-*                  the valid level taken here: the detector releases at 1.06 V (ff_hot) or above
-*   pgate_peak_v_S highest VDDH - OUTB on the 16 TG pfet gates in the same window (pfet drive)
-*   out_dev_mv_S, vg_dev_mv_S  peak |OUT - 0.5 V| and |VG - 0.5 V|: over the whole run with the
-*                  enables low, over the VDD < 1.0 V window with the enables high
-*   off_gap_v_S    (VDDH first) largest VDDH - OFF while VDD < 1.0 V: OFF follows VDDH from the start
-*   off_release_us_S, off_release_vdd_S  (VDDH first) when OFF falls through VDDH/2, and VDD then
-* and gate_peak_v, the largest gate_peak_v_S.
+* Wilrot core start-up bench
 .param vdd=1.8 vddh=5.0
 VREFS r05 0 0.5
 

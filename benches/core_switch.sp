@@ -1,13 +1,4 @@
-Wilrot core: switch turn-on and turn-off through the level shifters, TG on-resistance, core current
-* The core with 1.8 V enables from bench sources (5 ns edges, through 1 kohm), VINP = 3 V and
-* VINN = 2 V through 1 kohm, OUT loaded by 2 pF and held near 0.5 V through 1 kohm (stand-in for
-* the OTA output), VG held at 0.5 V through 1 kohm (stand-in for RST/TRM), supplies through 1 ohm.
-* Sequence: 0.1-1.0 us every SP on (bottoms to VINP); 1.1-2.0 us every SN on (to VINN);
-* 2.1-3.0 us every SO on (to OUT); 3.0-4.0 us all static low (i_core_ua from 3.5 to 4.0 us).
-* Figures: ls_rise_ns, ls_fall_ns (worst of six shifters, units 0 and 7: enable at vdd/2 to the
-* switch gate at vddh/2); ron_tg_ohm_0, _2p5, _top (a separate wilrot_tg, on, at 0 V, 2.5 V and
-* vddh - 0.5 V, 1 mV across); i_core_ua (VDD plus VDDH, enables static); switches_ok, the count
-* of the 24 switch gates that were high in their window and low after it (24 = all).
+* Wilrot core switch bench
 .param vdd=1.8 vddh=5.0
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1

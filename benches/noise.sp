@@ -1,17 +1,4 @@
-* Wilrot noise bench: an estimate, from .noise, of the input-referred noise over a 40 ms measurement
-* (R-14). ngspice has no periodic noise analysis and its devices are silent in transient, so each
-* phase is a linear circuit at its own operating point, and the sampled noise is their integrated noise:
-*   phi1 (reset): the charge frozen on the seven input units at RST opening is 7C (V_bp - V_G0), so the
-*     input-referred sample noise is the total noise of v(bp1) - v(vg1), the kT/C of the bottom plates
-*     and of VG with the OTA's own noise, referred 1:1 (read at the units' common input node in1: the
-*     seven switches' own noise, which averages over seven units, is left out);
-*   phi2 (amplify): OUT' = 8 VG' - 7 V_bn' + ..., so the input-referred part is the total noise of OUT
-*     over 7 (the plan's weight 8/7 on VG' with the bottom plates' share).
-* One sample's variance is the sum; 4,000 samples (40 ms at 100 kHz) average it: vn = sigma/sqrt(4000).
-* The input switches are resistors of their on-resistance (the kit gives a fully-on nfet_g5v0d10v5
-* negative thermal noise, so its own noise is left out): ron_tg for a transmission gate and ron_so for
-* the nfet OUT switch, from the core_switch bench. The comparator's input load is left out (a few fF).
-* Figures: vn_phi1_uv, vn_phi2_uv (one sample), vn_40ms_uv (stretch row noise <= 2 uV).
+* Wilrot noise bench
 
 .param vdd=1.8 vddh=5.0
 .param ron_tg=600 ron_so=400

@@ -1,12 +1,4 @@
-Wilrot trim bench: bias + OTA in unity gain, offset at each of the 32 trim codes
-* The OTA follows VREF (INP = 0.5 V through 1 kohm, OUT tied to INN), loaded by the next stage
-* (2 pF). The trim code k is swept as a DC source CODE = 0..31 and decoded to the T0..T4 logic
-* levels (0 or vdd) by bench sources through 1 kohm. vos(k) = V(OUT) - V(INP) is the offset that
-* a unity-gain OTA shows, input-referred.
-* Figures:
-*   span_mv (twice): vos(0) - zero and zero - vos(31), zero = (vos(15) + vos(16)) / 2
-*   step_mv (31 times): vos(k) - vos(k+1), positive when a higher code lowers OUT
-*   vos0_mv, vos31_mv, zero_mv: for the record
+* Wilrot trim bench
 .param vdd=1.8 vddh=5.0
 vdd vddin 0 {vdd}
 rvdd vddin vdd 1

@@ -1,1 +1,1 @@
-"""Wilrot's measurement code: figures from the sampled OUT values and switch-gate states of a run."""
+"""Wilrot measurement code."""

@@ -1,8 +1,4 @@
-"""Reads an ngspice raw file (binary or ASCII, real transient data) into {vector name: numpy array}.
-
-A file that is missing, cut short or garbled raises RawError with the reason; it never yields a
-partial or zero result.
-"""
+"""ngspice raw file reader."""
 
 import re
 

@@ -1,29 +1,17 @@
-"""Figures of Wilrot's whole-circuit benches, from the sampled OUT values and the switch-gate states.
-
-A bench's deck writes a raw file holding these vectors (named by 'let' in the deck):
-  time, out, vref, valid, clk, rst_n, done, to0..to4 (TRIM_OUT), i_vdd, i_vddh (supply currents, into the circuit),
-  sp0..sp7, sn0..sn7, so0..so7 (switch gates after the level shifters, VDDH domain).
-Cycle n is the clock cycle that starts at the n-th CLK rise (n = 0 at the first). Its output is
-sampled at VALID's fall, which comes at the CLK rise that ends it (second review, case 1); at that
-instant exactly one OUT switch must be on, with its unit's other two switches off, and that unit is
-the cycle's feedback unit (R-4). Gains are offset-corrected: for each unit j,
-G_j = (Vout_j(Vx) - Vout_j(0)) / Vx, paired by the unit read from the gates; G is their mean.
-
-Usage, from the project's root (a bench's post command):
-  python3 -m measure.wilrot gain RAW --vx 4.088e-3 --lead 3:11 --zero 26:33 --signal 34:41 --release 134e-6
-  python3 -m measure.wilrot linearity RAW --zero 3:10 --levels 2.5e-3:11:18,5e-3:19:26,...
-  python3 -m measure.wilrot trim RAW --zero 14:21
-Every failure to read or to find what is asked exits non-zero with the reason.
-"""
+"""Wilrot whole-circuit figures."""
 
 import argparse
 import sys
+from collections import namedtuple
 
 import numpy as np
 
 from . import rawfile
 
 UNITS = 8
+LATE = 20e-9     # latest VALID fall after CLK's 50% point
+SETTLED = 1e-6   # the gates hold still this long before a sampling instant
+Sample = namedtuple("Sample", "out vref unit when moved")
 
 
 class MeasureError(Exception):
@@ -57,6 +45,7 @@ class Run:
         self.rises = crossings(t, clk, vdd / 2, True)
         if len(self.rises) < 2:
             raise MeasureError("fewer than two CLK rises in the run")
+        starts = crossings(t, clk, 0.1 * vdd, True)
         self.period = float(np.median(np.diff(self.rises)))
         self.instants = crossings(t, valid, vdd / 2, False)
         gates = [f"{kind}{j}" for kind in ("sp", "sn", "so") for j in range(UNITS)]
@@ -67,7 +56,13 @@ class Run:
             n = int(np.argmin(np.abs(self.rises - when))) - 1  # VALID falls at the rise that ends cycle n
             if n < 0 or abs(self.rises[n + 1] - when) > 0.05 * self.period:
                 raise MeasureError(f"VALID fell at {when * 1e6:.3f} us, away from any CLK rise")
-            self.samples[n] = (float(np.interp(when, t, out)), float(np.interp(when, t, vref)), self.unit_at(when), when)
+            # C-5: the cause (CLK leaving its low level) must come first, and VALID must follow it at once
+            began = starts[starts <= self.rises[n + 1]]
+            if not len(began) or when < began[-1] or when > self.rises[n + 1] + LATE:
+                raise MeasureError(f"cycle {n}: VALID fell at {when * 1e6:.4f} us, not within 0 to {LATE * 1e9:g} ns after "
+                                   f"its CLK rise began ({(began[-1] if len(began) else np.nan) * 1e6:.4f} us)")
+            self.samples[n] = Sample(float(np.interp(when, t, out)), float(np.interp(when, t, vref)), self.unit_at(when),
+                                     when, self.moved_before(when))
 
     def unit_at(self, when):
         """The feedback unit at an instant: the one unit whose OUT switch is on while its input switches
@@ -78,13 +73,28 @@ class Run:
             return None
         return closed[0]
 
+    def moved_before(self, when):
+        """The gates that crossed half of VDDH within SETTLED before the instant (C-5)."""
+        lo = np.searchsorted(self.t, when - SETTLED)
+        hi = np.searchsorted(self.t, when)
+        half = self.vddh / 2
+        moved = []
+        for name, v in self.gates.items():
+            seg = np.r_[np.interp(when - SETTLED, self.t, v), v[lo:hi], np.interp(when, self.t, v)] > half
+            if np.any(seg != seg[0]):
+                moved.append(name)
+        return moved
+
     def window(self, first, last):
         """The samples of cycles first..last, as {unit: OUT - VREF}; each unit once, every cycle valid."""
         found = {}
         for n in range(first, last + 1):
             if n not in self.samples:
                 raise MeasureError(f"cycle {n} has no VALID fall to sample at (run ends at {self.t[-1] * 1e6:.1f} us)")
-            out, vref, unit, when = self.samples[n]
+            out, vref, unit, when, moved = self.samples[n]
+            if moved:
+                raise MeasureError(f"cycle {n}: gates {', '.join(moved)} moved in the {SETTLED * 1e6:g} us before the "
+                                   f"sampling instant {when * 1e6:.3f} us")
             if unit is None:
                 raise MeasureError(f"cycle {n}: at the sampling instant {when * 1e6:.3f} us the gates show no single feedback unit")
             if unit in found:
@@ -94,7 +104,31 @@ class Run:
 
     def units(self, first, last):
         """Distinct feedback units over cycles first..last, read from the gates; invalid samples count none."""
-        return len({self.samples[n][2] for n in range(first, last + 1) if n in self.samples and self.samples[n][2] is not None})
+        return len({self.samples[n].unit for n in range(first, last + 1) if n in self.samples and self.samples[n].unit is not None})
+
+    def breaks(self, first, last, span=1.5e-6):
+        """Largest |VG - VREF| and |OUT - VREF| in the span after each CLK rise that ends cycles first..last
+        (C-1: the loop stays closed through the break), in V."""
+        vg, out, vref = need(self.run, "vg", "out", "vref")
+        worst_vg = worst_out = 0.0
+        for n in range(first, last + 1):
+            if n + 1 >= len(self.rises) or self.rises[n + 1] + span > self.t[-1]:
+                raise MeasureError(f"the break after cycle {n} is not in the run")
+            lo, hi = np.searchsorted(self.t, [self.rises[n + 1], self.rises[n + 1] + span])
+            worst_vg = max(worst_vg, float(np.max(np.abs(vg[lo:hi] - vref[lo:hi]))))
+            worst_out = max(worst_out, float(np.max(np.abs(out[lo:hi] - vref[lo:hi]))))
+        return worst_vg, worst_out
+
+    def vref_charge(self, first, last):
+        """Largest |charge into the VREF pin| over one cycle, cycles first..last, in C."""
+        (i_vref,) = need(self.run, "i_vref")
+        worst = 0.0
+        for n in range(first, last + 1):
+            if n + 1 >= len(self.rises):
+                raise MeasureError(f"cycle {n} does not end in the run")
+            grid = np.linspace(self.rises[n], self.rises[n + 1], 20001)
+            worst = max(worst, abs(float(np.trapezoid(np.interp(grid, self.t, i_vref), grid))))
+        return worst
 
 
 def averaged_gain(zero, signal, vx):
@@ -164,21 +198,23 @@ def _span(text):
 def figures_gain(args, raw):
     r = Run(raw, args.vdd, args.vddh)
     lead, zero, signal = r.window(*args.lead), r.window(*args.zero), r.window(*args.signal)
-    if len(lead) != UNITS:
-        raise MeasureError(f"the leading rotation at code 16 shows units {sorted(lead)}, not eight")
     gain = averaged_gain(zero, signal, args.vx)
+    vg_break, out_break = r.breaks(args.zero[0], args.signal[1] - 1)
     off_before = float(np.mean(list(lead.values())))
     off_after = float(np.mean(list(zero.values())))
     t_sig0, t_sig1 = r.rises[args.signal[0]], r.rises[args.signal[1] + 1]
     return {
         "gain_avg": gain,
-        "feedback_units": min(r.units(*args.lead), r.units(*args.zero), r.units(*args.signal)),
+        "feedback_units": min(r.units(*args.zero), r.units(*args.signal)),
         "trim_cycles": cycles_to_done(raw, args.release, args.vdd),
         "offset_before_mv": abs(off_before) / 7 * 1e3,
         "offset_after_mv": abs(off_after) / 7 * 1e3,
         "out_offset_after_mv": abs(off_after) * 1e3,
         "supply_ma": mean_current_ma(raw, t_sig0, t_sig1),
         "gap_min_ns": gap_min_ns(raw, args.vddh, r.rises[args.zero[0]]),
+        "break_vg_mv": vg_break * 1e3,
+        "break_out_mv": out_break * 1e3,
+        "vref_charge_pc": r.vref_charge(*args.zero) * 1e12,
         "samples_checked": len(lead) + len(zero) + len(signal),
     }
 

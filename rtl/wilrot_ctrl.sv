@@ -1,22 +1,8 @@
-// wilrot_ctrl: the controller of Wilrot (docs/interfaces.md, architecture "Blocks").
-//
-// Modes, MODE1..0: 00 OFF (every switch open), 01 TRIM, 10 RUN.
-// - RST_N asserts asynchronously and forces OFF, which can only open switches (R-7).
-//   Its release is synchronised to CLK rise by two flops; the next CLK rise enters TRIM (or RUN with
-//   TRIM_LOAD), so the mode changes only on a clock edge, through the phases block's non-overlap.
-// - TRIM: a 5-bit successive-approximation search on the OTA's trim code, MSB first, two cycles a bit
-//   (R-5): TPH = 0, RST on in phi1 and off in phi2; TPH = 1, open-loop integration with TRM on, the
-//   comparator deciding at CLK fall. At the CLK rise that ends the TPH = 1 cycle the bit under test is
-//   kept when Q = 1 (OUT above VREF: the code is too low; a higher code lowers OUT) and cleared when
-//   Q = 0; the next bit is set. After the LSB, DONE rises and RUN starts with PTR0.
-// - TRIM_LOAD high at release loads TRIM_IN in place of the search (production trim, benches).
-// - RUN: the one-hot pointer PTR walks over the eight units, one place a CLK rise.
-// Cycles from release to DONE: 2 (synchroniser) + 1 (entry) + 10 (search) = 13 (row trim_cycles <= 48).
-//
-// Scalar ports only, inputs first, so that ngspice's d_cosim maps them in this order.
+// Wilrot controller
 `timescale 1ns / 1ps
 `default_nettype none
 
+// scalar ports, inputs first: d_cosim maps them in order
 module wilrot_ctrl (
     input  wire clk,
     input  wire rst_n,
@@ -47,7 +33,7 @@ module wilrot_ctrl (
 );
     localparam logic [1:0] OFF = 2'b00, TRIM = 2'b01, RUN = 2'b10;
 
-    logic [1:0] sync;          // reset release synchroniser
+    logic [1:0] sync;          // release synchroniser
     logic [1:0] mode;
     logic [7:0] ptr;
     logic [4:0] code;

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the SKY130 devices that Wilrot sizes from.
-
-Runs one ngspice .dc sweep per device (tt, 27 C, one thread each, at most two at a time) of a
-W = 10 um transistor at several L and two drain voltages, and writes build/tables/<model>.csv with
-the columns model,l_um,vds,vgs,id_a_per_um,gm_id,gm_gds,cgg_f_per_um.
-
-Gate and drain voltages are magnitudes (source and bulk at 0 V; a pfet is swept with negative gate
-and drain). Operating-point values are read from the BSIM4 instance inside the kit's subcircuit,
-m.xm<i>.msky130_fd_pr__<model>.
-
-Usage: python3 scripts/gmid_tables.py [--out build/tables] [--jobs 2]
-Needs: ngspice on PATH, numpy, PDK_ROOT (default /opt/pdk) with sky130A.
-"""
+"""gm/ID tables of the SKY130 devices."""
 import argparse
 import os
 import subprocess

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Device sizes of Wilrot, from the designers' targets and the gm/ID tables.
-
-Reads every sizes/*.csv (header block,device,model,l_um,gm_id,id_ua,w_um,reason) and the tables
-build/tables/<model>.csv written by scripts/gmid_tables.py. For each row with a gm/ID target it
-looks up the current density id_a_per_um at (model, l_um, gm_id), interpolated, on the table's curve
-at the VDS nearest 0.3 V, and gives the width that the table asks for: W = id_ua / id_a_per_um.
-Rows without a gm/ID target (switches, resistors, capacitors) are copied with their reason.
-Writes docs/sizes.md, one table per block.
-
-Usage: python3 scripts/sizes.py [--sizes sizes] [--tables build/tables] [--out docs/sizes.md]
-Exits non-zero on a malformed row, a missing table or a target outside the table.
-"""
+"""Device sizes from the gm/ID tables."""
 import argparse
 import csv
 import glob
@@ -92,7 +81,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--sizes", default="sizes")
     ap.add_argument("--tables", default="build/tables")
-    ap.add_argument("--out", default="docs/sizes.md")
+    ap.add_argument("--out", default="doc/sizes.md")
     args = ap.parse_args()
     files = sorted(glob.glob(os.path.join(args.sizes, "*.csv")))
     if not files:

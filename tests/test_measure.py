@@ -1,4 +1,4 @@
-"""Tests of measure/: known answers, worst-of in both orders, and broken inputs that must fail."""
+"""Tests of the measurement code."""
 
 import sys
 from pathlib import Path
@@ -122,3 +122,40 @@ def test_command_line_exits_nonzero_on_cut_file(tmp_path, capsys):
     code = wilrot.main(["gain", str(tmp_path / "cut.raw"), "--vdd", "1.8", "--vddh", "5", "--vx", "4.088e-3",
                         "--lead", "0:7", "--zero", "0:7", "--signal", "8:15", "--release", "0"])
     assert code == 1 and "cut short" in capsys.readouterr().err
+
+
+def test_valid_before_its_clock_is_refused():
+    # C-5: a VALID fall 5 ns ahead of the CLK rise that should cause it
+    run = gain_run()
+    t = run["time"]
+    r5 = synth.T0 + 5 * synth.T
+    early = (t >= r5 - 10e-9) & (t < r5 + 10e-9)
+    falls_early = np.clip((r5 - t) / synth.EDGE, 0, 1) * synth.VDD  # 50% at 2.5 ns before the CLK ramp starts
+    run["valid"] = np.where(early, falls_early, run["valid"])
+    with pytest.raises(wilrot.MeasureError, match="not within 0 to"):
+        wilrot.Run(run, synth.VDD, synth.VDDH)
+
+
+def test_gate_moving_before_sampling_is_refused():
+    # C-5: every SP closing 2 ns after the edge and opening again: the gates were not still when sampled
+    run = gain_run()
+    t = run["time"]
+    r6 = synth.T0 + 6 * synth.T
+    blip = (t >= r6 - 300e-9) & (t < r6 - 100e-9)
+    run["sp1"] = np.where(blip, synth.VDDH, run["sp1"])
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="moved in the 1 us before"):
+        r.window(0, 7)
+
+
+def test_break_and_vref_charge_known():
+    r = wilrot.Run(gain_run(), synth.VDD, synth.VDDH)
+    vg, out = r.breaks(0, 6)
+    assert vg == pytest.approx(abs(synth.BUMP_VG), rel=1e-9) and out == pytest.approx(synth.BUMP_OUT, rel=1e-9)
+    assert r.vref_charge(0, 7) == pytest.approx(synth.I_VREF * 100e-9, rel=1e-3)
+
+
+def test_break_outside_run_fails():
+    r = wilrot.Run(gain_run(), synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="not in the run"):
+        r.breaks(0, 40)

@@ -1,14 +1,10 @@
-"""Synthetic whole-circuit waveforms with a known answer, for the measurement code's tests.
-
-A 100 kHz clock rising at 1 us; VALID high during each CLK-low half (phi2) and falling at the next
-CLK rise; the one-hot feedback unit walks one place a cycle from unit 0 at `first_run`; OUT equals
-VREF + offset in phi1 and VREF + offset_j + gain_j x Vx(n) in phi2. The gates are at VDDH when on.
-"""
+"""Synthetic whole-circuit waveforms."""
 
 import numpy as np
 
 T, T0, EDGE = 10e-6, 1e-6, 5e-9
 VDD, VDDH, VREF = 1.8, 5.0, 0.5
+BUMP_OUT, BUMP_VG, I_VREF = 0.1, -0.03, 1e-6   # in each break; 1 uA for 100 ns each cycle: 0.1 pC
 
 
 def ramp(t, edges, low, high):
@@ -42,7 +38,16 @@ def make(cycles, vx_of_cycle, gains, offsets, first_run=0, done_at=None, release
             gates[f"so{i}"] = np.where(on_so, VDDH, gates[f"so{i}"])
             gates[f"sp{i}"] = np.where(on_sp, VDDH, gates[f"sp{i}"])
             gates[f"sn{i}"] = np.where(on_sn, VDDH, gates[f"sn{i}"])
+    vg = np.full_like(t, VREF)
+    i_vref = np.zeros_like(t)
+    for n in range(cycles + 1):  # known break bumps and VREF charge
+        r = rises[n + 1]
+        out = np.where((t >= r + 200e-9) & (t < r + 300e-9), VREF + BUMP_OUT, out)
+        vg = np.where((t >= r + 200e-9) & (t < r + 300e-9), VREF + BUMP_VG, vg)
+        i_vref = np.where((t >= rises[n] + 1e-6) & (t < rises[n] + 1.1e-6), I_VREF, i_vref)
     run["out"] = out
+    run["vg"] = vg
+    run["i_vref"] = i_vref
     run.update(gates)
     run["rst_n"] = ramp(t, [(release, True)], 0, VDD) if release else np.full_like(t, VDD)
     run["done"] = ramp(t, [(done_at, True)], 0, VDD) if done_at else np.zeros_like(t)

@@ -40,7 +40,7 @@ drawn yet. The list of what is not met or not built is signoff/pending, which CI
 | rtl/wilrot_ctrl.sv | controller, run in ngspice through d_cosim (Icarus) |
 | benches/ | ngspice decks: gain, linearity, cm, trim, trim_search, loop, startup, noise, and block benches |
 | measure/ | figures from the sampled OUT values and gate states, with tests in tests/ |
-| docs/interfaces.md, docs/review.md, docs/sizes.md | block contract, review table, generated size table |
+| docs/interfaces.md, docs/review.md, doc/sizes.md | block contract, review table, generated size table |
 
 ## Results
 
@@ -95,7 +95,7 @@ supply orders, comparator, phases).
     make sim CORNER=ss VDD=1.62 TEMP=-40   # at another condition (VDDH follows the corner)
     make test                              # measurement tests, build, signoff run, pending list
 
-`make tables` and `make sizes` remake the gm/ID tables (build/tables) and docs/sizes.md.
+`make tables` and `make sizes` remake the gm/ID tables (build/tables) and doc/sizes.md.
 
 ## Tools
 
