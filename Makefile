@@ -39,15 +39,16 @@ tables: deps
 sizes: tables
 	$(PYTHON) scripts/sizes.py
 
-rtl: build/rtl/wilrot_ctrl.vvp build/rtl/wilrot_progress.vvp
+rtl: build/rtl/wilrot_ctrl.vvp build/rtl/wilrot_ctrl_sim.vvp
 
 build/rtl/wilrot_ctrl.vvp: rtl/wilrot_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
-build/rtl/wilrot_progress.vvp: benches/progress.v
+# the image that ngspice runs: the controller with a progress count
+build/rtl/wilrot_ctrl_sim.vvp: rtl/wilrot_ctrl.sv benches/progress.v
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s wilrot_ctrl_progress -o $@ $^
 
 benches/probe.inc benches/probe_trim.inc: scripts/probe_inc.py
 	$(PYTHON) scripts/probe_inc.py

@@ -43,7 +43,7 @@ def main():
         raise SystemExit(f"cm_sweep: {missing} is not set: run it as signoff's cm bench")
     body = deck_text(ROOT / "benches" / "cm.sp")
     # Icarus images, linked into each run's folder (ngspice lowers the case of sim_args)
-    images = {name: ROOT / "build" / "rtl" / f"{name}.vvp" for name in ("wilrot_ctrl", "wilrot_progress")}
+    images = {name: ROOT / "build" / "rtl" / f"{name}.vvp" for name in ("wilrot_ctrl_sim",)}
     for name, vvp in images.items():
         if not vvp.is_file():
             raise SystemExit(f"cm_sweep: {vvp} is missing: run make rtl")

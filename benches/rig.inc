@@ -19,8 +19,3 @@ rrst  rst_s rst_n 1k
 rtl   tl_s tl 1k
 * next stage: 2 pF
 xcl   out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* progress on the run's log (bench only)
-aprog_in [clk] [d_prog] prog_in
-.model prog_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12
-aprog [d_prog] [d_tick] prog
-.model prog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wilrot_progress.vvp"]

@@ -1,22 +1,8 @@
-* Wilrot: switched-capacitor amplifier with dynamic element matching, gain 7, on SKY130.
-* Top level (not a listed cell: benches .include it). It wires the blocks of cells/ and the
-* controller rtl/wilrot_ctrl.sv, which runs in Icarus through ngspice's d_cosim; each controller
-* output enters the analog part through a kit standard-cell buffer at transistor level, and the
-* comparator's latch output Q is the only signal read back (architecture, "Blocks").
-* The controller's compiled image is build/rtl/wilrot_ctrl.vvp ('make rtl' builds it).
-*
-* Ports of the IP:
-*   VDD VDDH VSS         core 1.8 V, input switches 5 V, ground
-*   VINP VINN            differential input, common mode 0 V to VDDH
-*   VREF                 0.5 V virtual-ground reference (from outside)
-*   OUT VALID            output; VALID high in phi2, its fall is the sampling instant
-*   CLK RST_N            100 kHz clock; reset, asynchronous assert (forces OFF), synchronous release
-*   TRIM_LOAD TRIM_IN0..4 TRIM_OUT0..4 DONE   production trim load, code read-back, trim done
+* Wilrot top level
 
 .subckt wilrot VDD VDDH VSS VINP VINN VREF OUT VALID CLK RST_N TRIM_LOAD
 + TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 DONE
-* The OTA's non-inverting input takes VREF here; wilrot_amp brings it out on its own port (VREFA)
-* only so that a bench can put a known offset in series with it.
+* OTA input on VREFA: a bench can plant an offset there
 xamp VDD VDDH VSS VINP VINN VREF VREF OUT VALID CLK RST_N TRIM_LOAD
 + TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 DONE
 + wilrot_amp
@@ -26,7 +12,7 @@ xamp VDD VDDH VSS VINP VINN VREF VREF OUT VALID CLK RST_N TRIM_LOAD
 + TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 DONE
 
 * ---- analog blocks ----------------------------------------------------------------
-* IBN, a spare sink of about 2.7 uA for a later block, is tied to VSS (it then carries nothing).
+* IBN spare, tied off
 xbias VDD VSS VSS IBP wilrot_bias
 xota  VDD VSS VREFA VG OUT IBP TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 wilrot_ota
 xrst  VDD VSS OUT VG VREF RST TRM wilrot_reset
@@ -53,7 +39,7 @@ actl [d_clk d_rstn d_tl d_q d_ti0 d_ti1 d_ti2 d_ti3 d_ti4]
 actl_out [d_p0 d_p1 d_p2 d_p3 d_p4 d_p5 d_p6 d_p7 d_m0 d_m1 d_tph d_t0 d_t1 d_t2 d_t3 d_t4 d_done]
 + [a_p0 a_p1 a_p2 a_p3 a_p4 a_p5 a_p6 a_p7 a_m0 a_m1 a_tph a_t0 a_t1 a_t2 a_t3 a_t4 a_done] wilrot_ctl_out
 .model wilrot_ctl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12
-.model wilrot_ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wilrot_ctrl.vvp"]
+.model wilrot_ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wilrot_ctrl_sim.vvp"]
 * 1 ns edges from the logic's output cells; the kit buffers below take them to the analog blocks.
 .model wilrot_ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9 input_load=1e-15
 

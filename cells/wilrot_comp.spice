@@ -1,15 +1,4 @@
-* wilrot_comp: clocked StrongARM comparator with an SR latch on its outputs, for the offset trim.
-* Ports: VDD VSS  core supply, ground
-*        INP INN   inputs near 0.5 V (INP = OUT of the OTA, INN = VREF)
-*        CLK       CMPCLK from the phases block: high = evaluate, low = precharge (reset)
-*        Q         decision, 1 when INP > INN; held by the SR latch while CLK is low
-* The inputs sit at 0.5 V, too low for an nfet pair at ss, -40 C (Vth near 0.6 V), so the
-* StrongARM is the flipped one: pfet pair on a pfet tail from VDD, outputs reset to VSS. The tail
-* and the resets take CLK inverted (CKB low = evaluate). The outputs OA, OB both start at VSS; the
-* side with the lower gate voltage pulls harder, so INP > INN lifts OB (on the INN side) and drops
-* OA. Through two inverters each, a NOR SR latch (kit cells) sets Q on OB and resets it on OA;
-* both outputs at VSS in precharge hold Q.
-* No static current: in precharge the tail is off, after a decision every path to VSS is cut.
+* Wilrot trim comparator
 .subckt wilrot_comp VDD VSS INP INN CLK Q
 
 * clock inverter: drives the tail gate and four reset gates (about 6 fF), inv_2 for a fast edge

@@ -1,24 +1,4 @@
-* wilrot_ota: two-stage Miller OTA of Wilrot with a 5-bit offset trim in its first stage.
-* Ports:
-*   VDD VSS   core supply and ground
-*   INP INN   inputs (pfet_01v8_lvt pair, common mode 0.5 V); OUT follows INP - INN
-*   OUT       output (0.45 to 0.75 V in use), drives the array, 2 pF next stage and the comparator
-*   IB        bias input: takes about 5.5 uA from wilrot_bias IBP into an nfet diode (MB1)
-*   T0..T4    trim code k (T4 MSB), 1.8 V logic. Vos(k) ~ (15.5 - k) x 0.6 mV: a higher code
-*             lowers OUT (docs/interfaces.md)
-* Stage 1: folded cascode. Pair M1/M2 (11 uA tail) folds into nfet sinks MN3/MN4 (9 uA each);
-*   nfet cascodes MN5/MN6 and a pfet low-voltage cascode mirror MP7..MP10 give ~70 dB, so that
-*   A0 >= 84 dB holds with OUT anywhere in 0.45 to 0.75 V at every corner.
-* Stage 2: nfet common source MO (100 uA, gm2 ~ 1.3 mS) with pfet current-source load MPO.
-* Compensation: Miller CC (1.75 pF MIM) in series with RZ (res_high_po ~3 kohm > 1/gm2, LHP zero).
-* Trim: binary current-steering DAC of nfet unit sinks. Bit b steers 2^b units either into F2
-*   (bit = 1: the INN side, lowers OUT) or into F1 (bit = 0). One code moves 2 Iu between the
-*   sides: step = 2 Iu / gm1, zero exactly midway between codes 15 and 16 by symmetry.
-*   gm1 tracks 1/RB of the constant-gm bias (PTAT current / nVT). A unit current that is a plain
-*   copy of the tail would give a step ~ 2 n VT x ratio, which shrinks as kT/q at -40 C (R-12).
-*   So the unit reference DT sums a PTAT part (copy of IB) and a CTAT part VGS/RT (RT the same
-*   resistor type as the bias's RB), so Iu/gm1 and the step stay nearly flat over temperature
-*   and resistor corners.
+* Wilrot OTA
 .subckt wilrot_ota VDD VSS INP INN OUT IB T0 T1 T2 T3 T4
 * ================= bias distribution (L = 2 um mirrors) =================
 * MB1: nfet diode that takes IB (~5.5 uA, 1.1 uA/um, gm/ID ~ 14)

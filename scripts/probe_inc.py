@@ -12,7 +12,7 @@ def block(top, runs, title):
     for alter, raw in runs:
         if alter:
             lines += [f"alterparam {alter}", "reset"]
-        lines.append("tran 1u $&tstop")
+        lines += ["tran 1u $&tstop", "rusage all"]
         lines += [f"let {n} = v({n})" for n in ["out", "vref", "valid", "clk", "rst_n", "done", "to0", "to1", "to2", "to3", "to4"]]
         lines += ["let i_vdd = -i(vdd)", "let i_vddh = -i(vddh)", f"let vg = v({top}.vg)", "let i_vref = i(vrefpin)"]
         lines += [f"let {s} = v({g})" for s, g in gates]
