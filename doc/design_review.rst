@@ -1,27 +1,251 @@
-Design review: cases of the second review
-=========================================
+Design review table
+===================
 
-Three cases found by reading the plan and the specification held for the plan. Each is stated here
-in short; the runs that answer them, with their figures, are rows of the project's review table,
-docs/review.md ("Second review").
+Every finding against Wilrot, in one table a review: the design review of the plan (R-1 to R-15),
+the second review (cases 1 to 3) and the review of the first cut (C-1 to C-6). Each row gives the
+failing case, its severity, the fix, the test or run that shows the fix, the result and the run that
+made it. "Whole circuit" means a deck of benches/ (gain, linearity, cm, trim_search) with every analog
+block as transistors and the controller in Icarus through d_cosim. A run named "gain tt" is
+``signoff sim signoff/wilrot.toml gain --corner tt --samples 0``; "CI" is the closing ``.ci/run`` of
+the issue, whose figures signoff prints in build/signoff/wilrot/spec/table.md. "Schematic" and
+"extracted" say which core netlist a figure comes from.
 
-1. VALID and the sampling instant
----------------------------------
-A VALID edge placed after settling by starved delays alone cannot fall between 3.1 and 5 us at every
-corner, and a next stage sampling on VALID's fall had no guaranteed time before the feedback switch
-opened. VALID now rises with phi2 and falls at the CLK rise at logic level, which is the sampling
-instant; the SN and SO enables fall at least 20 ns later. The benches sample OUT at VALID's fall.
+Severity: *serious* fails or would fail a binding row, or harms the part; *moderate* makes a figure
+untrustworthy without failing a row yet; *minor* costs time or leaves a figure unmeasured.
 
-2. A trim that does nothing still passed the offset row
--------------------------------------------------------
-With no mismatch at the typical and fast corners the search never met a real offset, and a stuck
-code would have passed. A bench now puts +6 mV and -6 mV in series with the OTA's input at every
-corner and requires the mean OUT offset after trim within the budgeted 1.5 mV; the gain bench holds
-its own OUT offset after trim to the same 1.5 mV. The case found a real fault in the first cut (the
-trim converged to a wrong code at the corners; notes/failures.md).
+.. |open| replace:: open, listed in signoff/pending
 
-3. The cm bench lacked its zero readings
-----------------------------------------
-Two zero cycles per common mode, taken during recovery, left six units without a zero of their own.
-At each common mode the cm bench now runs 2 recovery cycles, 8 cycles at Vx = 0 and 8 at 4.088 mV,
-and pairs the readings by the unit read from the switch gates.
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result (run)
+   * - R-1
+     - PTR reaches the gating within 0.3 ns of the CLK edge that ends phi2, while phi2 is still
+       enabled: the next feedback unit closes on OUT with SN still on.
+     - serious
+     - The phases block latches PTR, MODE and TPH only in the break, in a window that opens about
+       8 ns after every enable has fallen and closes at C2.
+     - Row break_before_make: gap_min_ns, the least gap on any bottom plate between one switch
+       opening and another closing, read after the level shifters (10% of VDDH), at least 50 ns.
+     - See the results table of the README (CI).
+   * - R-2
+     - VALID taken as a delayed phi2 falls after the feedback switch opens; OUT moves about 4 mV in
+       20 ns against a 28.6 mV signal.
+     - serious
+     - VALID rises with phi2 and falls at the CLK rise at logic level, before any enable moves.
+     - The measurement (measure/wilrot.py) refuses a run unless, at every sampling instant, exactly
+       one OUT switch is on with its unit's input switches off, and (C-5) VALID falls after CLK's
+       10% crossing and within 20 ns of its 50% crossing. tests/test_measure.py plants each case.
+     - Every accepted sample of the whole-circuit runs had its feedback switch on (CI).
+   * - R-3
+     - OUT-VG coupling outside the units is a feedback capacitor that the rotation does not cancel:
+       -0.1% of gain a fF.
+     - serious
+     - OUT runs behind a VSS shield, away from the top-plate routing (layout/wilrot_core.py).
+     - The extracted OUT-VG capacitance outside the units, a figure of the core's configuration
+       signoff/wilrot_core.toml, at most 0.3 fF; the layout fault leaves the shield out.
+     - doc/layout.md gives the figure and its run.
+   * - R-4
+     - feedback_units read from OUT or PTR passes a gating or shifter fault that never rotates.
+     - serious
+     - feedback_units counted from the SO, SP and SN gates after the shifters; each unit's signal
+       reading is paired with its own zero reading by that index.
+     - Row rotation (8 units, every corner); tests/test_measure.py freezes one unit's OUT gate and
+       the count fails; the planted fault of a frozen shifter: |open| unless doc/layout.md names it.
+     - 8 units at every corner (CI).
+   * - R-5
+     - TRIM without a reset each bit: the MSB decision rails OUT and later bits repeat a stale
+       decision; a comparator clocked at CLK rise reads the previous decision.
+     - serious
+     - Two cycles a bit (RST on, then RST off with TRM on), CMPCLK in CLK low of the bit's second
+       cycle.
+     - trim_search bench with +6 mV and -6 mV in series with the OTA input at every corner (row
+       trim_residual); offset after trim over 40 mismatch samples (row offset).
+     - Codes 24 / 5 (tt), 25 / 5 (ss_cold), 22 / 4 (ff_hot) on the first cut; rows in the README
+       (CI).
+   * - R-6
+     - Leakage of the off RST switch that follows OUT - VG = 7 Vx is a gain and linearity error.
+     - serious
+     - RST's gate at VSS (Vgs = -0.5 V), L = 0.5 um.
+     - reset_leak bench, row rst_leakage at most 0.7 pA.
+     - README (CI).
+   * - R-7
+     - An asynchronous reset during phi2 at CM 4.5 to 5.5 V sends units to VINP while N5 opens:
+       about 3 mA into OUT.
+     - serious
+     - Reset forces OFF, which opens every switch at once through the live-mode gate of the phases
+       block; TRIM is entered on a clock edge.
+     - benches/r7_reset.sp: reset asserted in mid-phi1 and mid-phi2 at CM = VDDH, peak OUT and
+       input current.
+     - See "Review runs" below.
+   * - R-8
+     - VDDH up first with VDD = 0: a shifter may come up on and join VINP to OUT.
+     - serious
+     - A VDDH-domain VDD-presence detector holds every switch open.
+     - core_startup bench: both supply orders, ramps of 1 us and 1 ms.
+     - Switch gates peak at 0.26 V tt, 0.33 V ss_cold, 0.15 V ff_hot while VDD < 1.0 V; OFF
+       releases at VDD 1.18 to 1.34 V (core_startup, schematic, first cut).
+   * - R-9
+     - An over-range input or a fast CM step in phi2 moves VG by up to 4 V, onto the input gate.
+     - serious
+     - A clamp between VG and a low-impedance return (cells/wilrot_reset.spice).
+     - reset_leak bench, row vg_clamp (at most 0.6 V at 1 mA); benches/r9_overload.sp: Vx = +-VDDH
+       and a 0 to 4.5 V CM step.
+     - README (CI) and "Review runs" below.
+   * - R-10
+     - Shifters slow at VDD 1.62 V with VDDH 5.5 V eat the break-before-make gap.
+     - serious
+     - Shifters sized at that crossing.
+     - core_switch and the whole gain bench at the crossing ss, -40 C, VDD 1.62 V, VDDH 5.5 V.
+     - See "Crossings" below.
+   * - R-11
+     - CI cost of about 3,400 whole-circuit cycles, and a tolerance for 0.002% accuracy.
+     - serious
+     - Two cycles a trim bit, short benches for faults, KLU, the numerical settings of
+       signoff/wilrot.toml; the budget table doc/ci_budget.md.
+     - The gain bench rerun at ten times tighter tolerance; CI's CPU total.
+     - Tighter rerun (reltol 1e-5, chgtol 1e-18, first-cut deck, tt): gain 7.002264 against
+       7.002303, 0.0006%, under a tenth of the gain and sigma rows (first cut). CI time: see
+       doc/ci_budget.md.
+   * - R-12
+     - A trim step that tracks kT/q shrinks to 0.39 mV at -40 C and the span fails.
+     - serious
+     - Trim unit current = a copy of IB plus VGS/RT.
+     - trim bench, rows trim_range and trim_step.
+     - README (CI).
+   * - R-13
+     - Phase margin sized against the amplify load alone; RST at 1 kohm costs about 13 degrees.
+     - serious
+     - gm2 1.3 mS, RST at most 300 ohm, the three loads named.
+     - loop bench in reset, amplify and trim hold, locked row stability at least 60 degrees; since
+       C-4 with the real cells as loads.
+     - README (CI).
+   * - R-14
+     - The noise estimate left out the noise frozen on VG at RST opening.
+     - serious
+     - .noise in both phases, weights 1 and 8/7, plus kT/C, over sqrt(4000).
+     - noise bench, stretch row noise.
+     - README (CI); the estimate adds the OTA's low-frequency noise of both phases as if
+       independent, so it reads high.
+   * - R-15
+     - offset_before_mv had nothing to measure.
+     - minor
+     - A leading RUN cycle at code 16 by TRIM_LOAD in the gain deck (since C-6 one cycle).
+     - Stretch row offset_before_trim over 40 samples.
+     - README (CI).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result (run)
+   * - 1
+     - VALID placed by starved delays cannot mark settled output at every corner, and no bench
+       sampled on it.
+     - serious
+     - VALID rises with phi2 and falls at the CLK rise at logic level; the SN and SO enables fall at
+       least 20 ns later (D1).
+     - phases bench: VALID fall to the first enable fall; every whole-circuit bench samples OUT at
+       VALID's fall.
+     - phases bench at three corners (README, CI).
+   * - 2
+     - The offset row passes with a trim that does nothing: no corner without mismatch meets a real
+       offset.
+     - serious
+     - Rows trim_residual (trim_search with +-6 mV planted) and trim_residual_gain (the gain bench's
+       OUT offset after trim), each at most 1.5 mV.
+     - trim_search and gain at every corner.
+     - The rows found a fault of the first cut: the trim converged to wrong codes at ss_cold and
+       ff_hot (notes/failures.md); leakage into VG at ff_hot is C-3.
+   * - 3
+     - The cm bench lacked the zero readings that its gain needs.
+     - moderate
+     - At each common mode: recovery cycles, 8 cycles at Vx = 0 and 8 at 4.088 mV, paired by the
+       unit read from the gates.
+     - cm bench (benches/cm_sweep.py) at every corner.
+     - README (CI).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result (run)
+   * - C-1
+     - VG floats with the OTA open loop in every break: RST closed only at C2, after SO and SN
+       opened at C1; OUT slewed to 1.24 V and RST dumped it onto VG (+0.63 V at ff_hot); the clamp
+       pushed about 0.9 pC a cycle into VREF, a slow offset drift that the paired gain turned into
+       the cm row's miss.
+     - serious
+     - See "C-1" below.
+     - The gain bench prints break_vg_mv and break_out_mv (largest VG - VREF and OUT - VREF in the
+       1.5 us after every CLK rise of the zero and signal rotations) and vref_charge_pc (the
+       largest charge into the VREF pin in one cycle); the rig gives VREF as 0.5 V behind 1 kohm
+       with 100 nF.
+     - See "C-1" below.
+   * - C-2
+     - Every Vx step landed on a sampling instant: the last Vx = 0 sample read 66 to 71 uV off
+       and every gain about 0.03% high.
+     - serious
+     - Every input step of gain.sp, cm.sp and linearity.sp now sits in mid-phi1 (2.5 us after a
+       CLK rise), and each deck says so.
+     - The decks (benches/gain.sp 253.5 us, cm.sp 43.5 and 143.5 us, linearity.sp 123.5 to
+       523.5 us); the measurement refuses a sample whose gates crossed VDDH/2 in the microsecond
+       before it.
+     - Done in the decks; figures in the README (CI).
+   * - C-3
+     - Offset that the open-loop trim cannot see: coupling onto VG from gate lines that switch
+       while VG floats, and junction leakage into VG (about 1.5 nA at ff_hot, 5.9 mV at OUT).
+     - serious
+     - See "C-3" below.
+     - Budget lines: leakage into VG at ff_hot at most 50 pA; extracted gate-line coupling onto VG
+       at most 0.1 fF (doc/layout.md); rows trim_residual and trim_residual_gain.
+     - See "C-3" below.
+   * - C-4
+     - Stand-ins where the specification wants real loads: the loop bench's resistors and
+       capacitors, the phases bench's 15 fF, kit standard cells with zero junction areas.
+     - moderate
+     - See "C-4" below.
+     - loop and phases benches at three corners.
+     - See "C-4" below.
+   * - C-5
+     - Two mismatch samples refused: a false Newton solution of a latch loop at a clock breakpoint
+       (sample 3 of 40 at ss_cold, the CLK rise that ends cycle 30); a false state could also pass
+       unseen.
+     - serious
+     - See "C-5" below.
+     - The measurement refuses a sampling instant that comes before its cause (VALID falling
+       before CLK's 10% crossing or more than 20 ns after its 50% crossing) and gates that crossed
+       VDDH/2 in the microsecond before it (tests/test_measure.py); all 40 samples in CI.
+     - See "C-5" below.
+   * - C-6
+     - 14 of the 40 cycles of each gain run served only offset_before_trim.
+     - minor
+     - The gain deck reads the offset before trim from one RUN cycle at code 16 (cycle 3), then
+       resets and trims: 33 cycles in all.
+     - gain bench, stretch row offset_before_trim over 40 samples.
+     - README (CI); cost in doc/ci_budget.md.

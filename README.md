@@ -12,8 +12,12 @@ a 5-bit successive-approximation search on a current DAC in the OTA's first stag
 rotation. Core supply 1.62 to 1.98 V, input-switch supply 4.5 to 5.5 V, -40 to 125 C, 100 kHz clock,
 0.5 V reference from outside.
 
-This is a first cut: every block is transistors at schematic level, sized from gm/ID tables; nothing is
-drawn yet. The list of what is not met or not built is signoff/pending, which CI prints.
+Every block is transistors, sized from gm/ID tables; the core (the capacitor array with its
+switches and level shifters) is drawn by layout/wilrot_core.py and simulated extracted in every
+whole-circuit run. What is not met or not built yet is signoff/pending, which CI prints.
+
+Every figure here assumes VREF from a 0.5 V source behind 1 kohm with 100 nF to ground (a 100 us
+time constant), the inputs behind 1 kohm each and 2 pF on OUT: the rig of doc/benches.md.
 
 ## Block diagram
 
@@ -40,7 +44,8 @@ drawn yet. The list of what is not met or not built is signoff/pending, which CI
 | rtl/wilrot_ctrl.sv | controller, run in ngspice through d_cosim (Icarus) |
 | benches/ | ngspice decks: gain, linearity, cm, trim, trim_search, loop, startup, noise, and block benches |
 | measure/ | figures from the sampled OUT values and gate states, with tests in tests/ |
-| docs/interfaces.md, docs/review.md, doc/sizes.md | block contract, review table, generated size table |
+| layout/ | the core's layout script (gdstk), its devices from the kit's generators (Magic), the PNG |
+| doc/ | interfaces.md (ports, timing), blocks.md, benches.md, layout.md, design_review.rst (the review table), ci_budget.md, sizes.md (generated) |
 
 ## Results
 

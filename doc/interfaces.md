@@ -1,8 +1,24 @@
-# Wilrot block interfaces and timing contract
+# Wilrot interfaces and timing
 
-This page fixes what each block owes its neighbours, so that the blocks under cells/ fit the top level
-cells/wilrot.spice. It follows the plan of the architecture (blocks, ports, phases, budgets) and the
-fixes of the design review (R-1 to R-15) and of the second review (cases 1 to 3, docs/review.md).
+This page gives the ports of Wilrot and of each block under cells/, in the order of their
+subcircuits, the levels they carry and the timing that each block owes its neighbours. The fixes of
+the review table (doc/design_review.rst) that set a port or an edge are named by their numbers.
+
+## Ports of Wilrot (cells/wilrot.spice)
+| port | direction | what |
+|---|---|---|
+| VDD, VDDH, VSS | supply | core 1.62 to 1.98 V; input switches 4.5 to 5.5 V; ground |
+| VINP, VINN | in | differential input, common mode 0 V to VDDH |
+| VREF | in | 0.5 V reference from outside; every figure of this project assumes it behind 1 kohm with 100 nF to ground (a 100 us time constant) |
+| OUT | out | VREF + 7 Vx in phi2; drives the next stage (2 pF in the benches) |
+| VALID | out | high in phi2 of RUN; its fall, at the CLK rise, is the sampling instant |
+| CLK | in | 100 kHz clock, high = phi1 |
+| RST_N | in | reset, low = reset: asserts at once (every switch opens), releases at a CLK rise |
+| TRIM_LOAD, TRIM_IN0..4 | in | production trim: with TRIM_LOAD high at release the code TRIM_IN is loaded and no search runs |
+| TRIM_OUT0..4, DONE | out | the trim code (read-back); DONE high once the trim has ended |
+
+The top level wraps wilrot_amp, which brings the OTA's non-inverting input out on a port of its own
+(VREFA) so that a bench can put a known offset in series with it (trim_search).
 
 ## Supplies and levels
 - VDD 1.62 / 1.8 / 1.98 V (core, logic), VDDH 4.5 / 5.0 / 5.5 V (input switches), VSS 0 V.

@@ -104,3 +104,8 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
 - **cm row at ff_hot (open).** Symptom: gain rising with the common mode at ff_hot, 6.9995 at 0.5 V
   to 7.0072 at 4.5 V (0.111%, limit 0.05%); 0.028% at tt and 0.032% at ss_cold. Cause not analysed
   yet. Listed in signoff/pending.
+- **Progress count broke every whole-circuit deck.** Symptom: with a second d_cosim instance in the
+  rig (a bench-only counter printing the cycle), ngspice stopped with "This VVP simulation has
+  already run and can not be reused". Cause: the Icarus shim starts one VVP image a run. Fix: one
+  image, build/rtl/wilrot_ctrl_sim.vvp, the controller inside a wrapper (benches/progress.v) that
+  prints "progress: cycle N" every five cycles; the controller itself is unchanged.
