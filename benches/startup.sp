@@ -1,14 +1,4 @@
-Wilrot startup bench: bias and OTA (unity gain at VREF) from a VDD ramp starting at 0 V
-* VDD ramps 0 -> vdd (through 1 ohm) starting at t = 1 us; VREF 0.5 V through 1 kohm with 100 nF
-* is present from the start. OUT carries the 2 pF next stage and the comparator input (20 fF).
-* The OTA's IB current (through VIB) and OUT are watched; a quantity has settled when it stays
-* within 2% of its final value (the value at the end of the run) from then on.
-* Run 1: 1 us ramp, 60 us transient. settle_us = time after the ramp starts at which the IB
-*        current and OUT have both settled (locked row: <= 20 us). Also settle_ib_us, settle_out_us.
-* Run 2: 1 ms ramp, 1.06 ms transient. settle_slow_us = time after the ramp starts (>= 1000 us by
-*        construction when the currents follow VDD; shorter when they have settled within 2%
-*        before the ramp ends, since the bias current barely depends on VDD).
-* The core's supply-order start-up is the core_startup bench.
+* Wilrot start-up bench
 .param vdd=1.8 vddh=5.0 tramp=1u
 vdd vddin 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
 rvdd vddin vdd 1

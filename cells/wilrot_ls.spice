@@ -1,13 +1,4 @@
-* wilrot_ls: cross-coupled 1.8-to-5 V level shifter for one switch enable of the core.
-* Ports: VDD VDDH VSS  core supply (for the input inverter), switch supply, ground
-*        IN            VDD-domain logic enable (high = switch on)
-*        OFF           VDDH-domain hold (high = off): forces OUT low and OUTB high whatever IN is,
-*                      also with VDD = 0 (R-8); it comes from the core's VDD-presence detector
-*        OUT OUTB      VDDH-level outputs: OUT follows IN, OUTB its complement
-* The 5 V pull-downs see only VDD of gate drive (1.62 V at ss, -40 C, where a g5v0d10v5 nfet has
-* about 0.6 V of overdrive), while the cross-coupled pfets see all of VDDH (5.5 V at the crossing,
-* R-10): the pfets are long and narrow so that each pull-down wins by a wide margin and the shifter
-* flips within a few tens of ns at every corner. No static current once flipped.
+* Wilrot level shifter
 .subckt wilrot_ls VDD VDDH VSS IN OFF OUT OUTB
 * VDD-domain input inverter: INB drives the OUT-side pull-down
 XMIP INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

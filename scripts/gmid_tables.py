@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """gm/ID tables of the SKY130 devices."""
 import argparse
 import os

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Device sizes from the gm/ID tables."""
 import argparse
 import csv

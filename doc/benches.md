@@ -90,6 +90,17 @@ Bias and OTA in unity gain (INP = 0.5 V through 1 kohm, OUT tied to INN), loaded
 vos(k) = V(OUT) - V(INP). Figures: span_mv (twice: vos(0) - zero and zero - vos(31), with
 zero = (vos(15) + vos(16))/2), step_mv (31 times: vos(k) - vos(k+1)), vos0_mv, vos31_mv, zero_mv.
 
+### startup (benches/startup.sp)
+
+Bias and OTA in unity gain at VREF (0.5 V through 1 kohm with 100 nF, present from the start) while
+VDD ramps from 0 V through 1 ohm from t = 1 us; OUT carries the 2 pF next stage and 20 fF for the
+comparator; the code is 16. A quantity has settled when it stays within 2% of its value at the end
+of the run from then on. Run 1: a 1 us ramp over 60 us; settle_us is the time from the ramp's start
+at which the OTA's bias current and OUT have both settled (locked row: at most 20 us), with
+settle_ib_us and settle_out_us. Run 2: a 1 ms ramp over 1.06 ms; settle_slow_us (at least 1000 us
+when the currents follow VDD, shorter when they settle before the ramp ends). The core's start-up in
+both supply orders is the core_startup bench.
+
 ### noise (benches/noise.sp)
 
 An estimate of the input-referred noise over a 40 ms measurement: ngspice has no periodic noise

@@ -45,3 +45,22 @@ on OA; with both outputs at VSS in precharge the latch holds Q. Through one inve
 load, which depends on the held Q, showed as an offset of about +-0.1 mV that depended on the previous
 decision; with two, the loads are the same in every precharge. No static current: in precharge the
 tail is off, and after a decision every path to VSS is cut.
+
+## wilrot_ls: level shifter
+
+A cross-coupled 1.8 V to 5 V level shifter for one switch enable of the core. IN is a VDD-domain
+enable (high = switch on); OUT follows it at VDDH levels and OUTB is its complement. OFF, from the
+core's VDD-presence detector in the VDDH domain, forces OUT low and OUTB high whatever IN is, also
+with VDD at 0 V (R-8). The 5 V pull-downs see only VDD of gate drive (1.62 V at ss, -40 C, where a
+g5v0d10v5 nfet has about 0.6 V of overdrive), while the cross-coupled pfets see all of VDDH (5.5 V
+at the crossing of R-10): the pfets are long and narrow so that each pull-down wins by a wide margin
+and the shifter flips within a few tens of ns at every corner. It draws no static current once flipped.
+
+## wilrot_tg: 5 V transmission gate
+
+One input switch of a unit, between the input (A) and the unit's bottom plate (B), with gate drive
+EN and ENB at VDDH levels, its pfet's n-well on VDDH. It passes 0 V to VDDH into one 1 pF unit. The
+time constant Ron x 1 pF is a few ns, beside the source's 1 kohm x 7 pF = 7 ns; the worst Ron, near
+mid-supply at ss_cold (VDDH 4.5 V), is kept near 1 kohm. A unit is sampled on its bottom plate (RST
+opens first), so the gate's own injection is not stored; the nfet and pfet are still sized to
+near-equal gate area times overdrive, so that what is injected changes little with the input.

@@ -1,0 +1,45 @@
+# CI budget
+
+This page says where CI's time goes, so that you can see what a new bench or row will cost before
+you add it. Every figure names its run; all are schematic or extracted transistor runs of ngspice 45,
+one thread a run, on the 8-core machine of this project.
+
+## How you measure it
+
+Every whole-circuit deck ends its transient with `rusage all` (benches/probe.inc), so each run.log
+carries ngspice's CPU seconds, time points and iterations, and the controller's image prints
+"progress: cycle N" every five cycles. Two scripts read them:
+
+    python3 scripts/ci_budget.py build/signoff/wilrot      # a table by bench, from a signoff run
+    python3 scripts/cycle_points.py RUN/run.raw            # time points of one run by part of a cycle
+
+## Where a cycle's time goes
+
+Run gain tt (`signoff sim signoff/wilrot.toml gain --corner tt --samples 0`, schematic core with the
+first cut's phases block, 33 cycles, the machine lightly loaded): 522 CPU s, 31,272 time points,
+139,397 iterations, so 15.8 CPU s and about 950 points a cycle, 4.5 iterations a point and about
+3.7 ms of CPU an iteration. scripts/cycle_points.py on the same run (accepted points only):
+
+| cycles | mode | in 1.2 us after the CLK rise | in 1.2 us after the CLK fall | rest |
+|---|---|---|---|---|
+| 0 to 2, 5, 6 | OFF (before and after reset) | 220 to 270 | 200 to 220 | 13 to 28 |
+| 7 to 16 | TRIM | 270 to 430 | 220 to 270 | 12 to 18 |
+| 17 to 32 | RUN | 410 to 480 | 330 to 336 | 12 to 30 |
+
+Even an OFF cycle, in which no switch moves, costs about 450 points: the delay chain of the phases
+block (starved inverters ramping MIM capacitors, each followed by a slow follower) forces small steps
+at both clock edges. In RUN the break adds about 200 points after the rise (OUT slewing open loop,
+review case C-1) and the input switches about 120 after the fall.
+
+## Cycles a landing
+
+| bench | runs | cycles a run | cycles |
+|---|---|---|---|
+| gain (tt, ss_cold, ff_hot and 40 mismatch samples at ss_cold) | 43 | 33 | 1,419 |
+| cm (10 common modes at each of 3 corners) | 30 | 22 | 660 |
+| linearity | 3 | 60 | 180 |
+| trim_search (+6 and -6 mV at 3 corners) | 6 | 22 | 132 |
+| all whole-circuit runs | 82 | | 2,391 |
+
+At 15.8 CPU s a cycle that is about 630 CPU minutes, about 80 minutes on 8 cores: the cycles are
+fixed by what the rows read, so the cost a cycle is what must fall.
