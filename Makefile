@@ -68,7 +68,7 @@ mc: deps rtl
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -o pipefail; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS) || exit 1; done
@@ -77,6 +77,29 @@ test: pytest rtl sizes signoff pending
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet)"; cat signoff/pending
+
+# ---- the core's layout: build/layout/wilrot_core.gds, checked and extracted by signoff ----
+PDK_ROOT ?= /opt/pdk
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout drc lvs pex
+
+# one kit-generated device a cell
+build/layout/devices.gds: layout/devices.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(@D)/devices.log 2>&1 \
+	  || { tail -20 $(@D)/devices.log; exit 1; }
+
+layout: deps build/layout/devices.gds
+	$(PYTHON) layout/wilrot_core.py
+
+drc: layout
+	$(SIGNOFF) run signoff/wilrot_core.toml --only drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/wilrot_core.toml --only lvs
+
+pex: layout
+	$(SIGNOFF) extract signoff/wilrot_core.toml wilrot_core
 
 clean:
 	rm -rf build

@@ -1,20 +1,4 @@
-* wilrot_core: the switched capacitor array of Wilrot (the drawn core).
-* Eight 1 pF units j = 0..7 (sky130_fd_pr__cap_mim_m3_1, top plate on VG, bottom plate BOTj). Per
-* unit: a 5 V transmission gate VINP-BOTj (enable SPj), one VINN-BOTj (SNj), an nfet_g5v0d10v5
-* switch BOTj-OUT (SOj), and three level shifters (one per enable), each its own instance.
-* A VDDH-domain VDD-presence detector drives OFF of all 24 shifters: every switch is held open
-* from the first tenths of a volt of VDDH while VDD is absent or below about 1.15 V (R-8).
-* Ports: VDD VDDH VSS   core supply, switch supply, ground
-*        VINP VINN      differential input, common mode 0 V to VDDH
-*        OUT            OTA output (near 0.5 V), feedback unit's bottom plate closes on it
-*        VG             virtual ground: all top plates
-*        SP0..SP7 SN0..SN7 SO0..SO7   1.8 V enables from the phases block, high = switch closed
-* Unit size: the kit's MIM model gives C = 2 fF/um2 x (w + dw)(l + dw) with dw = 0.15 um at
-* nominal, so w = l = 22.21 um gives 1.000 pF (cap high/low corners move all units alike).
-* OUT-VG coupling outside the units (R-3): OUT runs on met2 beside the SO switches, behind a VSS
-* shield, away from the met4/met5 top-plate routing: estimated below 0.1 fF, well inside the
-* 0.3 fF budget. No capacitor is placed for it here; extraction will report it.
-* Static current: the detector's pull-up (about 4 uA at tt); the shifters draw none once flipped.
+* Wilrot switched-capacitor core
 .subckt wilrot_core VDD VDDH VSS VINP VINN OUT VG SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
 + SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7
@@ -41,20 +25,11 @@ XMDI1P DB DA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5 ad=0.22 as=0.22
 XMDI1N DB DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 XMDI2P OFF DB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMDI2N OFF DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* estimated wire load: OFF runs along all 24 shifters (~600 um of met1 at 0.1 fF/um)
-CWOFF OFF VSS 60f
-
-* ---- estimated wire loads of the signal nets --------------------------------------
-* VG: eight top plates joined on met4/met5 with equal routing, plus the run to the OTA input
-* and the reset cell (C_VG in the gain budget, beta = C/(8C + C_VG) ~ 1/8.3)
-C_VG VG VSS 0.3p
-* OUT: bus along the eight SO switches (~250 um of met2 at 0.08 fF/um over the VSS shield)
-CWOUT OUT VSS 20f
 
 * ---- unit 0 ----
-XC0 VG BOT0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* estimated wire load: bottom plate (met3) to substrate and its run to the three switches
-CWB0 BOT0 VSS 15f
+* two half units, point-symmetric about the array's centre
+XC0A VG BOT0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC0B VG BOT0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XLSP0 VDD VDDH VSS SP0 OFF GP0 GPB0 wilrot_ls
 XLSN0 VDD VDDH VSS SN0 OFF GN0 GNB0 wilrot_ls
 XLSO0 VDD VDDH VSS SO0 OFF GO0 GOB0 wilrot_ls
@@ -64,9 +39,9 @@ XTN0 VINN BOT0 GN0 GNB0 VDDH VSS wilrot_tg
 XMO0 OUT GO0 BOT0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- unit 1 ----
-XC1 VG BOT1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* estimated wire load: bottom plate (met3) to substrate and its run to the three switches
-CWB1 BOT1 VSS 15f
+* two half units, point-symmetric about the array's centre
+XC1A VG BOT1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC1B VG BOT1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XLSP1 VDD VDDH VSS SP1 OFF GP1 GPB1 wilrot_ls
 XLSN1 VDD VDDH VSS SN1 OFF GN1 GNB1 wilrot_ls
 XLSO1 VDD VDDH VSS SO1 OFF GO1 GOB1 wilrot_ls
@@ -76,9 +51,9 @@ XTN1 VINN BOT1 GN1 GNB1 VDDH VSS wilrot_tg
 XMO1 OUT GO1 BOT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- unit 2 ----
-XC2 VG BOT2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* estimated wire load: bottom plate (met3) to substrate and its run to the three switches
-CWB2 BOT2 VSS 15f
+* two half units, point-symmetric about the array's centre
+XC2A VG BOT2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC2B VG BOT2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XLSP2 VDD VDDH VSS SP2 OFF GP2 GPB2 wilrot_ls
 XLSN2 VDD VDDH VSS SN2 OFF GN2 GNB2 wilrot_ls
 XLSO2 VDD VDDH VSS SO2 OFF GO2 GOB2 wilrot_ls
@@ -88,9 +63,9 @@ XTN2 VINN BOT2 GN2 GNB2 VDDH VSS wilrot_tg
 XMO2 OUT GO2 BOT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- unit 3 ----
-XC3 VG BOT3 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* estimated wire load: bottom plate (met3) to substrate and its run to the three switches
-CWB3 BOT3 VSS 15f
+* two half units, point-symmetric about the array's centre
+XC3A VG BOT3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC3B VG BOT3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XLSP3 VDD VDDH VSS SP3 OFF GP3 GPB3 wilrot_ls
 XLSN3 VDD VDDH VSS SN3 OFF GN3 GNB3 wilrot_ls
 XLSO3 VDD VDDH VSS SO3 OFF GO3 GOB3 wilrot_ls
@@ -100,9 +75,9 @@ XTN3 VINN BOT3 GN3 GNB3 VDDH VSS wilrot_tg
 XMO3 OUT GO3 BOT3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- unit 4 ----
-XC4 VG BOT4 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* estimated wire load: bottom plate (met3) to substrate and its run to the three switches
-CWB4 BOT4 VSS 15f
+* two half units, point-symmetric about the array's centre
+XC4A VG BOT4 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC4B VG BOT4 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XLSP4 VDD VDDH VSS SP4 OFF GP4 GPB4 wilrot_ls
 XLSN4 VDD VDDH VSS SN4 OFF GN4 GNB4 wilrot_ls
 XLSO4 VDD VDDH VSS SO4 OFF GO4 GOB4 wilrot_ls
@@ -112,9 +87,9 @@ XTN4 VINN BOT4 GN4 GNB4 VDDH VSS wilrot_tg
 XMO4 OUT GO4 BOT4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- unit 5 ----
-XC5 VG BOT5 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* estimated wire load: bottom plate (met3) to substrate and its run to the three switches
-CWB5 BOT5 VSS 15f
+* two half units, point-symmetric about the array's centre
+XC5A VG BOT5 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC5B VG BOT5 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XLSP5 VDD VDDH VSS SP5 OFF GP5 GPB5 wilrot_ls
 XLSN5 VDD VDDH VSS SN5 OFF GN5 GNB5 wilrot_ls
 XLSO5 VDD VDDH VSS SO5 OFF GO5 GOB5 wilrot_ls
@@ -124,9 +99,9 @@ XTN5 VINN BOT5 GN5 GNB5 VDDH VSS wilrot_tg
 XMO5 OUT GO5 BOT5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- unit 6 ----
-XC6 VG BOT6 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* estimated wire load: bottom plate (met3) to substrate and its run to the three switches
-CWB6 BOT6 VSS 15f
+* two half units, point-symmetric about the array's centre
+XC6A VG BOT6 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC6B VG BOT6 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XLSP6 VDD VDDH VSS SP6 OFF GP6 GPB6 wilrot_ls
 XLSN6 VDD VDDH VSS SN6 OFF GN6 GNB6 wilrot_ls
 XLSO6 VDD VDDH VSS SO6 OFF GO6 GOB6 wilrot_ls
@@ -136,9 +111,9 @@ XTN6 VINN BOT6 GN6 GNB6 VDDH VSS wilrot_tg
 XMO6 OUT GO6 BOT6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- unit 7 ----
-XC7 VG BOT7 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* estimated wire load: bottom plate (met3) to substrate and its run to the three switches
-CWB7 BOT7 VSS 15f
+* two half units, point-symmetric about the array's centre
+XC7A VG BOT7 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC7B VG BOT7 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XLSP7 VDD VDDH VSS SP7 OFF GP7 GPB7 wilrot_ls
 XLSN7 VDD VDDH VSS SN7 OFF GN7 GNB7 wilrot_ls
 XLSO7 VDD VDDH VSS SO7 OFF GO7 GOB7 wilrot_ls
