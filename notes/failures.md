@@ -109,3 +109,24 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   already run and can not be reused". Cause: the Icarus shim starts one VVP image a run. Fix: one
   image, build/rtl/wilrot_ctrl_sim.vvp, the controller inside a wrapper (benches/progress.v) that
   prints "progress: cycle N" every five cycles; the controller itself is unchanged.
+
+## Core layout
+- **Top-cell rails off the detector's.** Symptom: m2.2 errors (KLayout 6, Magic 31) beside the
+  detector, and LVS "reaches its net only through the well or substrate". Cause: the rail stubs to
+  the left buses were drawn at slice-local y, 0.5 um below the detector's rails, so the detector's
+  VSS reached the bus only through the substrate. Fix: the rails take the detector's offset.
+- **via2 under the MIM (capm.8).** Symptom: 136 errors. Cause: the via2 of each bottom-plate line
+  sat under its piece. Fix: the via2 on a met3 tab in the gap; that then failed capm.11 (1.34 um to
+  unrelated met3) in a 1.6 um gap, so the gap became 2.0 um.
+- **Core gain 0.7% low from an integration after the run.** Symptom: core_gain 6.9496 extracted,
+  6.957 even on the schematic. Cause: integrating the saved VG current afterwards misses part of the
+  1 ns switch spikes, differently for the input and OUT paths. Fix: the bench integrates the current
+  inside the circuit (a current-controlled source into 1 pF); the schematic then gives 6.99995.
+- **Unequal VG routing.** Symptom: gain spread 0.11% between feedback roles. Cause: each piece had 2,
+  3 or 4 mesh bridges over bottom-plate edges, so VG-to-bottom-plate wiring was 43.4 to 44.4 fF.
+  Fix: a stub on each of the four sides of every piece: 44.2 to 44.5 fF, spread 0.03%.
+- **A fault on the schematic alone is never seen.** Symptom: a frozen shifter patched into
+  cells/wilrot_core.spice was not caught. Cause: the rows simulate the extraction of the unchanged
+  layout. Fix: the fault patches the layout script; signoff re-extracts the copy.
+- **Bench slips.** A control vector named `a` shadowed node `a`, and `gmin` is an ngspice option
+  name, so it never printed.
