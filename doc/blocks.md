@@ -64,3 +64,24 @@ time constant Ron x 1 pF is a few ns, beside the source's 1 kohm x 7 pF = 7 ns; 
 mid-supply at ss_cold (VDDH 4.5 V), is kept near 1 kohm. A unit is sampled on its bottom plate (RST
 opens first), so the gate's own injection is not stored; the nfet and pfet are still sized to
 near-equal gate area times overdrive, so that what is injected changes little with the input.
+
+## wilrot_phases: phase generator
+
+The phases block turns CLK and the controller's PTR, MODE and TPH into the 24 unit enables, RST,
+TRM, CMPCLK and VALID (timing in doc/interfaces.md, "Modes"). It is built of the project's own
+static CMOS gates and latches (364 transistors, no kit cells), each with the junction areas of a
+drawn minimum diffusion.
+
+- Delays: CLK passes D1 (about 55 ns at tt) and then D2 (about 170 ns). Each delay is two
+  nfet-starved inverters charging MIM capacitors; two series nfets of L = 15 um with their gates on
+  VDD sink about 1.8 uA, within 20% at every corner, and a rising and a falling edge each pass one
+  starved nfet stage, so no pfet current (2.7x spread over the corners) sets a delay. A follower of
+  L = 1 um squares each slow ramp with a crowbar current of a few uA.
+- Latches: PTR, MODE and TPH pass static latches whose window opens only when every unit enable is
+  held low and D2's first ramp has fallen to about 1.1 V, and closes at C2. The slow ramp (280 fF
+  fed by 1.8 uA) moves by at most a few mV a ns, so no Newton iterate of a long time step can open
+  the window early (review case C-5: a glitch from D1's follower had opened it within one iterate).
+- Gating: the live mode (MODE0 or MODE1, not latched) gates every enable, so OFF opens every switch
+  at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
+  CLK rise.
+- Current: leakage only, about 0.3 uA at tt (7.8 uA of leakage at ff_hot), phases bench.

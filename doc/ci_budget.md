@@ -43,3 +43,18 @@ review case C-1) and the input switches about 120 after the fall.
 
 At 15.8 CPU s a cycle that is about 630 CPU minutes, about 80 minutes on 8 cores: the cycles are
 fixed by what the rows read, so the cost a cycle is what must fall.
+
+## What a looser tolerance would buy
+
+Runs gain tt with the extracted core and the committed cells of 2026-12-23 morning, only reltol
+changed (configuration copies under build/lead/x):
+
+| reltol | gain_avg | gap_min_ns | time points | CPU s |
+|---|---|---|---|---|
+| 1e-4 (signed off) | 6.9997 | 164.4 | 31,208 | 512 |
+| 3e-4 | 7.0066 | 0.91 | 18,457 | 573 |
+| 1e-3 | (no figure: cycle 31 had no VALID fall) | | 7,652 | 317 |
+
+At 3e-4 the gain moves by 0.1%, a fifth of the gain row's margin, a false latch state gives a
+0.9 ns gap, and the CPU does not fall (more iterations a point); at 1e-3 the run loses a sampling
+edge. reltol stays at 1e-4.

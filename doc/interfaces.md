@@ -62,23 +62,55 @@ too low, so the search keeps the bit under test.
     controller reads it at the next CLK rise, R-5).
 - 10 RUN: unit p = the one-hot PTR is the feedback unit.
   - phi1 (CLK high): RST on; SOp on; SPi on for i != p.
-  - At CLK fall: RST opens first; after a gap the SPi open; after another gap the SNi close (i != p).
-    SOp stays on.
+  - At CLK fall: RST opens at once; after D1 the SPi open; after D2 the SNi close (i != p) and VALID
+    rises. SOp stays on.
   - phi2 (CLK low): amplify. VALID is high during phi2: it rises when the SNi have closed (phi2 starts)
     and falls at CLK rise, at logic level, before any switch moves. The fall of VALID is the sampling
     instant (second review, case 1); the benches sample OUT there.
-  - At CLK rise: VALID falls; the SN and SO enables fall no sooner than 20 ns after VALID's fall (so a
-    next stage sampling on VALID's fall still sees a closed loop); when every SP, SN, SO enable is low the
-    phases block latches PTR, MODE and TPH (R-1) and, after a gap, RST and the new SP and SO close.
+  - At CLK rise: VALID falls at once; that is the sampling instant. After D1 every SN and SO enable
+    falls, no sooner than 20 ns after VALID (so a next stage sampling on VALID's fall still sees a
+    closed loop), and RST closes with them within 0.4 ns, so the OTA's loop never opens in the break
+    (review case C-1). The latch window opens once every unit enable is held low and D2's first ramp
+    has run about 60% of its way, and PTR, MODE and TPH are latched (R-1; waiting for the slow ramp
+    keeps a Newton iterate from opening the window, review case C-5). After D2 the window closes and
+    the new SP and SO close.
+  - What is left in the break is the kick of the new feedback unit's bottom plate stepping from VINN
+    to OUT at C2, which the closed loop takes back (break_out_mv about 150 mV at the three corners).
+- Leaving TRIM for RUN: the live MODE0 opens every SP and TRM 1 ns after the CLK rise, and RST closes
+  0.3 ns after TRM has opened; nothing is joined to VREF when the plates move.
+- OFF opens every switch at once, whatever the clock does.
+
+| delay or gap | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| D1: VALID fall to the SN and SO enables' fall | 55.2 ns | 85.4 ns | 46.2 ns |
+| D2: the enables' fall to the new SP and SO closing | 176.9 ns | 251.4 ns | 158.0 ns |
+| RST closing after the enables' fall | 0.21 ns | 0.31 ns | 0.16 ns |
+| least bottom-plate gap after the shifters | 174 ns | 251 ns | 153 ns |
+
+Figures of the phases bench (benches/phases.sp, schematic, its outputs loaded by 24 real level
+shifters, a reset cell and a comparator), runs of 2026-12-23 before the closing CI.
+
 - Gaps: a bottom plate changes connection only while all three of its switches are off, with at least
   50 ns between one opening and the next closing, measured after the level shifters at every corner
   (R-1, R-10). The gaps come from current-starved delays in the phases block, so that they do not eat
-  into the 5 us half-cycles at the slow corner; a gap well under 1 us at ss_cold is the aim.
+  into the 5 us half-cycles at the slow corner.
 
 ## Controller (rtl/wilrot_ctrl.sv)
-Outputs PTR0..7, MODE0..1, TPH, T0..T4 (the code, also TRIM_OUT0..4), DONE; inputs CLK, RST_N,
-TRIM_LOAD, TRIM_IN0..4, Q. All change shortly after CLK rise; the phases block latches them only in the
-break, long after they settle.
+Outputs PTR0..7, MODE0..1, TPH, T0..T4 (the code, also TRIM_OUT0..4) and DONE; inputs CLK, RST_N,
+TRIM_LOAD, TRIM_IN0..4 and Q. Every output changes just after a CLK rise; the phases block latches
+PTR, MODE and TPH only in the break, long after they have settled (R-1).
+
+- RST_N low puts the controller in OFF at once (asynchronous), with the code at 16, PTR cleared and
+  DONE low. Its release passes a two-flop synchroniser: the mode leaves OFF at the third CLK rise
+  after RST_N rises.
+- With TRIM_LOAD high at that rise, the code is TRIM_IN4..0, DONE rises and RUN starts with unit 0 as
+  the feedback unit; no search runs.
+- With TRIM_LOAD low, TRIM runs a 5-bit successive-approximation search from code 16, MSB first, two
+  cycles a bit (TPH = 0 then 1). At the CLK rise that ends a bit's TPH = 1 cycle the bit is cleared
+  if Q is low (OUT below VREF after the open-loop integration: the code is too high), and the next
+  bit is set. After bit 0, DONE rises and RUN starts with unit 0: 10 cycles of TRIM, DONE 13 CLK rises
+  after the release (row trim_cycles, at most 48).
+- In RUN, PTR rotates one unit a cycle (unit j+1 after unit j, unit 0 after unit 7).
 
 ## Loads the benches use
 Inputs through 1 kohm; VREF through 1 kohm with 100 nF; CLK with 5 ns edges; supplies through 1 ohm;
