@@ -98,12 +98,14 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   runner starts four runs at a time.
 - **Two mismatch samples refused (open).** Symptom: in the CI run, samples 3 and 27 of 40 at
   ss_cold gave no figure: in one cycle of the zero rotation after trim the gates at VALID's fall
-  showed the next unit's OUT switch on (unit 7 for 6 in sample 3) and OUT was 188 mV off. Cause not
-  found yet; a false latch state in the phases block at the break is the first suspect. Listed in
-  signoff/pending under gain_sigma and offset.
+  showed the next unit's OUT switch on (unit 7 for 6 in sample 3) and OUT was 188 mV off. Cause: a
+  false Newton solution of a phases latch at a clock breakpoint (review case C-5; see "Phases block,
+  second cut" below). Fix: the latch window waits for a slow ramp; samples 3 and 27 are clean.
 - **cm row at ff_hot (open).** Symptom: gain rising with the common mode at ff_hot, 6.9995 at 0.5 V
-  to 7.0072 at 4.5 V (0.111%, limit 0.05%); 0.028% at tt and 0.032% at ss_cold. Cause not analysed
-  yet. Listed in signoff/pending.
+  to 7.0072 at 4.5 V (0.111%, limit 0.05%); 0.028% at tt and 0.032% at ss_cold. Cause (review case
+  C-1): VG floated with the OTA open loop in every break, and the clamp pushed about 0.9 pC a cycle
+  into VREF, an offset drift that the paired gain turned into gain error. Fix: the loop stays closed
+  through the break, and the clamp returns its charge to VDD and VSS.
 - **Progress count broke every whole-circuit deck.** Symptom: with a second d_cosim instance in the
   rig (a bench-only counter printing the cycle), ngspice stopped with "This VVP simulation has
   already run and can not be reused". Cause: the Icarus shim starts one VVP image a run. Fix: one
@@ -130,3 +132,22 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   layout. Fix: the fault patches the layout script; signoff re-extracts the copy.
 - **Bench slips.** A control vector named `a` shadowed node `a`, and `gmin` is an ngspice option
   name, so it never printed.
+
+## Phases block, second cut
+- **A latch flipping before its window (numerical).** Symptom: with the first lean block the phases
+  bench gave gap_min_ns 0.03 ns at ff_hot: about 45 ns after the CLK rise, PTR latches whose input
+  already held the new PTR flipped to it in one step, with the window closed at every accepted
+  point; the same with Sparse, with gear and with trtol 1, while a lone latch with ideal gates held.
+  Cause: a Newton iterate sent a glitch from D1's switching follower through C1 and the window's
+  gates, which opened the latch within that iterate; the latch then converged in its other stable
+  state. It matches sample 3 of the mismatch runs (SO7 in place of SO6) and the mode flip of
+  cycle 26. Fix: the window also waits for D2's first ramp, which no iterate can move by more than
+  about 6 mV a ns of step.
+- **TRIM to RUN gap of 64 ns at ss_cold.** Cause: the SP were released at the window. Fix: the live
+  MODE0 releases them at the CLK rise: 251 ns.
+- **Charge through TRM on leaving TRIM.** Symptom: -0.085 pC into the VREF pin in cycle 17. Cause:
+  the SP opening kicked VG while TRM was still on. Fix: TRM opens at the CLK rise and RST takes over
+  0.3 ns later.
+- **Loosened numerics move the gain.** Symptom: chgtol 1e-13 with xtrtol 7 moved the gain by
+  0.034% at ss_cold. Cause: chgtol loosens the step control of every small device's charge, the
+  switches' too. Not kept; nor xtrtol 7 alone (+0.014%), nor reltol 3e-4 (+0.1%, doc/ci_budget.md).
