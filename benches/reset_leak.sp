@@ -1,12 +1,4 @@
-Wilrot reset cell: RST off-leakage against OUT - VG, RST on-resistance, clamp leakage and clamp voltage
-* Five copies of wilrot_reset, each set up for one figure (R-6, R-9, R-13):
-*  x1: RST off (gate at VSS), VG = VREF = 0.5 V, OUT swept 0.5 to 0.675 V (OUT - VG = 7 Vx
-*      for Vx 0 to 25 mV): i_leak_pa = the largest change of the current into VG over the sweep
-*  x2: RST on (gate at vdd), VG = 0.5 V, OUT = 0.501 V: ron_rst_ohm
-*  x3: RST, TRM off, VG - VREF swept -0.6 to 0.6 V: clamp_leak_pa at +-0.2 V (and at +-20 mV)
-*  x4, x5: +1 mA and -1 mA forced into VG, VREF held: clamp_v = the larger |VG - VREF|
-* Logic inputs and signal nodes through 1 kohm; VDD through 1 ohm. VREF of x4, x5 is held through
-* 1 ohm: in the circuit its 100 nF holds it over an overload that lasts ns to us.
+* Wilrot reset cell bench
 .param vdd=1.8 vddh=5.0
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
@@ -14,17 +6,17 @@ VLO lo 0 0
 VHI hi 0 {vdd}
 VREF vrefs 0 0.5
 
-* x1: off-leakage against OUT
+* x1: RST off, VG = VREF, OUT 0.5 to 0.675 V (OUT - VG = 7 Vx, Vx 0 to 25 mV)
 VOUT1 out1s 0 0.5
 ROUT1 out1s out1 1k
-VVG1 vg1s 0 0.5
-RVG1 vg1s vg1 1k
+* VG held by an ideal source: through a resistor vntol (1 uV) would limit the reading to nA
+VVG1 vg1 0 0.5
 RVR1 vrefs vref1 1k
 RR1 lo rst1 1k
 RT1 lo trm1 1k
 x1 vdd 0 out1 vg1 vref1 rst1 trm1 wilrot_reset
 
-* x2: on-resistance at 0.5 V (1 mV across; the meter's 1 kohm is taken out below)
+* x2: RST on, 1 mV across at 0.5 V
 VOUT2 out2 0 0.501
 VVG2 vg2 0 0.5
 RVR2 vrefs vref2 1k
@@ -32,53 +24,88 @@ RR2 hi rst2 1k
 RT2 lo trm2 1k
 x2 vdd 0 out2 vg2 vref2 rst2 trm2 wilrot_reset
 
-* x3: clamp current against VG - VREF (OUT at VREF, RST and TRM off)
-VC vc 0 0
-EVG3 vg3 0 vc 0 1
+* x3: VG - VREF swept, OUT at VREF, RST and TRM off
 VR3 vref3 0 0.5
+VC vg3o vref3 0
+VM3 vg3o vg3x 0
 VOUT3 vrefs out3 0
 RR3 lo rst3 1k
 RT3 lo trm3 1k
 x3 vdd 0 out3 vg3x vref3 rst3 trm3 wilrot_reset
-* VG3 = 0.5 + vc through the ammeter VM3
-VOFS vg3 vg3o -0.5
-VM3 vg3o vg3x 0
 
-* x4, x5: +-1 mA into VG
-I4 0 vg4 1m
+* x4, x5: 0 to 1 mA into and out of VG, walked up in steps; VREF held through 1 ohm (100 nF outside
+* over an overload); 8 pF for the array's top plates; 1 Gohm defines VG at zero current; a supply
+* of their own (an ideal one), so that the load moves no other copy
+I4 0 vg4 0
+RH4 vg4 vref4 1g
+CA4 vg4 0 8p
+VDD45 vdd45 0 {vdd}
 VR4 vr4s 0 0.5
 RR4s vr4s vref4 1
 RR4 lo rst4 1k
 RT4 lo trm4 1k
 VOUT4 vrefs out4 0
-x4 vdd 0 out4 vg4 vref4 rst4 trm4 wilrot_reset
-I5 vg5 0 1m
+x4 vdd45 0 out4 vg4 vref4 rst4 trm4 wilrot_reset
+I5 vg5 0 0
+RH5 vg5 vref5 1g
+CA5 vg5 0 8p
 VR5 vr5s 0 0.5
 RR5s vr5s vref5 1
 RR5 lo rst5 1k
 RT5 lo trm5 1k
 VOUT5 vrefs out5 0
-x5 vdd 0 out5 vg5 vref5 rst5 trm5 wilrot_reset
+x5 vdd45 0 out5 vg5 vref5 rst5 trm5 wilrot_reset
+
+* x6: everything into VG at full-scale OUT, VG - VREF -1, 0, +1 mV (one trim step);
+* its own VDD meter for the clamp's quiescent current
+VD6 vdd vdd6 0
+VR6 vref6 0 0.5
+VOUT6 out6 0 0.675
+VD6C vg6 vref6 0
+VM6 vg6 vg6x 0
+x6 vdd6 0 out6 vg6x vref6 lo lo wilrot_reset
+
+* x7: OUT at VSS with RST off: RST's OUT side forward into the p-well at VREF
+VR7 vref7 0 0.5
+VOUT7 out7 0 0
+VVG7 vg7 0 0.5
+x7 vdd 0 out7 vg7 vref7 lo lo wilrot_reset
 
 .options abstol=1e-18
 .control
 set num_threads=1
 op
 let ron_rst_ohm = 1e-3/abs(i(VOUT2))
-let clamp_v = max(v(vg4)-v(vref4), v(vref5)-v(vg5))
-print ron_rst_ohm clamp_v
+let clamp_iq_ua = i(VD6)*1e6
+let out_fwd_na = abs(i(VOUT7))*1e9
+print ron_rst_ohm clamp_iq_ua out_fwd_na
 dc VOUT1 0.5 0.675 0.0025
 let ivg = i(VVG1)
 let dil = abs(ivg - ivg[0])
 let i_leak_pa = vecmax(dil)*1e12
 print i_leak_pa
-dc VC -0.6 0.6 0.02
-* vc index: -0.2 V is 20, -0.02 V is 29, +0.02 V is 31, +0.2 V is 40
+dc VD6C -1m 1m 1m
+let vg_leak_pa = vecmax(abs(i(VM6)))*1e12
+print vg_leak_pa
+dc VC -0.2 0.2 0.02
+* index: -0.2 V is 0, -0.02 V is 9, 0 is 10, +0.02 V is 11, +0.2 V is 20 (inside the window: no trip)
 let ic = i(VM3)
-* the clamp's part: the change from VG = VREF (index 30), which leaves out the constant
-* junction leakage of the RST and TRM drains on VG
-let clamp_leak_pa = max(abs(ic[20]-ic[30]), abs(ic[40]-ic[30]))*1e12
-let clamp_leak20_pa = max(abs(ic[29]-ic[30]), abs(ic[31]-ic[30]))*1e12
+let clamp_leak_pa = max(abs(ic[0]-ic[10]), abs(ic[20]-ic[10]))*1e12
+let clamp_leak20_pa = max(abs(ic[9]-ic[10]), abs(ic[11]-ic[10]))*1e12
 print clamp_leak_pa clamp_leak20_pa
+* walked up from zero, not one op: the comparator's gain can leave an op in another state
+dc I4 0 1m 20u
+let d4 = v(vg4) - v(vref4)
+let clamp_in_v = d4[length(d4)-1]
+set cin = "$&clamp_in_v"
+dc I5 0 1m 20u
+let d5 = v(vref5) - v(vg5)
+let clamp_out_v = d5[length(d5)-1]
+let clamp_v = clamp_out_v
+if $cin > clamp_out_v
+  let clamp_v = $cin
+end
+echo "clamp_in_v = $cin"
+print clamp_out_v clamp_v
 .endc
 .end

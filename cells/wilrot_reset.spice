@@ -1,29 +1,51 @@
-* wilrot_reset: reset and trim switches of the virtual ground, with the overload clamp.
-* Ports: VDD VSS  core supply (for the dummy's inverter), ground
-*        OUT VG   OTA output and virtual ground (RST joins them in phi1)
-*        VREF     0.5 V reference (TRM joins VG to it in the trim hold)
-*        RST TRM  1.8 V logic from the phases block, high = switch on
-* RST: nfet_01v8 OUT-VG, <= 300 ohm at VG = OUT = 0.5 V at every corner (R-13). Off, its gate is
-* at VSS and Vgs = -0.5 V: the channel current that follows OUT - VG (7 Vx, 0 to 175 mV) is
-* below 1e-15 A at ff_hot, far under the 0.7 pA budget (R-6); its junction leakage to the
-* substrate on the VG side does not depend on OUT (offset only).
-* A half-size dummy on the VG side, source and drain on VG, gate on the inverse of RST, takes
-* back the VG half of the channel charge when RST opens.
-* TRM: nfet_01v8 VG-VREF, off with Vgs = -0.5 V like RST; VG - VREF is the offset only.
-* Clamp: back-to-back diode-connected nfets VG-VREF (R-9): off within +-0.2 V, they take the
-* current of an overload into VG.
+* Wilrot reset switches and VG clamp
 .subckt wilrot_reset VDD VSS OUT VG VREF RST TRM
-* RST switch: 20/0.5 gives ~210 ohm at ss_cold (Vgs 1.12 V) and ~190 ohm at ff_hot; L = 0.5
-* (not 0.15) keeps the off channel current at Vgs = -0.5 V in the 1e-16 A range at 125 C
-XMR OUT RST VG VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* half-size dummy on the VG side (same L, half W), shorted, gate on RSTB
-XMRD VG RSTB VG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* RSTB inverter (VDD domain), sized to switch the dummy within ~100 ps of RST's edge
+* Every diffusion on VG sits in a well at VREF (isolated p-well in deep n-well for the nfets,
+* n-well for the clamp's pfet), so its junction is biased by the offset only, not by 0.5 V (C-3).
+* ---- RST, its dummy, TRM: nfets in the isolated p-well ----
+* RST 20/0.5: ~200 ohm at ss_cold (R-13); L 0.5 keeps the off channel in the fA range (R-6)
+XMR OUT RST VG VREF sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* half-size dummy, gate on RSTB
+XMRD VG RSTB VG VREF sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMIP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* TRM switch: 4/0.5, ~1 kohm, holds VG at VREF in the trim hold (8.3 pF on VG: 10 ns)
-XMT VG TRM VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Clamp: two diode-connected nfets, anti-parallel between VG and VREF
-XMC1 VG VG VREF VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMC2 VREF VREF VG VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* TRM 4/0.5: ~1 kohm, 10 ns on 8.3 pF
+XMT VG TRM VREF VREF sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- clamp bias ----
+* one unit pfet 1/2 for every ratio below (narrow-width effects cancel)
+XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* ~670 kohm: about 1 uA
+XRB PB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+* tail: 4x the bias
+XMPT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+* ---- window comparator: VG against VREF ----
+* Degeneration sets the window, about +-0.25 V at tt; pair body on T (no body effect at VG near 0)
+XRS1 T S1 VSS sky130_fd_pr__res_high_po w=0.35 l=21
+XRS2 T S2 VSS sky130_fd_pr__res_high_po w=0.35 l=21
+XMP1 D1 VG S1 T sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 D2 VREF S2 T sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt loads: low drains leave the pair headroom with VG near VSS
+XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* each side's current against 1/8 of the tail
+XMN1o HX D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2o GL D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKL GL PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* high side: I1 turned into a pfet current (HX diode) against 1/8 of the tail sunk at GH
+XMPD HX HX VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPG GH HX VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKB NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKH GH NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- clamp outputs: their current runs to VDD and VSS, not to the VREF pin (C-1, R-9) ----
+* low side, in the isolated p-well; off with its gate at VSS (Vgs = -0.5 V)
+XMCL VDD GL VG VREF sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* high side, in an n-well at VREF; off with its gate at VDD
+XMCH VSS GH VG VREF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+* ---- wells (areas estimated until drawn) ----
+* deep n-well on VDD over the substrate
+XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=750 perim=110
+* p-well/deep n-well (kit pw2dn, about 300 um2, 70 um) left out: in ngspice 45 its anode current
+* goes to ground and DC sweeps stop converging; its reverse leakage (about 0.3 nA at 125 C) and
+* about 0.2 pF both run VDD to VREF
 .ends wilrot_reset

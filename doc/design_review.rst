@@ -249,3 +249,49 @@ Review of the first cut
        resets and trims: 33 cycles in all.
      - gain bench, stretch row offset_before_trim over 40 samples.
      - README (CI); cost in doc/ci_budget.md.
+
+C-1: the loop through the break
+-------------------------------
+
+Fix, first half (cells/wilrot_phases.spice): in RUN, RST closes with the SN and SO enables' fall at
+C1, within 0.4 ns, after VALID's fall; the new SP and SO still close only after D2, so every
+bottom-plate gap stays (row break_before_make). The OTA's loop is never open in the break. Fix,
+second half (cells/wilrot_reset.spice): see "C-3 and R-9" below.
+
+Whole-circuit gain bench, schematic core and the reset cell of the first cut, phases block before
+and after (runs build/phases_h/g0_* and g5_* / g3_ff of 2026-12-23, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - break_vg_mv
+     - break_out_mv
+     - vref_charge_pc
+     - gain_avg
+     - gap_min_ns
+   * - tt
+     - 469 to 159
+     - 480 to 150
+     - 0.058 to 0.046
+     - 6.9993 to 6.9994
+     - 164 to 174
+   * - ss_cold
+     - 499 to 112
+     - 488 to 156
+     - 0.064 to 0.019
+     - 7.0008 to 7.0010
+     - 229 to 251
+   * - ff_hot
+     - 460 to 190
+     - 471 to 150
+     - 0.424 to 0.138
+     - 7.0000 to 6.9993
+     - 146 to 153
+
+At ff_hot the first cut pumped a steady +0.35 to +0.42 pC a cycle into VREF; the new block stays
+within +-0.04 pC in steady cycles, and the 0.138 pC came from the cycle that leaves TRIM, which the
+final block also fixes (TRM opens at the CLK rise, RST takes over 0.3 ns later). What is left of
+break_out_mv, about 150 mV, is the kick of the new feedback unit's bottom plate stepping from VINN
+to OUT, which the closed loop takes back. The figures of the closing CI, with the extracted core,
+are in the README.

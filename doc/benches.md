@@ -136,3 +136,49 @@ through 1 kohm, OUT with 2 pF held near 0.5 V through 1 kohm, VG at 0.5 V throug
 then every SN, then every SO closes for 0.9 us. Figures: ls_rise_ns, ls_fall_ns (enable at VDD/2 to
 the gate at VDDH/2, worst of six shifters), ron_tg_ohm_0, _2p5, _top (a separate gate at 0 V, 2.5 V
 and VDDH - 0.5 V), i_core_ua (static), switches_ok (24 = every gate high in its window, low after).
+
+### loop (benches/loop.sp)
+
+Four copies of bias and OTA, each with the real reset cell, core and comparator around it and the
+enables tied to one configuration (unit 0 the feedback unit, code 16): reset (RST on, SO0 and
+SP1..7 on, VINP through 1 kohm), amplify (RST off, SO0 and SN1..7 on; 10 Gohm from OUT to VG stands
+for the charge that the reset left), trim (RST on, TRM off, SP0..7 on: the first cycle of a trim
+bit) and hold (RST off, TRM on, SP0..7 on, OUT tied to INN: a unity follower, the lightest load).
+Each loop is broken at the OTA's INN gate: a 1 GH inductor keeps the DC path and a 1 F capacitor
+from an AC source drives INN; T = -v(return)/v(INN), and the phase margin is 180 degrees plus
+the phase of T at |T| = 1. Every copy has INP at VREF through 1 kohm with 100 nF, 2 pF on OUT, the
+comparator in its CLK-low state, the inputs at 2.5 V and the supplies through 1 ohm. Figures
+pm_reset_deg, pm_amp_deg, pm_trim_deg, pm_hold_deg (pm_deg, locked row stability, reads all four),
+their unity-gain frequencies, gbw_mhz, and A0 from the hold loop with OUT at 0.45, 0.5 and 0.75 V.
+
+### reset_leak (benches/reset_leak.sp)
+
+Copies of wilrot_reset, each set up for one figure: ron_rst_ohm (RST on, VG = OUT = 0.5 V); i_leak_pa
+(R-6: change of the off RST current as OUT - VG goes 0 to 175 mV, VG held by an ideal source, since
+through a resistor ngspice's vntol would limit the reading to nA); vg_leak_pa (C-3: the total
+current into VG with RST and TRM off, OUT at 0.675 V and VG - VREF at -1, 0 and +1 mV, largest
+magnitude); clamp_v (R-9: VG - VREF with 1 mA walked in steps into and out of VG, 8 pF on VG for the
+array; a single operating point can settle in another state), with clamp_in_v, clamp_out_v,
+clamp_iq_ua (the clamp's supply current) and out_fwd_na (the current from the isolated p-well into
+OUT with OUT at VSS).
+
+## Review runs (not read by any row)
+
+You run these with `signoff sim signoff/wilrot.toml r7_reset --corner tt --samples 0` and the like;
+CI does not run them.
+
+### r7_reset (benches/r7_reset.sp)
+
+R-7: code 16 by TRIM_LOAD, Vx = 4.088 mV at CM = VDDH. RST_N falls for 5 us in mid-phi1 of cycle 5
+(53.5 us) and in mid-phi2 of cycle 9 (98.5 us); each release restarts RUN three CLK rises later.
+Figures: the peaks of OUT and of VG - VREF, the peak input current, the peak current into the VREF
+pin and the charge into it over one RUN cycle, OUT at the last sample before each reset and at the
+last sample of the run (the restart).
+
+### r9_overload (benches/r9_overload.sp)
+
+R-9: code 16 by TRIM_LOAD, inputs at 0 V, each step with 5 ns edges through the 1 kohm inputs:
+VINP 0 to VDDH at 58.5 us (mid-phi2 of cycle 5) and back at 78.5 us; VINN 0 to VDDH at 108.5 us
+and back at 128.5 us; VINP and VINN together 0 to 4.5 V at 158.5 us, held. Figures: the peak
+VG - VREF after each step, the charge a step into the VREF pin, and OUT at the samples before the
+steps, in the two cycles after each return to Vx = 0 and in three at CM 4.5 V.

@@ -85,3 +85,27 @@ drawn minimum diffusion.
   at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
   CLK rise.
 - Current: leakage only, about 0.3 uA at tt (7.8 uA of leakage at ff_hot), phases bench.
+
+## wilrot_reset: reset switches and VG clamp
+
+RST joins OUT to VG in phi1 (a 20/0.5 nfet, 150 to 171 ohm over the corners, R-13), with a
+half-size dummy on the VG side driven by RST's inverse to take back the VG half of its channel
+charge; TRM joins VG to VREF in the trim hold (4/0.5, about 1 kohm, 10 ns on the array's 8.3 pF).
+
+- Wells at VREF (C-3). Every diffusion on VG sits in a well biased at VREF: RST, its dummy, TRM and
+  the clamp's low-side nfet in an isolated p-well inside a deep n-well on VDD, the clamp's high-side
+  pfet in an n-well at VREF. Their junctions then see only the offset, not 0.5 V, and the leakage
+  into VG at ff_hot falls from about 1.5 nA to 15.8 pA (budget 50 pA, row vg_leakage). The
+  deep-n-well/substrate diode (kit ps2dn) is in the schematic; the p-well/deep-n-well diode (kit
+  pw2dn) is not, because its model misbehaves in ngspice 45 (notes/failures.md); its leakage (about
+  0.3 nA at 125 C) and capacitance (about 0.2 pF) run from VDD to VREF, not into VG.
+- Active clamp (R-9, C-1). A degenerated lvt pfet pair compares VG with VREF; each side's current is
+  compared with an eighth of the tail, and the two comparisons drive an nfet from VDD into VG and a
+  pfet from VG to VSS. The clamp's current never goes to the VREF pin. It holds VG - VREF at 0.27
+  to 0.47 V with 1 mA pushed in or out (row vg_clamp at most 0.6 V) and draws 4.5 to 13.5 uA.
+- Hazards. The wells at VREF take charge from VG into VREF whenever VG leaves about +-0.3 V at
+  125 C (the R-7 and R-9 runs of doc/design_review.rst); the clamp takes about 100 ns to act, so
+  a fast overload reaches 0.82 to 0.95 V before it. RST's OUT-side diffusion in the p-well at VREF
+  is the emitter of a parasitic npn (collector the deep n-well) if OUT falls below VREF by a
+  junction drop: with OUT at VSS the junction passes 61 nA at tt and 16.6 uA at ff_hot. The clamp's
+  low side starts to conduct by -0.2 V at ss_cold, at the edge of the architecture's +-0.2 V.

@@ -151,3 +151,29 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
 - **Loosened numerics move the gain.** Symptom: chgtol 1e-13 with xtrtol 7 moved the gain by
   0.034% at ss_cold. Cause: chgtol loosens the step control of every small device's charge, the
   switches' too. Not kept; nor xtrtol 7 alone (+0.014%), nor reltol 3e-4 (+0.1%, doc/ci_budget.md).
+
+## Reset cell, second cut
+- **Kit p-well/deep-n-well diode misbehaves in ngspice 45 (open).** Symptom: with pw2dn's anode on
+  a node that no source drives, false currents of 4 to 10 uA appear (8.8 uA into VREF); the anode's
+  own current goes to ground, and DC sweeps stop converging. Cause: the model's series resistance
+  rs; a copy without it conserves current. ps2dn with its anode on VSS is unaffected. Fix: none yet;
+  pw2dn is left out of the schematic, listed in signoff/pending.
+- **Ratio error from unequal widths.** Symptom: the clamp's 1/8 reference came out at 0.39 of the
+  tail and the window closed at ss_cold. Cause: the narrow-width effect between 0.5/1 and 4/1
+  devices. Fix: one 1/2 unit device with m= for every ratio.
+- **Pair starved with VG near VSS.** Symptom: the clamp's low side never tripped at ff_hot; the
+  junctions clamped at 0.65 V instead. Cause: body effect with the pair's bodies on VDD, and nfet
+  diode loads too high for the pair's drains. Fix: the pair's bodies on the tail node, lvt loads 4/1.
+- **False DC solutions.** Symptom: a node at -1.7e9 V and a false latch state at ff_hot. Cause: the
+  xhigh_po resistor's nonlinear model used as degeneration. Fix: res_high_po, whose model is linear.
+- **Relaxation oscillation.** Symptom: under a slow 1 mA ramp VG swung 0.35 to 1.3 V at about
+  25 MHz. Cause: the high side was bang-bang, an inverter driving a large pfet. Fix: a linear current
+  comparator for the high side, and 8 pF on VG in the bench for the array.
+- **Bench numerics.** Symptom: leakage readings of 4 to 49 pA that were not real, and "timestep too
+  small" on E-source branches. Cause: vntol across a 1 kohm meter, and chains of E sources. Fix:
+  ideal meters, plain sources, DC steps in place of a transient.
+- **Overload faster than the clamp (open).** Symptom: in the R-9 run VG - VREF peaks at 0.95 V (tt)
+  and 0.82 V (ff_hot), and up to 67 pC a step goes into the VREF pin; in the R-7 run at CM = VDDH,
+  5.6 pC in one RUN cycle at ff_hot. Cause: the clamp takes about 100 ns to act, and the wells at
+  VREF catch VG first. Not fixed: a faster clamp (more bias), the wells on a buffered copy of VREF,
+  or a smaller kick in the break are the next attempts.
