@@ -47,65 +47,37 @@ time constant), the inputs behind 1 kohm each and 2 pF on OUT: the rig of doc/be
 | layout/ | the core's layout script (gdstk), its devices from the kit's generators (Magic), the PNG |
 | doc/ | interfaces.md (ports, timing), blocks.md, benches.md, layout.md, design_review.rst (the review table), ci_budget.md, sizes.md (generated) |
 
+## The drawn core
+
+![the core's layout](doc/layout.png)
+
+The core as layout/wilrot_core.py draws it (made by `klayout -b -r layout/plot.py` from
+build/layout/wilrot_core.gds): the eight units as sixteen half units in common centroid inside a
+ring of dummies, the switches and level shifters of one unit in each slice on the left, the VSS
+shield between them and the array. It passes the kit's KLayout deck and Magic's full rules with no
+error and matches its schematic in LVS; doc/layout.md gives its figures.
+
 ## Results
 
-Figures of the first cut, all from transistor-level schematics with estimated wire loads (nothing
-is drawn or extracted yet), at the locked corners tt (1.8 V, 27 C, VDDH 5 V), ss_cold (1.62 V,
--40 C, 4.5 V, passives high) and ff_hot (1.98 V, 125 C, 5.5 V, passives low); mismatch rows over 40
-fixed seeds at ss_cold. The table is signoff's spec/table.md of the run named below it; "met on
-the schematic" means that the row's figure is within its limit on the schematic netlist.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole circuit at typical: averaged gain within 0.4% of 7 | at least 6.972, at most 7.028 | 7.0023 | V/V | tt | 7.0023 | 7.0023 | met on the schematic |
-| Distinct units that close the feedback in one rotation of eight cycles | at least 8, at most 8 | 8 | units | tt | 8 | 8 | met on the schematic |
-| Averaged gain within 0.4% of 7, every corner, with the core extracted | at least 6.972, at most 7.028 | 7.0034 | V/V | ss_cold | 7.0023 | 7.0034 | met on the schematic |
-| Standard deviation of averaged gain over 40 mismatch runs at 1.62 V, slow, cold (relative) | at most 0.0005 |  |  |  |  |  | not measured |
-| Input-referred offset after trim, magnitude, in every one of 40 mismatch runs | at most 1 |  | mV |  |  |  | not measured |
-| Input-referred offset before trim, magnitude, reported | no limit |  | mV |  |  |  | not measured (stretch) |
-| (Gmax - Gmin)/Gavr of offset-corrected averaged gain, Vx 2.5 to 25 mV | at most 0.1 | 0.094524 | % | ff_hot | 0.020033 | 0.094524 | met on the schematic |
-| Gain change as the common mode steps 0 to 4.5 V in 0.5 V steps at Vx = 4.088 mV, core extracted | at most 0.05 | 0.11116 | % | ff_hot | 0.02796 | 0.11116 | missed on the schematic |
-| Clock cycles from reset release to trim done | at most 48 | 13 | cycles | tt | 13 | 13 | met on the schematic |
-| Total current from VDD and VDDH, averaged over one rotation | at most 0.45 | 0.15953 | mA | tt | 0.15953 | 0.15953 | met on the schematic |
-| Trim span on each side of zero, OTA input-referred (printed once for each side) | at least 7.5 | 9.6169 | mV | ss_cold | 9.6169 | 10.08 | met on the schematic |
-| Every one of the 31 trim steps near 0.5 mV: positive, and within a factor of two | at least 0.25, at most 1 | 0.65234 | mV | ff_hot | 0.61776 | 0.65234 | met on the schematic |
-| OTA phase margin in each of its feedback configurations, with its real loads | at least 60 | 69.132 | deg | ff_hot | 69.132 | 91.813 | met on the schematic |
-| Bias and OTA settled to 2% after the supplies ramp up from 0 V | at most 20 | 1.3336 | us | ss_cold | 0.90255 | 1.3336 | met on the schematic |
-| Model's averaged gain against the transistors', magnitude of the difference | at most 0.1 |  | % |  |  |  | not measured |
-| Failures of the controller's self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
-| Controller outputs that are unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack of the routed controller, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed controller, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left by the routed controller | at most 0 |  | violations |  |  |  | not measured |
-| Input-referred noise over a 40 ms measurement: an estimate from .noise with sampled kT/C | at most 2 | 2.6741 | uV | ff_hot | 2.2833 | 2.6741 | missed on the schematic (stretch) |
-| Non-linearity at most 0.05% | at most 0.05 | 0.094524 | % | ff_hot | 0.020033 | 0.094524 | missed on the schematic (stretch) |
-| OUT offset after the trim with +6 mV and -6 mV put in series with the OTA input, magnitude (budget: one step, comparator, RST injection; second review case 2) | at most 1.5 | 6.0953 | mV | ff_hot vos=0.006 | 0.09948 | 6.0953 | missed on the schematic |
-| Mean OUT offset after trim in the gain bench, magnitude, within the 1.5 mV budget (second review case 2) | at most 1.5 | 5.9372 | mV | ff_hot | 0.11094 | 5.9372 | missed on the schematic |
-| Least gap between one switch opening and the next closing on a bottom plate, after the level shifters (R-1, R-10) | at least 50 | 146.3 | ns | ff_hot | 146.3 | 228.78 | met on the schematic |
-| Change of the off RST switch's current as OUT - VG goes 0 to 175 mV, gate at VSS (R-6) | at most 0.7 | 0.00045016 | pA | ff_hot | 0 | 0.00045016 | met on the schematic |
-| VG - VREF held by the clamp with 1 mA pushed into or out of VG (R-9) | at most 0.6 | 1.0052 | V | ss_cold | 0.93251 | 1.0052 | missed on the schematic |
-
-Run: `.ci/run` (make test, which calls `signoff run signoff/wilrot.toml`) in a fresh clone on
-2026-12-22, 94 minutes on 8 cores; schematic netlists throughout. Two of the 40 mismatch samples gave
-no figure and the cm row is missed at ff_hot (signoff/pending); the model, logic and flow rows have
-no bench yet.
-
-Rows not met and parts not built stand in signoff/pending with their reasons; docs/review.md holds
-the review table with the block benches' figures (reset leakage, clamp, shifters, start-up in both
-supply orders, comparator, phases).
+The table of the closing run follows when it has ended.
 
 ## Commands
 
     make sim                               # the gain bench at the typical corner
     make sim CORNER=ss VDD=1.62 TEMP=-40   # at another condition (VDDH follows the corner)
+    make mc SEEDS=40 VDD=1.62              # the gain bench's 40 fixed-seed mismatch samples, ss_cold
+    make layout drc lvs pex                # the core's GDS (build/layout), its checks, its extraction
     make test                              # measurement tests, build, signoff run, pending list
 
-`make tables` and `make sizes` remake the gm/ID tables (build/tables) and doc/sizes.md.
+`make sim`, `make mc` and `make test` install the Python packages they import first, and the long
+runs print "progress: cycle N" every 30 s. `make tables` and `make sizes` remake the gm/ID tables
+(build/tables) and doc/sizes.md.
 
 ## Tools
 
-ngspice 45 with XSPICE d_cosim and the Icarus shim (ivlng), Icarus Verilog 13, Python 3 with numpy and
-pytest, the sky130A kit under $PDK_ROOT, GNU make, and `signoff`, the project's sign-off tool, which
+ngspice 45 with XSPICE d_cosim and the Icarus shim (ivlng), Icarus Verilog 13, Magic, netgen and
+KLayout (its Python module for the layout picture), Python 3 with numpy, pytest and gdstk, the sky130A
+kit under $PDK_ROOT, GNU make, and `signoff`, the project's sign-off tool, which
 runs every bench at the locked corners and judges each figure against the specification's limits.
 Its last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 stands in signoff/pending.
