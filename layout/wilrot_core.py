@@ -26,28 +26,30 @@ def rect(cell, layer, x1, y1, x2, y2):
     cell.add(gdstk.rectangle((min(x1, x2), min(y1, y2)), (max(x1, x2), max(y1, y2)), layer=layer[0], datatype=layer[1]))
 
 
+# via n: (layer, half width) of its cut, the metal below, the metal above
+VIAS = {1: ((V1, 0.075), (M1, 0.16), (M2, 0.16)), 2: ((V2, 0.1), (M2, 0.185), (M3, 0.25)),
+        3: ((V3, 0.1), (M3, 0.25), (M4, 0.25)), 4: ((V4, 0.4), (M4, 0.6), (M5, 0.8))}
+
+
+def via(cell, n, x, y):
+    for layer, h in VIAS[n]:
+        rect(cell, layer, x - h, y - h, x + h, y + h)
+
+
 def via1(cell, x, y):
-    rect(cell, V1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rect(cell, M1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    rect(cell, M2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    via(cell, 1, x, y)
 
 
 def via2(cell, x, y):
-    rect(cell, V2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect(cell, M2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    rect(cell, M3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    via(cell, 2, x, y)
 
 
 def via3(cell, x, y):
-    rect(cell, V3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect(cell, M3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    rect(cell, M4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    via(cell, 3, x, y)
 
 
 def via4(cell, x, y):
-    rect(cell, V4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    rect(cell, M4, x - 0.6, y - 0.6, x + 0.6, y + 0.6)
-    rect(cell, M5, x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+    via(cell, 4, x, y)
 
 
 def stack(cell, x, y, top=M4):
