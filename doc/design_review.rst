@@ -417,3 +417,54 @@ R-9, Vx = +VDDH and -VDDH and a 0 to 4.5 V common-mode step, each in mid-phi2: V
 67 pC (ff_hot) a step go into the VREF pin; OUT is back within 0.1 mV after +VDDH and 0.4 mV after
 -VDDH, the rest being VREF's 100 us relaxation from that charge. Not met: the clamp takes about
 100 ns to act and the wells at VREF catch VG first (signoff/pending, r9_transient).
+
+Crossings
+---------
+
+Whole gain bench, extracted core, the committed cells of 2026-12-23 06:00 (runs build/lead/x1_gain
+and x2_gain: ``signoff sim signoff/wilrot.toml gain --corner ss_cold --at vddh=5.5 --samples 0``
+and ``--corner ff_hot --at vdd=1.62 --at vddh=4.5``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, -40 C, VDD 1.62 V, VDDH 5.5 V
+     - ff, 125 C, VDD 1.62 V, VDDH 4.5 V
+   * - gain_avg
+     - 7.0012
+     - 6.9797
+   * - offset_after_mv / out_offset_after_mv
+     - 0.068 / 0.477
+     - 0.031 / 0.214
+   * - gap_min_ns (R-10)
+     - 251.7
+     - 202.2
+   * - break_vg_mv / break_out_mv
+     - 107.9 / 136.0
+     - 87.8 / 148.2
+   * - vref_charge_pc
+     - 0.092
+     - 0.011
+   * - supply_ma
+     - 0.117
+     - 0.240
+
+Every row that the gain bench feeds is met at both crossings. At the second, the gain is 0.29% low,
+against 6.9973 with the first cut's reset cell at the same crossing: VG floats to 0.67 V in the
+reset (every switch open, the OTA's output at the rail) and swings from 0.08 to 0.98 V in the trim,
+and the reset cell's wells at VREF (the clamp pfet's p+ diffusion on VG in an n-well at VREF)
+forward-bias and pull VREF about 1 mV down; its 100 us relaxation during the two rotations is an
+offset drift that the paired gain turns into gain error (the mechanism of C-1, now from the reset
+and the trim, not the break). Open, in signoff/pending (vref_pump_reset_trim).
+
+Block benches at the four crossings (ss, -40 C, 1.62 V, VDDH 5.5 V; ff, 125 C, 1.62 V, VDDH 4.5 V;
+passives high, then low, with tt transistors), runs build/reset_h/x1_ss_vddh55, x2a, x2b,
+x3_rc_high, x4_rc_low of 2026-12-23, schematic, not kept: trim_range, trim_step, startup, stability
+(least 68.6 degrees at the ff crossing), rst_leakage and vg_clamp (0.26 to 0.36 V) met at each;
+phases bench least gap 250.8, 201.1, 197.5 and 151.8 ns; the stretch row noise is missed (3.23 uV
+at the ff crossing, 2.73 and 2.82 uV with passives high and low). Seen, no row: RST's on-resistance
+is 260 ohm at the ff crossing (limit 300), the transmission gates reach 487 ohm at VDDH 4.5 V and
+125 C, and a core shifter's gate peaks at 0.397 V at ss with VDDH 5.5 V in the start-up (0.33 V at
+ss_cold). Benches that never use VDDH were not rerun at the ss crossing: there it is their ss_cold
+run.

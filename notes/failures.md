@@ -177,3 +177,10 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   5.6 pC in one RUN cycle at ff_hot. Cause: the clamp takes about 100 ns to act, and the wells at
   VREF catch VG first. Not fixed: a faster clamp (more bias), the wells on a buffered copy of VREF,
   or a smaller kick in the break are the next attempts.
+- **VREF pumped in the reset and the trim (open).** Symptom: at the crossing ff, 125 C, VDD
+  1.62 V, VDDH 4.5 V the gain bench's gain fell from 6.9973 (first cut's reset cell) to 6.9797.
+  Cause: in the reset (every switch open, OUT at the rail) VG floats to 0.67 V, and in the trim it
+  swings from 0.08 to 0.98 V; the clamp pfet's p+ diffusion on VG sits in an n-well at VREF and
+  forward-biases, so VREF falls about 1 mV; its 100 us relaxation during the rotations is an offset
+  drift that the paired gain turns into gain error. Not fixed: the next attempts are the wells on a
+  buffered copy of VREF, or RST closed in OFF so that VG cannot float.
