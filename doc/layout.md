@@ -54,7 +54,7 @@ From left to right, with the detector under the slices:
 
 ## Figures
 
-All from the extracted netlist (build/extracted/wilrot_core.spice) of the layout as now drawn.
+All from the extracted netlist (build/extracted/wilrot_core.spice) of the layout as now drawn, runs of 2026-12-23; `signoff run signoff/wilrot_core.toml` of the same layout gave the same rows (core_gain 7.0000 to 7.0002, both couplings 0 fF, both faults caught, SIGNOFF PASS). The extraction reports capacitors down to about 1 aF, so 0 fF means no coupling at that resolution.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -62,13 +62,13 @@ All from the extracted netlist (build/extracted/wilrot_core.spice) of the layout
 | LVS | 305 devices and 31 ports match | match | same |
 | area | 56,980 um2 | | same |
 | wiring capacitance | 3,418 fF | | same |
-| core_gain, tt | 6.99998 | 6.972 to 7.028 | build/layout_h/core_tt |
-| core_gain, ss_cold | 7.000011 | 6.972 to 7.028 | build/layout_h/core_ss_cold |
-| core_gain, ff_hot | 7.000169 | 6.972 to 7.028 | build/layout_h/core_ff_hot |
+| core_gain, tt | 6.99998 | 6.972 to 7.028 | `signoff sim signoff/wilrot_core.toml core --corner tt` |
+| core_gain, ss_cold | 7.000011 | 6.972 to 7.028 | the same at ss_cold |
+| core_gain, ff_hot | 7.000169 | 6.972 to 7.028 | the same at ff_hot |
 | gain spread over the eight roles | 0.028 to 0.039% | | same three runs |
 | feedback_units, three corners | 8 | at least 8 | same three runs |
-| OUT-VG coupling outside the units (R-3) | 0 fF | at most 0.3 fF | build/layout_h/coupling |
-| net gate-line coupling onto VG (C-3) | 0 fF | at most 0.1 fF | build/layout_h/coupling |
+| OUT-VG coupling outside the units (R-3) | 0 fF | at most 0.3 fF | `signoff sim signoff/wilrot_core.toml core_coupling` |
+| net gate-line coupling onto VG (C-3) | 0 fF | at most 0.1 fF | `signoff sim signoff/wilrot_core.toml core_coupling` |
 | fault vg_shield_short: OUT-VG coupling | 3.256 fF, caught | | `signoff run signoff/wilrot_core.toml` |
 | fault frozen_shifter: feedback_units | 7, caught | | same |
 
