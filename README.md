@@ -59,7 +59,50 @@ error and matches its schematic in LVS; doc/layout.md gives its figures.
 
 ## Results
 
-The table of the closing run follows when it has ended.
+Figures of the closing CI of issue 6 (`.ci/run` in a fresh clone, 2026-12-23: 105 minutes of wall
+time on 8 cores, 802 CPU minutes), at the locked corners tt (1.8 V, 27 C, VDDH 5 V), ss_cold
+(1.62 V, -40 C, 4.5 V, passives high) and ff_hot (1.98 V, 125 C, 5.5 V, passives low); mismatch
+rows over 40 fixed seeds at ss_cold. Every whole-circuit row (gain, cm, linearity, trim search)
+simulates the extracted core (capacitance extraction of the drawn layout) with the other blocks as
+schematics; signoff writes "on the schematic" because those blocks are not drawn. The table is
+signoff's spec/table.md of that run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit at typical: averaged gain within 0.4% of 7 | at least 6.972, at most 7.028 | 6.9994 | V/V | tt | 6.9994 | 6.9994 | met on the schematic |
+| Distinct units that close the feedback in one rotation of eight cycles | at least 8, at most 8 | 8 | units | tt | 8 | 8 | met on the schematic |
+| Averaged gain within 0.4% of 7, every corner, with the core extracted | at least 6.972, at most 7.028 | 6.9774 | V/V | ff_hot | 6.9774 | 7.0009 | met on the schematic |
+| Standard deviation of averaged gain over 40 mismatch runs at 1.62 V, slow, cold (relative) | at most 0.0005 |  |  |  |  |  | not measured |
+| Input-referred offset after trim, magnitude, in every one of 40 mismatch runs | at most 1 |  | mV |  |  |  | not measured |
+| Input-referred offset before trim, magnitude, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| (Gmax - Gmin)/Gavr of offset-corrected averaged gain, Vx 2.5 to 25 mV | at most 0.1 | 0.073811 | % | ff_hot | 0.016869 | 0.073811 | met on the schematic |
+| Gain change as the common mode steps 0 to 4.5 V in 0.5 V steps at Vx = 4.088 mV, core extracted | at most 0.05 | 0.075503 | % | ff_hot | 0.031234 | 0.075503 | missed on the schematic |
+| Clock cycles from reset release to trim done | at most 48 | 13 | cycles | tt | 13 | 13 | met on the schematic |
+| Total current from VDD and VDDH, averaged over one rotation | at most 0.45 | 0.16864 | mA | tt | 0.16864 | 0.16864 | met on the schematic |
+| Trim span on each side of zero, OTA input-referred (printed once for each side) | at least 7.5 | 9.6169 | mV | ss_cold | 9.6169 | 10.08 | met on the schematic |
+| Every one of the 31 trim steps near 0.5 mV: positive, and within a factor of two | at least 0.25, at most 1 | 0.65234 | mV | ff_hot | 0.61776 | 0.65234 | met on the schematic |
+| OTA phase margin in each of its feedback configurations, with its real loads | at least 60 | 70.174 | deg | ff_hot | 70.174 | 91.964 | met on the schematic |
+| Bias and OTA settled to 2% after the supplies ramp up from 0 V | at most 20 | 1.3336 | us | ss_cold | 0.90255 | 1.3336 | met on the schematic |
+| Model's averaged gain against the transistors', magnitude of the difference | at most 0.1 |  | % |  |  |  | not measured |
+| Failures of the controller's self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
+| Controller outputs that are unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| Worst setup slack of the routed controller, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed controller, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations left by the routed controller | at most 0 |  | violations |  |  |  | not measured |
+| Input-referred noise over a 40 ms measurement: an estimate from .noise with sampled kT/C | at most 2 | 3.0899 | uV | ff_hot | 2.6441 | 3.0899 | missed on the schematic (stretch) |
+| Non-linearity at most 0.05% | at most 0.05 | 0.073811 | % | ff_hot | 0.016869 | 0.073811 | missed on the schematic (stretch) |
+| OUT offset after the trim with +6 mV and -6 mV put in series with the OTA input, magnitude (budget: one step, comparator, RST injection; second review case 2) | at most 1.5 | 1.9251 | mV | ff_hot vos=0.006 | 0.28017 | 1.9251 | missed on the schematic |
+| Mean OUT offset after trim in the gain bench, magnitude, within the 1.5 mV budget (second review case 2) | at most 1.5 | 1.9726 | mV | ff_hot | 0.4836 | 1.9726 | missed on the schematic |
+| Least gap between one switch opening and the next closing on a bottom plate, after the level shifters (R-1, R-10) | at least 50 | 153.68 | ns | ff_hot | 153.68 | 251.97 | met on the schematic |
+| Change of the off RST switch's current as OUT - VG goes 0 to 175 mV, gate at VSS (R-6) | at most 0.7 | 0.017527 | pA | ff_hot | 6.82e-05 | 0.017527 | met on the schematic |
+| Total leakage into VG, RST and TRM off, OUT 0.675 V, VG - VREF -1, 0 and +1 mV, magnitude (C-3: 0.25 mV at OUT over a half cycle) | at most 50 | 15.77 | pA | ff_hot | 0.013129 | 15.77 | met on the schematic |
+| VG - VREF held by the clamp with 1 mA pushed into or out of VG (R-9) | at most 0.6 | 0.4678 | V | ff_hot | 0.26731 | 0.4678 | met on the schematic |
+
+That run ended SIGNOFF FAIL, on rows that are now listed in signoff/pending with their figures:
+cm_gain_change and trim_residual at ff_hot, trim_residual_gain at tt and ff_hot, and gain_sigma and
+offset, for which one of the 40 samples (24) was refused by the measurement (a false solution at a
+clock breakpoint). The model, logic and flow rows have no bench yet. The core's own configuration,
+signoff/wilrot_core.toml, ended SIGNOFF PASS in its run of the same day (doc/layout.md).
 
 ## Commands
 

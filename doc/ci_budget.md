@@ -58,3 +58,26 @@ changed (configuration copies under build/lead/x):
 At 3e-4 the gain moves by 0.1%, a fifth of the gain row's margin, a false latch state gives a
 0.9 ns gap, and the CPU does not fall (more iterations a point); at 1e-3 the run loses a sampling
 edge. reltol stays at 1e-4.
+
+## The closing CI of issue 6
+
+`.ci/run` in a fresh clone on 2026-12-23: 105 minutes of wall time on 8 cores and 802 CPU minutes
+(user time of `time bash .ci/run`), against 94 minutes and 696 CPU minutes for the first cut. The
+aim of 45 minutes is not met. Table from `python3 scripts/ci_budget.py build/signoff/wilrot` of that
+run; ngspice's "analysis time" of each run is its elapsed time, which under CI's load (up to 17
+processes on 8 cores while the cm bench ran) is longer than its CPU time:
+
+| bench | runs | cycles | analysis s | time points | iterations | analysis s a cycle | points a cycle |
+|---|---|---|---|---|---|---|---|
+| gain | 43 | 1428 | 30738 | 1275116 | 5486540 | 21.5 | 893.2 |
+| cm | 30 | 666 | 24346 | 636581 | 2724926 | 36.6 | 955.8 |
+| linearity | 3 | 181 | 7061 | 176330 | 743285 | 39.1 | 976.4 |
+| trim_search | 6 | 133 | 3184 | 112814 | 488701 | 23.9 | 847.0 |
+
+What was cut and what it bought (gain bench, 33 cycles, ss_cold, runs of the phases work,
+schematic core): the phases block of own gates (364 transistors, was 510 with kit cells) and the
+loop closed through the break took a run from 621 to 526 CPU s (816 to 739 points a RUN cycle);
+xtrtol 7 would take it to 386 s but moves the gain by 0.014%, and with chgtol 1e-13 to 249 s but by
+0.034%, so neither is kept. The gain deck lost 7 cycles (C-6). Not done yet: fewer time points at
+the delay chain's edges (even an OFF cycle costs about 430 points), and the cm bench's 22 cycles a
+common mode.
