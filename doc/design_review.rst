@@ -374,8 +374,11 @@ No numerical setting was loosened: xtrtol stays 3, reltol 1e-4 (doc/ci_budget.md
 looser settings did to the gain). Samples 3 and 27 of 40 at ss_cold, rerun alone (their seeds in
 signoff's own sample decks, run with ngspice in build/phases_h, not kept): gain 7.0009 both, offset
 after trim 0.088 and 0.066 mV, all 17 samples accepted, no gate crossing in the microsecond before
-or 20 ns after any CLK edge but the intended SP opening on leaving TRIM. All 40 samples run in the
-closing CI (rows gain_sigma and offset, README).
+or 20 ns after any CLK edge but the intended SP opening on leaving TRIM. In the closing CI 39 of the
+40 samples were clean; sample 24 was refused by the measurement: at the CLK rise that ends cycle 30,
+VALID, seven SN gates and SO5 cross 1.8 ns before CLK reaches 0.8 V and come back 2 ns later, a
+false solution at the clock breakpoint in the enable path rather than in a latch. Open (rows
+gain_sigma and offset in signoff/pending); the other 39 give sigma/mean 1.6e-5 and at most 0.168 mV.
 
 Review runs: R-7 and R-9
 ------------------------

@@ -184,3 +184,11 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   forward-biases, so VREF falls about 1 mV; its 100 us relaxation during the rotations is an offset
   drift that the paired gain turns into gain error. Not fixed: the next attempts are the wells on a
   buffered copy of VREF, or RST closed in OFF so that VG cannot float.
+- **One mismatch sample still refused (open).** Symptom: in the closing CI, sample 24 of 40 at
+  ss_cold: at the CLK rise that ends cycle 30, VALID, seven SN gates and SO5 cross 1.8 ns before
+  CLK reaches 0.8 V and come back 2 ns later; the measurement refuses the sample. Cause: a false
+  Newton solution at the clock breakpoint in the enable path (not the latch, whose window the second
+  phases block protects). Not fixed: a bounded step ahead of each CLK edge is the next attempt.
+- **cm row at ff_hot missed again (open).** Symptom: 0.0755% in the closing CI (limit 0.05%), after
+  0.041% with the loop closed through the break and the first cut's reset cell. Cause: the reset
+  cell's wells at VREF pull VREF when VG moves (entry "VREF pumped in the reset and the trim").
