@@ -21,7 +21,7 @@ def farads(text):
 
 def couplings(netlist):
     """Capacitance from each net to VG, in fF, from the wilrot_core subcircuit's capacitors."""
-    inside, to_vg = False, {}
+    inside, found, nets, to_vg = False, False, set(), {}
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if not words:
@@ -29,15 +29,24 @@ def couplings(netlist):
         head = words[0].lower()
         if head == ".subckt":
             inside = words[1].lower() == "wilrot_core"
+            found = found or inside
         elif head == ".ends":
             inside = False
-        elif inside and head.startswith("c") and len(words) >= 4:
-            a, b = words[1].lower(), words[2].lower()
-            if "vg" in (a, b) and a != b:
-                other = b if a == "vg" else a
-                to_vg[other] = to_vg.get(other, 0.0) + farads(words[3]) * 1e15
-    if not inside and not to_vg:
-        print("core_coupling: no capacitor on VG in the wilrot_core subcircuit (was it extracted?)")
+        elif inside and head[0] in "cx" and len(words) >= 3:
+            nets.update(w.lower() for w in words[1:5] if "=" not in w)
+            if head.startswith("c") and len(words) >= 4:
+                a, b = words[1].lower(), words[2].lower()
+                if "vg" in (a, b) and a != b:
+                    other = b if a == "vg" else a
+                    to_vg[other] = to_vg.get(other, 0.0) + farads(words[3]) * 1e15
+    # a missing subcircuit, extraction or gate label would read as 0 fF: refuse it
+    if not found:
+        raise SystemExit(f"core_coupling: no wilrot_core subcircuit in {netlist}")
+    if not to_vg:
+        raise SystemExit("core_coupling: no capacitor on VG in the wilrot_core subcircuit (was it extracted?)")
+    missing = sorted(f"{line}{j}" for line in STEP for j in UNITS if f"{line}{j}" not in nets)
+    if missing:
+        raise SystemExit(f"core_coupling: gate nets {', '.join(missing)} are not in the extracted netlist (labels lost?)")
     return to_vg
 
 
