@@ -103,3 +103,6 @@ pex: layout
 
 clean:
 	rm -rf build
+
+# targets of the model, the logic and the datasheet
+-include mk/*.mk
