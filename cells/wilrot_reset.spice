@@ -2,13 +2,36 @@
 .subckt wilrot_reset VDD VSS OUT VG VREF RST TRM
 * Every diffusion on VG sits in a well at VREF (isolated p-well in deep n-well for the nfets,
 * n-well for the clamp's pfet), so its junction is biased by the offset only, not by 0.5 V (C-3).
-* ---- RST, its dummy, TRM: nfets in the isolated p-well ----
-* RST 20/0.5: ~200 ohm at ss_cold (R-13); L 0.5 keeps the off channel in the fA range (R-6)
-XMR OUT RST VG VREF sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* half-size dummy, gate on RSTB
-XMRD VG RSTB VG VREF sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ---- RST: a T-switch, its dummy, TRM ----
+* Split RST so that no diffusion on OUT sits in the VREF well: OUT falls to VSS in OFF and in the
+* trim, and one shared device forward-biased its OUT side into the well (16 uA from VREF at ff_hot).
+* RST OUT side 40/0.3, p-substrate, on RSTD: most of RST's 240 ohm (ff, 125 C, 1.62 V); L 0.3
+* keeps its off current near 1 nA with OUT at a rail
+XMR2 OUT RSTD MID VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* RST VG side 12/0.15, p-well at VREF: off, it sees only VG - VREF, so short L; small, since its
+* charge is what reaches VG (0.3 to 0.5 mV at OUT, benches/model_inj.sp)
+XMR1 MID RST VG VREF sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tie: MID held at VREF while RST is off (the VG side then has no voltage across it, R-6)
+XMRT MID RSTX VREF VREF sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half-size dummy of the VG side, gate on RSTB
+XMRD VG RSTB VG VREF sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMIP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RSTD = RST or RST late: the OUT side closes with RST and opens some ns after the VG side, whose
+* charge it would otherwise push onto VG; the tie (RSTX, the NOR) closes only after both are open
+* long-L pair: the late copy
+XMLP1 RL1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLN1 RL1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLP2 RL2 RL1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLN2 RL2 RL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* NOR of RST and its late copy
+XMOP1 NX RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOP2 RSTX RL2 NX VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMON1 RSTX RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMON2 RSTX RL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the OUT side's gate
+XMDP RSTD RSTX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDN RSTD RSTX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * TRM 4/0.5: ~1 kohm, 10 ns on 8.3 pF
 XMT VG TRM VREF VREF sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- clamp bias ----

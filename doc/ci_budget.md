@@ -81,3 +81,28 @@ xtrtol 7 would take it to 386 s but moves the gain by 0.014%, and with chgtol 1e
 0.034%, so neither is kept. The gain deck lost 7 cycles (C-6). Not done yet: fewer time points at
 the delay chain's edges (even an OFF cycle costs about 430 points), and the cm bench's 22 cycles a
 common mode.
+
+## The integration settings, measured against tighter ones
+
+Runs of 2026-12-23 (second session): one 22-cycle deck at tt (benches/cm.sp with the common mode
+stepping 2.0 to 2.5 V in cycle 4, TRIM_LOAD, 8 cycles at Vx = 0 and 8 at 4.088 mV, schematic blocks
+with the extracted core), only the integration settings changed (configuration copies under
+build/lead/nt; "analysis s" is ngspice's elapsed time, with helpers' runs beside it):
+
+| setting | gain_avg | time points | analysis s |
+|---|---|---|---|
+| reltol 1e-4, xtrtol 3, trapezoidal (signed off) | 6.9990 | 21,192 | 248 |
+| the same, method gear | 6.9997 | 29,823 | 322 |
+| xtrtol 5 | 7.0032 | 17,601 | 205 |
+| xtrtol 7 | 7.0053 | 15,197 | 188 |
+| xtrtol 1 (three times tighter) | 7.0003 | 30,777 | 277 |
+| reltol 1e-5 (ten times tighter) | 6.9995 | 45,663 | 449 |
+
+The two tighter runs agree with the signed-off setting within 0.013% and 0.005%: that is a tenth of
+the gain row's 0.4% (R-11), but not a tenth of the cm row's 0.05%, whose ten runs a corner each
+carry this much. xtrtol 5 and 7 would save 17% and 24% of the time and move the gain by 0.06% and
+0.09%, more than a tenth of the gain row; gear costs more. None is kept: the 45-minute aim is not
+reached by the solver's settings.
+
+A breakpoint 20 ns ahead of every CLK edge (benches/rig.inc, C-5) costs 3% more time points
+(mismatch sample 24 at ss_cold: 30,622 against 29,745).
