@@ -377,8 +377,32 @@ after trim 0.088 and 0.066 mV, all 17 samples accepted, no gate crossing in the 
 or 20 ns after any CLK edge but the intended SP opening on leaving TRIM. In the closing CI 39 of the
 40 samples were clean; sample 24 was refused by the measurement: at the CLK rise that ends cycle 30,
 VALID, seven SN gates and SO5 cross 1.8 ns before CLK reaches 0.8 V and come back 2 ns later, a
-false solution at the clock breakpoint in the enable path rather than in a latch. Open (rows
-gain_sigma and offset in signoff/pending); the other 39 give sigma/mean 1.6e-5 and at most 0.168 mV.
+false solution at the clock breakpoint in the enable path rather than in a latch; the other 39 gave
+sigma/mean 1.6e-5 and at most 0.168 mV.
+
+Third attempt, a bounded step ahead of each edge (benches/rig.inc): the step onto the clock ramp's
+breakpoint had been 863 ns long. A pulse source into 1 Mohm, tied to nothing else, now puts a
+breakpoint 20 ns ahead of every CLK edge. Sample 24's own deck from the closing CI of issue 6, run
+with ngspice twice (build/lead/s24_base and s24_bp, schematic blocks with the extracted core, the
+cells of that run): without the breakpoint the measurement refuses cycle 30 as before; with it the
+sample gives gain 7.00019 and 0.062 mV after trim, all 17 samples accepted, for 29,745 against
+30,622 time points. The closing CI of issue 7 runs all 40 samples with it.
+
+The reset cell, third cut
+-------------------------
+
+The cm, trim_residual and trim_residual_gain misses of issue 6 were first put down to the VG
+diffusions in the wells at VREF. Reading the gain bench of the closing CI of issue 6 at ff_hot
+showed VREF at -1.15 mV in the reset and the trim, relaxing through the rotations (-0.50 mV at cycle
+18, -0.12 mV at cycle 32), and the reset cell bench showed the path: RST's OUT-side diffusion in the
+p-well at VREF passes 16.6 uA from VREF with OUT at VSS (out_fwd_na), where OUT sits in OFF and in
+the trim's integrations. RST is now a T-switch (doc/blocks.md): the OUT side in the substrate, the
+VG side in the well, their middle node tied to VREF while off, the OUT side opening after the VG
+side. Runs of 2026-12-23 (schematic blocks, extracted core): out_fwd_na 0.76 nA at ff_hot; the gain
+bench at ff_hot (build/lead/tsw2_gain_ff, an intermediate size) 6.9974 against 6.9774, VREF no
+longer drifting; the charge left on VG in the break 0.29 to 0.54 mV at OUT over the three corners
+for the committed sizes (benches/model_inj.sp), and RST 239 ohm at ff, 125 C, 1.62 V. The closing
+CI of issue 7 gives the rows' figures.
 
 Review runs: R-7 and R-9
 ------------------------

@@ -12,7 +12,10 @@ a 5-bit successive-approximation search on a current DAC in the OTA's first stag
 rotation. Core supply 1.62 to 1.98 V, input-switch supply 4.5 to 5.5 V, -40 to 125 C, 100 kHz clock,
 0.5 V reference from outside.
 
-Every block is transistors, sized from gm/ID tables; the core (the capacitor array with its
+Every block is transistors, sized from gm/ID tables; a real-number SystemVerilog model
+(rtl/wilrot_model.sv, doc/model.md) carries the records too long for a transistor run, and the
+controller has its own bench, reset test and routed netlist (doc/logic.md). doc/datasheet.md is the
+datasheet; the core (the capacitor array with its
 switches and level shifters) is drawn by layout/wilrot_core.py and simulated extracted in every
 whole-circuit run. What is not met or not built yet is signoff/pending, which CI prints.
 
@@ -110,6 +113,11 @@ signoff/wilrot_core.toml, ended SIGNOFF PASS in its run of the same day (doc/lay
     make sim CORNER=ss VDD=1.62 TEMP=-40   # at another condition (VDDH follows the corner)
     make mc SEEDS=40 VDD=1.62              # the gain bench's 40 fixed-seed mismatch samples, ss_cold
     make layout drc lvs pex                # the core's GDS (build/layout), its checks, its extraction
+    make model                             # the real-number model against one transistor rotation, tt
+    make model-records                     # the model's long records (build/model), doc/model.md
+    make logic                             # the controller's self-checking bench and reset test
+    make flow                              # the controller through the kit's OpenROAD flow
+    make datasheet RUN=build/signoff/wilrot RUNNAME="..."   # doc/datasheet.md from a signoff run
     make test                              # measurement tests, build, signoff run, pending list
 
 `make sim`, `make mc` and `make test` install the Python packages they import first, and the long
@@ -119,7 +127,8 @@ runs print "progress: cycle N" every 30 s. `make tables` and `make sizes` remake
 ## Tools
 
 ngspice 45 with XSPICE d_cosim and the Icarus shim (ivlng), Icarus Verilog 13, Magic, netgen and
-KLayout (its Python module for the layout picture), Python 3 with numpy, pytest and gdstk, the sky130A
+KLayout (its Python module for the layout picture), Yosys and OpenROAD with the kit's stock flow in
+$FLOW_HOME (the controller's flow), Python 3 with numpy, pytest, gdstk and matplotlib, the sky130A
 kit under $PDK_ROOT, GNU make, and `signoff`, the project's sign-off tool, which
 runs every bench at the locked corners and judges each figure against the specification's limits.
 Its last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed

@@ -22,6 +22,11 @@ TRIM_OUT, the supply currents and the 24 switch gates after the level shifters.
 Every input step lands in the middle of phi1 (2.5 us after a CLK rise), never near a sampling
 instant (review case C-2).
 
+A 1 V pulse into 1 Mohm, connected to nothing else, puts a breakpoint 20 ns ahead of every CLK
+edge, so that the solver never takes a long step onto an edge: one step of 863 ns onto the clock
+ramp's start gave a false state in the enable path (review case C-5, mismatch sample 24 at
+ss_cold). It costs about 3% more time points.
+
 ### gain (benches/gain.sp)
 
 | time | what |
@@ -159,8 +164,9 @@ through a resistor ngspice's vntol would limit the reading to nA); vg_leak_pa (C
 current into VG with RST and TRM off, OUT at 0.675 V and VG - VREF at -1, 0 and +1 mV, largest
 magnitude); clamp_v (R-9: VG - VREF with 1 mA walked in steps into and out of VG, 8 pF on VG for the
 array; a single operating point can settle in another state), with clamp_in_v, clamp_out_v,
-clamp_iq_ua (the clamp's supply current) and out_fwd_na (the current from the isolated p-well into
-OUT with OUT at VSS).
+clamp_iq_ua (the clamp's supply current) and out_fwd_na (the current from VREF into OUT with OUT at
+VSS and RST off: in the first cut of the cell, RST's OUT side forward into the p-well at VREF; with
+the T-switch, the OUT side's off current through the tie).
 
 ## Review runs (not read by any row)
 
@@ -182,3 +188,49 @@ VINP 0 to VDDH at 58.5 us (mid-phi2 of cycle 5) and back at 78.5 us; VINN 0 to V
 and back at 128.5 us; VINP and VINN together 0 to 4.5 V at 158.5 us, held. Figures: the peak
 VG - VREF after each step, the charge a step into the VREF pin, and OUT at the samples before the
 steps, in the two cycles after each return to Vx = 0 and in three at CM 4.5 V.
+
+## Model, controller and flow benches
+
+### model (benches/model.py, command)
+
+At the corner it runs at (tt, where rows model_agreement and model_settling read it) it makes its
+own block runs through the netlist as simulated: benches/model_caps.sp (the units' capacitances and
+the OUT-VG coupling, AC), model_ota.sp (the OTA's gain table and GBW with its real loads),
+model_trim.sp (the trim step and the OTA's offset at mid code), model_inj.sp (the charge the break
+leaves on VG); it runs the model (rtl/wilrot_model.sv with benches/model_tb.sv) in Icarus with
+those parameters and one rotation pair on transistors (benches/model_gain.sp: TRIM_LOAD code 16,
+Vx = 0 in cycles 4 to 11 and 4.088 mV in 12 to 19, 20 cycles), and prints gain_error_pct (the
+magnitude of the difference of the two averaged gains, in %), the model's gain_avg and
+settling_error_ppm, and its parameters. doc/model.md gives its equations and results.
+
+### model_records (scripts/model_records.py, command; no row reads it)
+
+The model's long records, run by `make model-records`: non-linearity over 2.5 to 25 mV in fine
+steps and both signs, the trim's residual over 1,000 offsets, and a 40 ms record of 4,000 samples
+with the sampled kT/C and the OTA's noise density from benches/model_noise.sp; written to
+build/model/ (doc/model.md).
+
+### logic (benches/logic.py, command, no corner)
+
+Builds and runs in Icarus tb/wilrot_ctrl_tb.sv (the controller with the model: reset, trim against
+planted offsets across the range and at both ends, the pointer, DONE, TRIM_LOAD, resets in the middle
+of a trim and of a rotation) and tb/wilrot_reset_tb.sv (every output known after reset), and prints
+failures and unknown_outputs. doc/logic.md.
+
+### flow (benches/flow.py, command, no corner)
+
+Runs the kit's stock OpenROAD flow (sky130hd, flow/config.mk, flow/constraint.sdc,
+flow/post_cts.tcl) on the controller, reads the worst setup and hold slack over its slow and fast
+corners (5% derate) and the route's violations from the flow's reports, then runs both Icarus
+tests on the routed netlist with the kit's cell models: setup_slack_ns, hold_slack_ns,
+route_violations, gate_failures, gate_unknown_outputs.
+
+## Planted faults
+
+| fault | patch | what it plants | row that catches it |
+|---|---|---|---|
+| trim_bit_weight | tests/faults/trim_bit_weight.patch | one trim DAC bit at the wrong weight | trim_step |
+| miller_cap_tenfold | tests/faults/miller_cap_tenfold.patch | the OTA's Miller capacitor drawn ten times too long | model_settling |
+| trim_q_sense | tests/faults/trim_q_sense.patch | the search keeps a bit on the wrong sense of Q | logic_bench |
+| vg_shield_short | tests/faults/vg_shield_short.patch | the VSS shield between OUT and VG left out of the layout | out_vg_coupling (signoff/wilrot_core.toml) |
+| frozen_shifter | tests/faults/frozen_shifter.patch | one unit's level shifter frozen (R-4) | feedback_units (signoff/wilrot_core.toml) |

@@ -88,9 +88,16 @@ drawn minimum diffusion.
 
 ## wilrot_reset: reset switches and VG clamp
 
-RST joins OUT to VG in phi1 (a 20/0.5 nfet, 150 to 171 ohm over the corners, R-13), with a
-half-size dummy on the VG side driven by RST's inverse to take back the VG half of its channel
-charge; TRM joins VG to VREF in the trim hold (4/0.5, about 1 kohm, 10 ns on the array's 8.3 pF).
+RST joins OUT to VG in phi1. It is a T-switch: an OUT-side nfet 40/0.3 in the p-substrate, a
+VG-side nfet 12/0.15 in the isolated p-well at VREF, and a 1/0.15 tie that holds their middle node
+at VREF while RST is off, so that the VG side never has more than VG - VREF across it (R-6). The
+OUT side opens some ns after the VG side (its gate is RST or a late copy of RST through a long-L
+pair); opened together, the OUT side (higher threshold, body at VSS) went first and its channel
+charge reached VG through the VG side, 50 mV at OUT at ff_hot. A half-size dummy on the VG side,
+driven by RST's inverse, takes back the VG half of its charge: the charge left on VG gives 0.29 to
+0.54 mV at OUT over the three corners (benches/model_inj.sp, schematic). RST's on-resistance is
+239 ohm at the worst crossing, ff, 125 C, 1.62 V (R-13, at most 300 ohm). TRM joins VG to VREF in
+the trim hold (4/0.5, about 1 kohm, 10 ns on the array's 8.3 pF).
 
 - Wells at VREF (C-3). Every diffusion on VG sits in a well biased at VREF: RST, its dummy, TRM and
   the clamp's low-side nfet in an isolated p-well inside a deep n-well on VDD, the clamp's high-side
@@ -105,7 +112,8 @@ charge; TRM joins VG to VREF in the trim hold (4/0.5, about 1 kohm, 10 ns on the
   to 0.47 V with 1 mA pushed in or out (row vg_clamp at most 0.6 V) and draws 4.5 to 13.5 uA.
 - Hazards. The wells at VREF take charge from VG into VREF whenever VG leaves about +-0.3 V at
   125 C (the R-7 and R-9 runs of doc/design_review.rst); the clamp takes about 100 ns to act, so
-  a fast overload reaches 0.82 to 0.95 V before it. RST's OUT-side diffusion in the p-well at VREF
-  is the emitter of a parasitic npn (collector the deep n-well) if OUT falls below VREF by a
-  junction drop: with OUT at VSS the junction passes 61 nA at tt and 16.6 uA at ff_hot. The clamp's
+  a fast overload reaches 0.82 to 0.95 V before it. No diffusion on OUT sits in the VREF well: in the
+  first cut of this cell RST's OUT-side diffusion did, and with OUT at VSS (in the reset and the
+  trim) it passed 16.6 uA from VREF at ff_hot, which pulled VREF by about 1 mV and drifted the
+  rotations' offset (notes/failures.md); with the T-switch the same test passes 0.85 nA (reset_leak bench at ff, 125 C, 1.62 V). The clamp's
   low side starts to conduct by -0.2 V at ss_cold, at the edge of the architecture's +-0.2 V.

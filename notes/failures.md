@@ -192,3 +192,43 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
 - **cm row at ff_hot missed again (open).** Symptom: 0.0755% in the closing CI (limit 0.05%), after
   0.041% with the loop closed through the break and the first cut's reset cell. Cause: the reset
   cell's wells at VREF pull VREF when VG moves (entry "VREF pumped in the reset and the trim").
+
+## Issue 7: reset cell third cut, numerics, model, logic, datasheet
+
+- **VREF pulled by RST's OUT side (fixed).** Symptom: at ff_hot VREF sagged to -1.15 mV in the
+  reset and the trim and relaxed through the rotations (-0.50 to -0.12 mV over cycles 18 to 32 of
+  the gain bench), and the gain read 6.9774. Cause: not the VG diffusions, as first thought: RST's
+  OUT-side diffusion sat in the p-well at VREF, and with OUT at VSS it passed 16.6 uA from VREF
+  (reset_leak's out_fwd_na; 61 nA at tt). Fix: RST as a T-switch, OUT side in the substrate, the
+  middle node tied to VREF while off: 0.76 nA, gain 6.9974 to 6.9979 at ff_hot (build/lead/tsw*).
+- **T-switch injection (fixed).** Symptom: with both halves of the T-switch on RST the RUN offset
+  after trim read 51.7 mV at OUT at ff_hot. Cause: the OUT side (body at VSS, higher threshold)
+  opened first and its channel charge reached VG through the still-open VG side. Fix: the OUT side
+  opens some ns later (RST or a late copy of RST); then 3.8 mV, and with the VG side cut from 20 to
+  12 um (dummy 6 um), and the OUT side at 40/0.3 for RST's 300 ohm, 0.29 to 0.54 mV at OUT
+  (benches/model_inj.sp, three corners; the dummy moves it by about 2 mV a micron).
+- **Mismatch sample 24 refused (fixed, third attempt).** Symptom: a false state 1.8 ns before the
+  CLK rise that ends cycle 30. Cause: an 863 ns step onto the clock ramp's breakpoint. Fix: a
+  breakpoint 20 ns ahead of every CLK edge in benches/rig.inc: the rerun of that sample gives
+  gain 7.00019 and 0.062 mV after trim, for 3% more time points (build/lead/s24_base, s24_bp).
+- **Solver settings (recorded, not a failure).** xtrtol 5 and 7 move the gain by 0.06% and 0.09%
+  against xtrtol 1 and reltol 1e-5, which agree with the signed-off setting within 0.013%
+  (doc/ci_budget.md); no looser setting is kept.
+- **Model gain 0.64% off at ff_hot (fixed).** Cause: 1/A as a quadratic through three gains went
+  negative between 0 and +0.1 V. Fix: a seven-point table, 1/A linear between points.
+- **Model records refused their schedule (fixed).** Cause: numpy floats written as np.float64(...).
+  Fix: plain floats.
+- **Model fault crashed instead of failing its row (fixed).** Cause: the GBW sweep started at 1 MHz
+  and the fault's GBW is 0.85 MHz. Fix: sweep 10 kHz to 1 GHz.
+- **Model A0 deck biased through 10 Gohm (guarded).** Leakage into VG could move OUT off the
+  table's points; a 1e9 H inductor sets the DC point now and the bench refuses a point more than
+  20 mV from its place.
+- **Logic bench blind to TRIM_LOAD outside OFF (fixed).** Symptom: two cell swaps in the routed
+  netlist passed the bench. Cause: no case moved TRIM_LOAD or TRIM_IN after the release. Fix: both
+  take random values at every CLK fall once out of OFF; the swaps then gave 136 and 83 failures.
+- **OpenROAD crash (worked round).** Signal 11 in sta::Properties::getProperty from get_property
+  on a path of find_timing_paths; report_checks -corner C -format end in its place.
+- **Datasheet figures missing, and every row "on the schematic" (fixed).** Cause: a post step's
+  output is in post.log and a command bench's in command.log, and the run's tables say schematic
+  for every row of a configuration of kind models. Fix: the generator reads all three logs and
+  takes the source from each bench's cells.spice ("extracted by Magic").
