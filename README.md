@@ -62,6 +62,10 @@ error and matches its schematic in LVS; doc/layout.md gives its figures.
 
 ## Results
 
+The figures of the closing CI of issue 7 (82 minutes, 603 CPU minutes, one row missed: rst_leakage
+3.5 pA at ff_hot) are in doc/datasheet.md, generated from that run; the table below is still that of
+issue 6 and is superseded by the datasheet.
+
 Figures of the closing CI of issue 6 (`.ci/run` in a fresh clone, 2026-12-23: 105 minutes of wall
 time on 8 cores, 802 CPU minutes), at the locked corners tt (1.8 V, 27 C, VDDH 5 V), ss_cold
 (1.62 V, -40 C, 4.5 V, passives high) and ff_hot (1.98 V, 125 C, 5.5 V, passives low); mismatch
