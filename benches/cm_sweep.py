@@ -1,7 +1,6 @@
 """Wilrot common-mode sweep."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import rawfile, wilrot  # noqa: E402
+from decks import ERROR, DeckError, deck_text  # noqa: E402
 
 CMS = [0.5 * i for i in range(10)]
 # Runs at once: each ngspice of the whole circuit holds about 640 MB, and signoff runs the three
@@ -16,22 +16,6 @@ CMS = [0.5 * i for i in range(10)]
 AT_ONCE = 4
 VX = 4.088e-3
 ZERO, SIGNAL = (6, 13), (14, 21)
-ERROR = re.compile(r"(?m)^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small")
-
-
-def deck_text(path, seen=()):
-    """The deck with its .include files of the project read in (the kit's come from the header)."""
-    out = []
-    for line in path.read_text().split("\n"):
-        match = re.match(r"\.include\s+(\S+)", line, re.I)
-        if match:
-            other = (path.parent / match[1]).resolve()
-            if other in seen:
-                raise SystemExit(f"cm_sweep: {other} includes itself")
-            out.append(deck_text(other, (*seen, other)))
-        elif line.strip().lower() != ".end":
-            out.append(line)
-    return "\n".join(out)
 
 
 def main():
@@ -41,7 +25,10 @@ def main():
         vdd, vddh = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDH"])
     except KeyError as missing:
         raise SystemExit(f"cm_sweep: {missing} is not set: run it as signoff's cm bench")
-    body = deck_text(ROOT / "benches" / "cm.sp")
+    try:
+        body = deck_text(ROOT / "benches" / "cm.sp")
+    except DeckError as error:
+        raise SystemExit(f"cm_sweep: {error}")
     # Icarus images, linked into each run's folder (ngspice lowers the case of sim_args)
     images = {name: ROOT / "build" / "rtl" / f"{name}.vvp" for name in ("wilrot_ctrl_sim",)}
     for name, vvp in images.items():

@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import rawfile, wilrot  # noqa: E402
+import decks  # noqa: E402
+from decks import ERROR  # noqa: E402
 
 VX, VCM, VREF = 4.088e-3, 2.5, 0.5
 ZERO, SIGNAL = (4, 11), (12, 19)
@@ -20,7 +22,6 @@ UNITS = range(8)
 # OUT - VREF of the model's gain table beside 0: -0.2, -0.1, -0.05, +0.05, +0.1, +0.2 V
 SHIFTS = ["m20", "m10", "m05", "p05", "p10", "p20"]
 SHIFT_V = [-0.2, -0.1, -0.05, 0.05, 0.1, 0.2]
-ERROR = re.compile(r"(?m)^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 RTL = [ROOT / "benches" / "model_tb.sv", ROOT / "rtl" / "wilrot_model.sv", ROOT / "rtl" / "wilrot_ctrl.sv"]
 
@@ -29,19 +30,12 @@ class BenchError(Exception):
     """A simulation failed or a figure can't be made: the reason says which."""
 
 
-def deck_text(path, seen=()):
-    """The deck with its .include files of the project read in (the kit's come from the header)."""
-    out = []
-    for line in path.read_text().split("\n"):
-        match = re.match(r"\.include\s+(\S+)", line, re.I)
-        if match:
-            other = (path.parent / match[1]).resolve()
-            if other in seen:
-                raise BenchError(f"{other} includes itself")
-            out.append(deck_text(other, (*seen, other)))
-        elif line.strip().lower() != ".end":
-            out.append(line)
-    return "\n".join(out)
+def deck_text(path):
+    """The deck with its project .include files read in."""
+    try:
+        return decks.deck_text(path)
+    except decks.DeckError as error:
+        raise BenchError(str(error)) from None
 
 
 class Corner:
