@@ -71,7 +71,9 @@ VOUT7 out7 0 0
 VVG7 vg7 0 0.5
 x7 vdd 0 out7 vg7 vref7 lo lo wilrot_reset
 
-.options abstol=1e-18
+* abstol 1 fA: at 1e-18 no sweep point converged in its 50 iterations; gmin stepping then left
+* one point at ff_hot in a false state (MID 15 mV off VREF), read as 3.5 pA of leakage
+.options abstol=1e-15
 .control
 set num_threads=1
 op

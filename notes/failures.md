@@ -232,3 +232,13 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   output is in post.log and a command bench's in command.log, and the run's tables say schematic
   for every row of a configuration of kind models. Fix: the generator reads all three logs and
   takes the source from each bench's cells.spice ("extracted by Magic").
+
+## Issue 7, follow-up: rst_leakage
+
+- **rst_leakage 3.50 pA at ff_hot (fixed in the bench).** Symptom: the same 3.5001 pA with the tie
+  4x wider and with RST's OUT side at L 0.5. Cause: the bench's abstol of 1e-18 A let no sweep
+  point converge in ngspice's 50 iterations; gmin stepping then left one point (OUT 0.5575 V) in a
+  false state with MID 14.8 mV below VREF, while every other point read 8.4 fA into VG unchanged.
+  The 3.5 pA was that one point. Fix: abstol 1e-15 A in benches/reset_leak.sp; reset_leak at the
+  three corners (build/lead/rl2_*) now reads 1.4e-5, 5.6e-5 and 5.6e-5 pA, and with abstol 1e-18
+  and 500 iterations a point the same sweep read 4.2e-5 pA.
