@@ -11,3 +11,10 @@ RECORDSNAME ?=
 datasheet: deps
 	$(PYTHON) scripts/datasheet.py $(RUN) --model $(RECORDS) $(if $(RUNNAME),--name "$(RUNNAME)") \
 	  $(if $(RECORDSNAME),--model-name "$(RECORDSNAME)")
+
+# make readme-results RUNS="<signoff folders>" RUNNAME="..."
+#   README's results tables from those runs' spec/table.md
+RUNS ?= build/signoff/wilrot build/signoff/wilrot_core
+.PHONY: readme-results
+readme-results:
+	$(PYTHON) scripts/readme_results.py $(RUNS) --name "$(or $(RUNNAME),$(error name the run: RUNNAME=...))"

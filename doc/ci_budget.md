@@ -106,3 +106,25 @@ reached by the solver's settings.
 
 A breakpoint 20 ns ahead of every CLK edge (benches/rig.inc, C-5) costs 3% more time points
 (mismatch sample 24 at ss_cold: 30,622 against 29,745).
+
+## Where a run's CPU goes inside ngspice
+
+Run gain tt of 2026-12-23 evening (`signoff sim signoff/wilrot.toml gain --corner tt --samples 0`,
+extracted core, the T-switch reset cell, the machine otherwise idle; `rusage all` in its run.log):
+370.7 s of analysis, of which 261.6 s loading the devices (71%), 52.2 s factoring (14%), 12.4 s
+solving (3%) and 10.7 s on truncation error (3%); 31,494 time points, 23,033 accepted and 8,460
+rejected, 133,108 iterations. The matrix has 5,127 equations for about 940 transistors: the kit's
+transistor models carry a body-resistance network (rbodymod 1, five 50-ohm resistors and three
+internal nodes a transistor), which you cannot change from a deck without simulating other models
+than the kit's, so it stays.
+
+The rejected points are all rejected on truncation error, not on Newton failures: the same run with
+itl4 15, 30 and 100 (configuration copies under build/lead/i15, i30, i100) gave the same 31,494
+points and 133,108 iterations to the last digit. Raising the iteration limit buys nothing.
+
+The points of a RUN cycle (cycle 20 of the same run, accepted points in 40 ns bins) sit in two
+bursts after each CLK edge: about 200 in the first 80 ns (the clock ramp, the first stages of the
+non-overlap chain and the switches that open) and about 150 from 160 to 280 ns (the switches that
+close); an OFF cycle has about 100 and 70 in the same bursts. Fewer points would need fewer
+separate switching events an edge or a looser tolerance, and the looser tolerances are measured
+above.
