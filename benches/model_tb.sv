@@ -62,9 +62,12 @@ module model_tb #(
     real a, b, v;
     string path;
 
+    // VALID as it stood at the sampling instant, before its fall
+    logic valid_at_rise;
     always @(posedge clk) begin
+        valid_at_rise = valid;
         #1;
-        $display("s %0d %0d %0d %.12e %0d %0d %0d %.6e", cycle, valid, model.fb, out, q, trim, done,
+        $display("s %0d %0d %0d %.12e %0d %0d %0d %.6e", cycle, valid_at_rise, model.fb, out, q, trim, done,
                  model.settle_err);
         cycle = cycle + 1;
     end

@@ -162,6 +162,7 @@ module wilrot_model #(
                     out_init = vg0;
                     phi2_final(fb, out_fin, beta);
                     tau2 = 1.0 / (2.0 * PI * GBW * beta);
+                    valid <= 1'b1;
                 end
             end
             TRIM: begin
@@ -179,8 +180,10 @@ module wilrot_model #(
         endcase
     end
 
+    // VALID: high in phi2 of RUN, falls at the sampling instant
     always @(posedge clk) begin
         t_rise = $realtime * 1e-9;
+        valid <= 1'b0;
         if (cyc_mode == RUN && mode == RUN) begin
             // phi2: single pole with the amplify load's feedback factor, from the break's end
             settle_err = $exp(-(t_rise - t_fall - T_BREAK) / tau2);
@@ -188,10 +191,8 @@ module wilrot_model #(
             if (SIG_OUT > 0.0) out_ota = out_ota + SIG_OUT * gauss();
             out_ota = clip(out_ota);
             out = out_ota;
-            valid <= 1'b1;
         end else begin
             out = out_ota;
-            valid <= 1'b0;
         end
     end
 

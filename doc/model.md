@@ -21,7 +21,7 @@ marked as transistors, and each one names the run that made it.
         input  real       vos,                 // OTA input offset before trim, V (planted)
         output real       out,                 // OUT, V, as sampled at the end of phi2
         output logic      q,                   // comparator decision, latched at the CLK fall of the integrate cycle
-        output logic      valid                // high while OUT holds an amplified sample
+        output logic      valid                // high in phi2 of RUN; falls at the sampling instant
     );
 
 Timing, as the phases block makes it (doc/interfaces.md):
@@ -29,9 +29,11 @@ Timing, as the phases block makes it (doc/interfaces.md):
   them only just after a CLK rise, so they are steady by then, and there is no race with its
   flip-flops.
 - `out` changes at each CLK rise, which is the sampling instant at the end of phi2. In RUN it is the
-  amplified sample. `valid` rises with it and stays high while `out` holds an amplified sample. It
-  falls at the first CLK rise that ends a cycle outside RUN, and at once when `mode` goes to OFF
-  (asynchronous reset).
+  amplified sample. `valid` is high in phi2 of RUN: it rises at the CLK fall that starts phi2 (the
+  phases block raises it a delay later, once the input switches have closed) and falls at the CLK
+  rise that ends it, in the same time step as `out`
+  takes the new sample, so that you read `out` at `valid`'s fall. It falls at once when `mode`
+  goes to OFF (asynchronous reset).
 - In TRIM, `out` gives the OTA's output: VREF + offset in the reset cycle, and the open-loop
   integrated value at the end of the integrate cycle. `q` is latched at the CLK fall that ends the
   integrate cycle, 10 us after RST opened. The controller reads it at the next CLK rise.
