@@ -296,6 +296,22 @@ break_out_mv, about 150 mV, is the kick of the new feedback unit's bottom plate 
 to OUT, which the closed loop takes back. The figures of the closing CI, with the extracted core,
 are in the README.
 
+Mismatch: make mc
+-----------------
+
+``make mc SEEDS=40 VDD=1.62`` on 2026-12-23 evening (run build/mc: the gain bench at ss_cold, 40
+fixed-seed mismatch samples, extracted core, schematic blocks, the cells as committed then): every
+sample accepted (17 samples a run checked), gain_avg 7.0003 to 7.0006, gain_sigma (sigma/mean)
+1.05e-5 (limit 5e-4), offset after trim 0.0067 to 0.142 mV input-referred (limit 1 mV, worst
+sample 28), offset before trim 0.006 to 1.41 mV (sigma 0.31 mV), trim_cycles 13, OUT offset after
+trim 0.047 to 0.996 mV. These are the seeds that signoff draws for rows gain_sigma, offset and
+offset_before_trim, so CI reruns the same samples.
+
+One sample shows a gap that no row judges: in sample 22 unit 3's SN gate closes 1.1 ns after its
+OUT gate opens, at the CLK rise that ends cycle 21 (a 10 ns pulse, ending with every SN gate's fall
+at 87 ns after the rise). Row break_before_make reads the corners, not the samples, and the other 39
+samples' least gap is 242 to 263 ns. See signoff/pending (gap_sample22).
+
 C-3 and R-9: leakage into VG and the clamp
 -------------------------------------------
 

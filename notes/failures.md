@@ -242,3 +242,8 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   The 3.5 pA was that one point. Fix: abstol 1e-15 A in benches/reset_leak.sp; reset_leak at the
   three corners (build/lead/rl2_*) now reads 1.4e-5, 5.6e-5 and 5.6e-5 pA, and with abstol 1e-18
   and 500 iterations a point the same sweep read 4.2e-5 pA.
+- **A 10 ns SN pulse in one mismatch sample (open).** Symptom: make mc (build/mc), sample 22 at
+  ss_cold: unit 3's SN gate rises 1.1 ns after its OUT gate falls at the CLK rise that ends cycle
+  21, and falls with every other SN gate 10 ns later; the 39 other samples keep 242 to 263 ns.
+  Cause: not found; it reproduces in a rerun of that sample alone (build/lead/s22). Fix: none yet;
+  signoff/pending gap_sample22.
