@@ -128,3 +128,14 @@ non-overlap chain and the switches that open) and about 150 from 160 to 280 ns (
 close); an OFF cycle has about 100 and 70 in the same bursts. Fewer points would need fewer
 separate switching events an edge or a looser tolerance, and the looser tolerances are measured
 above.
+
+## The closing CI of 2026-12-23 evening
+
+`.ci/run` in a fresh clone of 8736d06 (the same benches as issue 7's closing CI, rst_leakage's
+bench at abstol 1 fA): 4,482 s of `make test`, 74.7 minutes of wall time on 8 cores, SIGNOFF PASS on
+signoff/wilrot.toml (spec 28 of 28 in 4,067 s, faults 3 of 3 in 334 s) and on
+signoff/wilrot_core.toml (2.8 minutes on one core in a run of the same evening, build/lead/core_run).
+Its CPU total printed 0: `times` ran in a pipe, whose subshell has no children of its own. .ci/run
+now writes `times` to a file from its own shell and fails if the total reads 0, so the next CI
+prints the CPU total; this run's is not known. The aim of 45 minutes is not met (signoff/pending,
+ci_time).
