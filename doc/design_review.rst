@@ -310,7 +310,11 @@ offset_before_trim, so CI reruns the same samples.
 One sample shows a gap that no row judges: in sample 22 unit 3's SN gate closes 1.1 ns after its
 OUT gate opens, at the CLK rise that ends cycle 21 (a 10 ns pulse, ending with every SN gate's fall
 at 87 ns after the rise). Row break_before_make reads the corners, not the samples, and the other 39
-samples' least gap is 242 to 263 ns. See signoff/pending (gap_sample22).
+samples' least gap is 242 to 263 ns. A rerun of sample 22 alone to 213 us with the phases block's
+nodes saved (build/lead/s22) shows why: unit 3's PTR latch output falls in one 1.4 ns step that
+follows a 41 ns step, while the latch is closed (GD low) and C1 has not yet risen, 71 ns after PTR3
+fell. Nothing drives it: it is a false Newton state of the latch, the kind of C-5. Not fixed yet;
+see signoff/pending (gap_sample22).
 
 C-3 and R-9: leakage into VG and the clamp
 -------------------------------------------

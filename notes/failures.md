@@ -245,5 +245,8 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
 - **A 10 ns SN pulse in one mismatch sample (open).** Symptom: make mc (build/mc), sample 22 at
   ss_cold: unit 3's SN gate rises 1.1 ns after its OUT gate falls at the CLK rise that ends cycle
   21, and falls with every other SN gate 10 ns later; the 39 other samples keep 242 to 263 ns.
-  Cause: not found; it reproduces in a rerun of that sample alone (build/lead/s22). Fix: none yet;
-  signoff/pending gap_sample22.
+  Cause: a false Newton state. A rerun of that sample alone with the phases block's nodes saved
+  (build/lead/s22) shows unit 3's PTR latch output falling in one 1.4 ns step that follows a 41 ns
+  step, with the latch closed (GD low) and C1 not yet risen, 71 ns after PTR3 fell; the SN enable
+  then follows it until C1 rises. Fix: none yet (a bounded step through the break, as the
+  breakpoint ahead of each CLK edge did for C-5); signoff/pending gap_sample22.
