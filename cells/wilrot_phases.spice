@@ -72,9 +72,11 @@ XMNC Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 
 * Y = !(A | B | S): S trips at ~1.1 V (strong pfet, weak long nfet), for a slow ramp
 .subckt wilrot_phases_norw A B S Y VDD VSS
-XMPS P1 S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA P2 A P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB Y B P2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S next to Y: A and B fall at C1 while S is still high, and the stack's charge then stays off
+* Y (with S on top it lifted Y by 0.19 V, enough for a Newton iterate to open the latches)
+XMPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB P2 B P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS Y S P2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNS Y S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -97,57 +99,58 @@ XMN5 QB GB N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XMN4 N2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends wilrot_phases_lat
 
-* ---- nfet-starved inverter: fast pull-up, pull-down through 2 x (0.42/15) nfets (~1.8 uA) ----
-* A rising and a falling edge each pass one starved nfet stage: no pfet current (2.7x spread
-* over the corners) sets a delay.
-.subckt wilrot_phases_sdn A X VDD VSS
-XMP X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- starved inverter: both edges at one current, the pull-down through 2 x (0.42/15) nfets
+*      (~1.8 uA) and the pull-up through a pfet mirror of the same nfet pair ----
+* One slow ramp an edge where two stages had five fast transitions (doc/ci_budget.md); no pfet's own
+* current (2.7x spread over the corners) sets a delay, only the mirrored nfet pair's.
+.subckt wilrot_phases_sdm A X VDD VSS
+* reference: the starving pair into a pfet diode
+* L = 15 um pairs: a single L = 20 um device hits a kit bin that fails at ss (Pclm < 0)
+XMR1 PD VDD NR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR2 NR VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 2/4 mirror: low overdrive leaves the reference pair about the VDS that the pull-down pair sees
+XMRD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS P1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP X A P1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN X A N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* L = 15 um pair: a single L = 20 um device hits a kit bin that fails at ss (Pclm < 0)
 XMS1 N1 VDD N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 N2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends wilrot_phases_sdn
+.ends wilrot_phases_sdm
 
 * ---- follower on a slow ramp: L = 1 um limits the crowbar current to a few uA ----
+* pfet 2x wide: threshold near VDD/2, so the ramp down and the ramp up take about as long
 .subckt wilrot_phases_fol X Y VDD VSS
-XMP Y X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN Y X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends wilrot_phases_fol
 
-* ---- D1: both edges of A delayed by about 55 ns (6.8 x 6.8 um MIM, ~95 fF a slow node) ----
+* ---- D1: both edges of A delayed by about 55 ns and inverted (6.8 x 6.8 um MIM, ~95 fF) ----
 .subckt wilrot_phases_d1 A Y VDD VSS
-XS1 A X1 VDD VSS wilrot_phases_sdn
+XS1 A X1 VDD VSS wilrot_phases_sdm
 XC1 VSS X1 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 XF1 X1 R1 VDD VSS wilrot_phases_fol
-XI1 R1 Z1 VDD VSS wilrot_phases_inv
-XS2 Z1 X2 VDD VSS wilrot_phases_sdn
-XC2 VSS X2 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-XF2 X2 R2 VDD VSS wilrot_phases_fol
-XI2 R2 Y VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
+XI1 R1 Y VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 .ends wilrot_phases_d1
 
-* ---- D2: both edges delayed by about 170 ns (11.7 x 11.7 um MIM, ~280 fF a slow node) ----
+* ---- D2: both edges delayed by about 170 ns and inverted (11.7 x 11.7 um MIM, ~280 fF on X1) ----
 .subckt wilrot_phases_d2 A Y X1 VDD VSS
-XS1 A X1 VDD VSS wilrot_phases_sdn
+XS1 A X1 VDD VSS wilrot_phases_sdm
 XC1 VSS X1 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 XF1 X1 R1 VDD VSS wilrot_phases_fol
-XI1 R1 Z1 VDD VSS wilrot_phases_inv
-XS2 Z1 X2 VDD VSS wilrot_phases_sdn
-XC2 VSS X2 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-XF2 X2 R2 VDD VSS wilrot_phases_fol
-XI2 R2 Y VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
+XI1 R1 Y VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 .ends wilrot_phases_d2
 
 .subckt wilrot_phases VDD VSS CLK PTR0 PTR1 PTR2 PTR3 PTR4 PTR5 PTR6 PTR7 MODE0 MODE1 TPH SP0
 + SP1 SP2 SP3 SP4 SP5 SP6 SP7 SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7
 + RST TRM CMPCLK VALID
 
-* ---- clock and delays ----
-XCK1 CLK CKB VDD VSS wilrot_phases_inv
+* ---- clock and delays; the chain idles in OFF (live mode), so reset draws no switching ----
+XCKG ONB ONG VDD VSS wilrot_phases_inv
+XCK1 CLK ONG CKB VDD VSS wilrot_phases_nand2
 XCK2 CKB C0 VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
-XD1 C0 C1 VDD VSS wilrot_phases_d1
-XD2 C1 C2 C1S VDD VSS wilrot_phases_d2
-XC2B C2 C2B VDD VSS wilrot_phases_inv
+XD1 CKB C1 VDD VSS wilrot_phases_d1
+XD2 C1 C2B C1S VDD VSS wilrot_phases_d2
+XC2 C2B C2 VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 
 * ---- shared enables: WEN low in the break at CLK rise ----
 XWEN C1 C2B WEN VDD VSS wilrot_phases_nand2
