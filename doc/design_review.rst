@@ -408,6 +408,16 @@ cells of that run): without the breakpoint the measurement refuses cycle 30 as b
 sample gives gain 7.00019 and 0.062 mV after trim, all 17 samples accepted, for 29,745 against
 30,622 time points. The closing CI of issue 7 runs all 40 samples with it.
 
+A seed of the same kind, found and removed on 2026-12-24 with the one-stage delays of the phases
+block (doc/ci_budget.md): the phases bench at ff_hot read gap_min_ns 0.09, the new feedback unit's
+gates rising again at D1 at every move of the pointer, because a closed PTR latch had flipped in
+the 3 ns step onto C1. The step bounded to 1 ns kept the latch at 1 mV, so it was a Newton state,
+and its seed was real: the window NOR had C1S's pfet on top of its stack, and when WEN and GA fell
+at C1 the charge of the two upper nodes lifted the window node by 0.19 V. C1S's pfet now sits next
+to the window node, which then stays at 0 V; the phases bench reads gap_min_ns 152, 247 and 124 at
+tt, ss_cold and ff_hot (build/lead/ph5_*, notes/failures.md). Whether this also removes sample 22's
+state (section "Mismatch: make mc" above) is read from the closing CI's mismatch runs.
+
 The reset cell, third cut
 -------------------------
 
@@ -476,165 +486,6 @@ R-9, Vx = +VDDH and -VDDH and a 0 to 4.5 V common-mode step, each in mid-phi2: V
 of its level before the steps at tt and 0.1 mV at ff_hot, the rest being VREF's 100 us relaxation
 from that charge. Not met: the clamp takes about 100 ns to act and the wells at VREF catch VG first
 (signoff/pending, r9_transient).
-
-C-3 and R-9: leakage into VG and the clamp
--------------------------------------------
-
-Fix (cells/wilrot_reset.spice, doc/blocks.md): every diffusion on VG sits in a well at VREF (an
-isolated p-well in a deep n-well for RST, its dummy, TRM and the clamp's nfet; an n-well at VREF for
-the clamp's pfet), so its junction sees the offset only; the back-to-back clamp is replaced by an
-active window clamp that drives an nfet from VDD and a pfet to VSS, so its charge never reaches the
-VREF pin (the second half of C-1). The gate-line coupling onto VG is a figure of the drawn core
-(doc/layout.md, row gate_vg_coupling of signoff/wilrot_core.toml, at most 0.1 fF).
-
-reset_leak bench, schematic (runs build/reset_h/final3 of 2026-12-23, not kept; the closing CI
-reruns every row):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - limit
-   * - leakage into VG, vg_leak_pa (row vg_leakage)
-     - 0.015 pA
-     - 0.013 pA
-     - 15.8 pA
-     - at most 50 pA (first cut: about 1.5 nA at ff_hot)
-   * - clamp_v at 1 mA (row vg_clamp, R-9)
-     - 0.267 V
-     - 0.320 V
-     - 0.468 V
-     - at most 0.6 V (first cut: 0.93 to 1.01 V)
-   * - RST on-resistance (R-13)
-     - 150 ohm
-     - 159 ohm
-     - 171 ohm
-     - at most 300 ohm
-   * - off RST current change, i_leak_pa (row rst_leakage, R-6)
-     - 1.0e-4 pA
-     - 6.8e-5 pA
-     - 0.0175 pA
-     - at most 0.7 pA
-   * - the clamp's supply current
-     - 8.1 uA
-     - 4.5 uA
-     - 13.5 uA
-     -
-
-vg_clamp was met at the third recorded attempt (first: back-to-back nfets, 0.93 to 1.01 V; second:
-L = 0.15, 1.3 nA of leakage; third: the active clamp). Open (signoff/pending): the kit's
-p-well/deep-n-well diode is not in the schematic, because its model gives false currents in
-ngspice 45; the parasitic npn of RST's OUT-side diffusion is not modelled; the clamp's low side
-conducts by -0.2 V at ss_cold.
-
-C-4: real loads
----------------
-
-- loop bench: four copies of bias and OTA, each with the real reset cell, core and comparator, the
-  enables tied to reset, amplify, trim and hold. Phase margins (reset / amplify / trim / hold, run
-  build/reset_h/final3, schematic): tt 75.4 / 92.0 / 74.7 / 89.4 degrees, ss_cold 78.0 / 91.8 /
-  77.1 / 91.7, ff_hot 70.6 / 91.9 / 70.2 / 84.8; locked row stability at least 60.
-- phases bench: every output loaded by a real level shifter as in the core, RST and TRM by a real
-  reset cell, CMPCLK by a real comparator; gaps read after the shifters at 10% of VDDH.
-- Kit standard cells: the phases block has none left (own gates with junction areas); the 17
-  controller buffers and the comparator's inverters and NOR are the kit's layout extracted
-  (``parasitics = "c"`` in signoff/wilrot.toml), which gives them their junctions and wiring.
-
-C-5: the false latch state
---------------------------
-
-Cause, found with the phases bench at ff_hot (gap_min_ns 0.03 ns with a first lean block, the same
-with Sparse, gear and trtol 1): a Newton iterate carried a glitch from D1's switching follower
-through C1 into the latch window's gates, which opened the latch within that iterate, and the latch
-converged in its other stable state. Fix (cells/wilrot_phases.spice): the window also waits for D2's
-first ramp, a node on 280 fF fed by 1.8 uA that no iterate can move by more than a few mV a ns.
-No numerical setting was loosened: xtrtol stays 3, reltol 1e-4 (doc/ci_budget.md shows what the
-looser settings did to the gain). Samples 3 and 27 of 40 at ss_cold, rerun alone (their seeds in
-signoff's own sample decks, run with ngspice in build/phases_h, not kept): gain 7.0009 both, offset
-after trim 0.088 and 0.066 mV, all 17 samples accepted, no gate crossing in the microsecond before
-or 20 ns after any CLK edge but the intended SP opening on leaving TRIM. In the closing CI 39 of the
-40 samples were clean; sample 24 was refused by the measurement: at the CLK rise that ends cycle 30,
-VALID, seven SN gates and SO5 cross 1.8 ns before CLK reaches 0.8 V and come back 2 ns later, a
-false solution at the clock breakpoint in the enable path rather than in a latch; the other 39 gave
-sigma/mean 1.6e-5 and at most 0.168 mV.
-
-Third attempt, a bounded step ahead of each edge (benches/rig.inc): the step onto the clock ramp's
-breakpoint had been 863 ns long. A pulse source into 1 Mohm, tied to nothing else, now puts a
-breakpoint 20 ns ahead of every CLK edge. Sample 24's own deck from the closing CI of issue 6, run
-with ngspice twice (build/lead/s24_base and s24_bp, schematic blocks with the extracted core, the
-cells of that run): without the breakpoint the measurement refuses cycle 30 as before; with it the
-sample gives gain 7.00019 and 0.062 mV after trim, all 17 samples accepted, for 29,745 against
-30,622 time points. The closing CI of issue 7 runs all 40 samples with it.
-
-The reset cell, third cut
--------------------------
-
-The cm, trim_residual and trim_residual_gain misses of issue 6 were first put down to the VG
-diffusions in the wells at VREF. Reading the gain bench of the closing CI of issue 6 at ff_hot
-showed VREF at -1.15 mV in the reset and the trim, relaxing through the rotations (-0.50 mV at cycle
-18, -0.12 mV at cycle 32), and the reset cell bench showed the path: RST's OUT-side diffusion in the
-p-well at VREF passes 16.6 uA from VREF with OUT at VSS (out_fwd_na), where OUT sits in OFF and in
-the trim's integrations. RST is now a T-switch (doc/blocks.md): the OUT side in the substrate, the
-VG side in the well, their middle node tied to VREF while off, the OUT side opening after the VG
-side. Runs of 2026-12-23 (schematic blocks, extracted core): out_fwd_na 0.76 nA at ff_hot; the gain
-bench at ff_hot (build/lead/tsw2_gain_ff, an intermediate size) 6.9974 against 6.9774, VREF no
-longer drifting; the charge left on VG in the break 0.29 to 0.54 mV at OUT over the three corners
-for the committed sizes (benches/model_inj.sp), and RST 239 ohm at ff, 125 C, 1.62 V. The closing
-CI of issue 7 gives the rows' figures.
-
-That CI read rst_leakage 3.50 pA at ff_hot (limit 0.7), the same to five digits with the tie 4x
-wider and with the OUT side at L 0.5. Reading the sweep point by point (reset_leak at ff_hot, run
-build/lead/rl1 of 2026-12-23 evening) showed 8.4 fA into VG at every OUT level but one: at OUT
-0.5575 V the node between the two halves sat 14.8 mV below VREF and VG took -3.49 pA. The bench's
-abstol of 1e-18 A let no point converge in ngspice's 50 iterations, and gmin stepping left that
-point in a false state. With abstol 1e-15 A (benches/reset_leak.sp) the reset_leak runs of the same
-evening (build/lead/rl2_tt, rl2_ss_cold, rl2_ff_hot, schematic) read 1.4e-5, 5.6e-5 and 5.6e-5 pA;
-abstol 1e-18 with 500 iterations a point gave 4.2e-5 pA at ff_hot. rst_leakage is met; the figure
-is at the floor of the reading.
-
-Review runs: R-7 and R-9
-------------------------
-
-Whole circuit, schematic core, the phases block of 05:20 and the reset cell as committed (runs
-build/reset_h/r7_tt2, r7_ff, r9_tt, r9_ff of 2026-12-23, not kept; ``signoff sim
-signoff/wilrot.toml r7_reset --corner tt --samples 0`` and the like reproduces them).
-
-R-7, reset asserted in mid-phi1 (cycle 5) and mid-phi2 (cycle 9) at CM = VDDH:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ff_hot
-   * - OUT range
-     - 0.009 to 1.801 V
-     - 0.020 to 1.983 V
-   * - VG - VREF
-     - -0.49 to +0.86 V
-     - -0.37 to +0.65 V
-   * - peak input current
-     - 1.14 mA
-     - 0.76 mA
-   * - peak current into the VREF pin
-     - 349 uA
-     - 303 uA
-   * - charge into VREF, one RUN cycle
-     - 0.68 pC
-     - 5.56 pC
-
-Every switch opens at once and the circuit restarts cleanly: the OUT samples before both resets and
-at the end agree within 0.3 mV. OUT stays inside the rails but reaches VSS, where the parasitic npn
-of RST's OUT-side diffusion would act (not modelled, signoff/pending).
-
-R-9, Vx = +VDDH and -VDDH and a 0 to 4.5 V common-mode step, each in mid-phi2: VG - VREF peaks at
-0.95 V (tt) and 0.82 V (ff_hot), against the 0.6 V that the clamp holds in DC; up to 55 pC (tt) and
-67 pC (ff_hot) a step go into the VREF pin; OUT is back within 0.1 mV after +VDDH and 0.4 mV after
--VDDH, the rest being VREF's 100 us relaxation from that charge. Not met: the clamp takes about
-100 ns to act and the wells at VREF catch VG first (signoff/pending, r9_transient).
 
 Crossings
 ---------

@@ -69,22 +69,31 @@ near-equal gate area times overdrive, so that what is injected changes little wi
 
 The phases block turns CLK and the controller's PTR, MODE and TPH into the 24 unit enables, RST,
 TRM, CMPCLK and VALID (timing in doc/interfaces.md, "Modes"). It is built of the project's own
-static CMOS gates and latches (364 transistors, no kit cells), each with the junction areas of a
+static CMOS gates and latches (360 transistors, no kit cells), each with the junction areas of a
 drawn minimum diffusion.
 
-- Delays: CLK passes D1 (about 55 ns at tt) and then D2 (about 170 ns). Each delay is two
-  nfet-starved inverters charging MIM capacitors; two series nfets of L = 15 um with their gates on
-  VDD sink about 1.8 uA, within 20% at every corner, and a rising and a falling edge each pass one
-  starved nfet stage, so no pfet current (2.7x spread over the corners) sets a delay. A follower of
-  L = 1 um squares each slow ramp with a crowbar current of a few uA.
+- Delays: CLK passes D1 (about 52 ns at tt) and then D2 (about 170 ns). Each delay is one starved
+  inverter charging a MIM capacitor: two series nfets of L = 15 um with their gates on VDD sink
+  about 1.8 uA, within 20% at every corner, and the pull-up is a 2/4 pfet mirror of an identical
+  nfet pair, so both edges ramp at the same nfet-defined current and no pfet's own current (2.7x
+  spread over the corners) sets a delay. A follower of L = 1 um (pfet twice the nfet's width, so
+  its threshold sits near VDD/2) squares the ramp with a crowbar current of a few uA, and an
+  inverter drives the delay's load. The two mirror references draw about 2 uA at tt.
+- Idle in OFF: the clock enters the chain through a NAND with the live mode (MODE0 or MODE1), so in
+  OFF nothing in the block switches. Leaving OFF, C0 rises about 2 ns after the CLK rise, when the
+  controller's new mode arrives; every later edge keeps its place.
 - Latches: PTR, MODE and TPH pass static latches whose window opens only when every unit enable is
-  held low and D2's first ramp has fallen to about 1.1 V, and closes at C2. The slow ramp (280 fF
-  fed by 1.8 uA) moves by at most a few mV a ns, so no Newton iterate of a long time step can open
-  the window early (review case C-5: a glitch from D1's follower had opened it within one iterate).
+  held low and D2's ramp has fallen to about 1.1 V, and closes at C2. The slow ramp (280 fF fed by
+  1.8 uA) moves by at most a few mV a ns, so no Newton iterate of a long time step can open the
+  window early (review case C-5: a glitch from D1's follower had opened it within one iterate). The
+  window's NOR has its slow input (C1S) next to its output: with it on top of the stack, the charge
+  of the two upper pfets lifted the window node by 0.19 V when WEN and GA fell at C1, and at ff_hot a
+  Newton iterate of a 3 ns step onto that edge flipped a closed PTR latch (notes/failures.md).
 - Gating: the live mode (MODE0 or MODE1, not latched) gates every enable, so OFF opens every switch
   at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
   CLK rise.
-- Current: leakage only, about 0.3 uA at tt (7.8 uA of leakage at ff_hot), phases bench.
+- Current: the two mirror references and leakage, 3.0 uA at tt, 2.0 uA at ss_cold and 11.1 uA at
+  ff_hot (phases bench, runs of 2026-12-24).
 
 ## wilrot_reset: reset switches and VG clamp
 

@@ -36,10 +36,15 @@ review case C-1) and the input switches about 120 after the fall.
 | bench | runs | cycles a run | cycles |
 |---|---|---|---|
 | gain (tt, ss_cold, ff_hot and 40 mismatch samples at ss_cold) | 43 | 33 | 1,419 |
-| cm (10 common modes at each of 3 corners) | 30 | 22 | 660 |
+| cm (10 common modes at each of 3 corners) | 30 | 21 | 630 |
 | linearity | 3 | 60 | 180 |
 | trim_search (+6 and -6 mV at 3 corners) | 6 | 22 | 132 |
-| all whole-circuit runs | 82 | | 2,391 |
+| model (one transistor rotation pair at tt, and again under its fault) | 2 | 20 | 40 |
+| all whole-circuit runs | 84 | | 2,401 |
+
+The cm bench lost one cycle a run on 2026-12-24: its common-mode step now comes mid-phi1 of cycle 3,
+the first cycle of RUN, and its rotations read cycles 5 to 12 and 13 to 20 (two cycles after the
+step, as before).
 
 At 15.8 CPU s a cycle that is about 630 CPU minutes, about 80 minutes on 8 cores: the cycles are
 fixed by what the rows read, so the cost a cycle is what must fall.
@@ -128,6 +133,46 @@ non-overlap chain and the switches that open) and about 150 from 160 to 280 ns (
 close); an OFF cycle has about 100 and 70 in the same bursts. Fewer points would need fewer
 separate switching events an edge or a looser tolerance, and the looser tolerances are measured
 above.
+
+## The phases block's third cut (2026-12-24)
+
+A cycle's points are not spread evenly over the circuit: read against the node voltages of a run
+with every node saved (build/lead/prof and build/lead/h/x4all; each accepted point counted for the
+node whose slope changed most at it, a rough attribution), an OFF cycle spent all of its 440 points
+in the phases block's delay chain, and a RUN cycle about 370 of its 805 there, about 215 in the
+core's shifters and switches and about 110 in the reset cell's late copy of RST (its two L = 6 um
+inverters). Three changes were measured on one short deck, `build/lead/h`: the gain deck cut to
+92 us with TRIM_LOAD code 16 (three OFF cycles, then six of RUN), tt, the schematic blocks with the
+extracted core, run with signoff's own start-up file (without it, xtrtol falls to 1 and a RUN
+cycle costs 1,160 points):
+
+| variant | points an OFF cycle | points a RUN cycle | time points | iterations | OUT - VREF at code 16 |
+|---|---|---|---|---|---|
+| as landed (x0) | 440 | 805 | 9,038 | 37,806 | 0.026 mV |
+| chain idle in OFF (x2) | 69 | 805 | 7,523 | 31,178 | 0.027 mV |
+| and one starved stage a delay (x4, a first version of the cells now committed) | 69 | 725 | 6,820 | 28,743 | 0.029 mV |
+| and RST's OUT side on the phases block's RX, 55 ns late (x5, not kept) | 69 | 677 | 6,364 | 27,256 | 0.144 mV |
+| the late copy's inverters at L = 0.15 um (x1, not kept) | 440 | 765 | 8,786 | 36,526 | 0.136 mV |
+
+The first two are in cells/wilrot_phases.spice now (doc/blocks.md). The last two move the charge
+that RST leaves on VG, which the trim does not see (rows trim_residual and trim_residual_gain, 1.27
+and 1.12 mV of their 1.5 mV at ff_hot), so they stay out until a trim-residual run at every corner
+backs them.
+
+The whole gain deck (33 cycles, `signoff sim signoff/wilrot.toml gain --corner C --samples 0`,
+three corners at once, build/lead/g2_*), before and after:
+
+| corner | time points | iterations | analysis s | gain_avg | gap_min_ns |
+|---|---|---|---|---|---|
+| tt | 31,494 -> 26,182 | 133,108 -> 112,237 | 349 -> 251 | 6.9993 -> 6.9993 | 174.9 -> 152.4 |
+| ss_cold | 31,837 -> 26,537 | 133,507 -> 113,603 | 372 -> 267 | 7.0005 -> 7.0005 | 251.9 -> 247.8 |
+| ff_hot | 30,823 -> 25,347 | 130,401 -> 107,893 | 366 -> 256 | 6.9996 -> 6.9990 | 153.7 -> 124.3 |
+
+A RUN cycle now costs about 725 points, a TRIM cycle 390 to 590 and an OFF cycle 70 to 90.
+
+Runs share the machine's caches: eight copies of the 92 us deck at once took 105 to 125 CPU s each
+against 95 s alone (build/lead/h/p1 to p8), 19% more on average, so a landing's CPU total is about
+a fifth above the sum of its runs alone.
 
 ## The closing CI of 2026-12-23 evening
 

@@ -70,8 +70,8 @@ too low, so the search keeps the bit under test.
   - At CLK rise: VALID falls at once; that is the sampling instant. After D1 every SN and SO enable
     falls, no sooner than 20 ns after VALID (so a next stage sampling on VALID's fall still sees a
     closed loop), and RST closes with them within 0.4 ns, so the OTA's loop never opens in the break
-    (review case C-1). The latch window opens once every unit enable is held low and D2's first ramp
-    has run about 60% of its way, and PTR, MODE and TPH are latched (R-1; waiting for the slow ramp
+    (review case C-1). The latch window opens once every unit enable is held low and D2's ramp
+    has fallen to about 1.1 V, and PTR, MODE and TPH are latched (R-1; waiting for the slow ramp
     keeps a Newton iterate from opening the window, review case C-5). After D2 the window closes and
     the new SP and SO close.
   - What is left in the break is the kick of the new feedback unit's bottom plate stepping from VINN
@@ -82,13 +82,17 @@ too low, so the search keeps the bit under test.
 
 | delay or gap | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| D1: VALID fall to the SN and SO enables' fall | 55.2 ns | 85.4 ns | 46.2 ns |
-| D2: the enables' fall to the new SP and SO closing | 176.9 ns | 251.4 ns | 158.0 ns |
-| RST closing after the enables' fall | 0.21 ns | 0.31 ns | 0.16 ns |
-| least bottom-plate gap after the shifters | 174 ns | 251 ns | 153 ns |
+| D1: VALID fall to the SN and SO enables' fall | 52.1 ns | 89.5 ns | 41.4 ns |
+| D2: the enables' fall to the new SP and SO closing | 172.8 ns | 249.8 ns | 150.2 ns |
+| RST closing after the enables' fall | 0.27 ns | 0.46 ns | 0.18 ns |
+| CLK fall: RST's fall to the SP enables' fall | 53.7 ns | 85.6 ns | 43.7 ns |
+| CLK fall: RST's fall to the SN enables' rise | 205.1 ns | 332.0 ns | 167.4 ns |
+| least bottom-plate gap after the shifters | 152 ns | 247 ns | 124 ns |
 
 Figures of the phases bench (benches/phases.sp, schematic, its outputs loaded by 24 real level
-shifters, a reset cell and a comparator), runs of 2026-12-23 before the closing CI.
+shifters, a reset cell and a comparator), runs of 2026-12-24 (`signoff sim signoff/wilrot.toml
+phases --corner CORNER`) with the one-stage delays. In OFF the block idles: the first C0 edge after
+OFF comes about 2 ns after its CLK rise.
 
 - Gaps: a bottom plate changes connection only while all three of its switches are off, with at least
   50 ns between one opening and the next closing, measured after the level shifters at every corner

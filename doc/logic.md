@@ -112,8 +112,8 @@ The flow's `make lvs` fails as installed, so it is not run.
   rise, and 0 as the least. RST_N is asynchronous: its delay is bounded to 1 us, and it has no hold
   or removal check (the synchroniser takes the release).
 - **Outputs.** 10 fF each, settled 50 ns after the CLK rise (the output delay is the period less
-  50 ns). The phases block latches PTR, MODE and TPH only in the break, after D1 (46.2 ns at
-  ff_hot, 55.2 ns at tt) and most of D2; 50 ns keeps every output settled before any latch opens.
+  50 ns). The phases block latches PTR, MODE and TPH only in the break, after D1 (41.4 ns at
+  ff_hot, 52.1 ns at tt) and most of D2; 50 ns keeps every output settled before any latch opens.
 - **Repair after the tree.** The flow's own repair after the tree is off (SKIP_CTS_REPAIR_TIMING);
   post_cts.tcl sets `::clock_tree_built`, reads the SDC again (it then propagates the clock, so the
   repair times the tree as built), and runs the flow's repair with a hold margin of 0.2 ns, then

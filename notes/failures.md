@@ -250,3 +250,15 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   step, with the latch closed (GD low) and C1 not yet risen, 71 ns after PTR3 fell; the SN enable
   then follows it until C1 rises. Fix: none yet (a bounded step through the break, as the
   breakpoint ahead of each CLK edge did for C-5); signoff/pending gap_sample22.
+
+## Issue 6, CI time: phases block third cut
+
+- **A closed PTR latch flipped at ff_hot (fixed).** Symptom: the phases bench with the one-stage
+  delays read gap_min_ns 0.09 at ff_hot: at each move of the pointer the new feedback unit's gates
+  rose again 0.1 ns after the old unit's SN fell, at D1. Cause: a false Newton state, seeded by a
+  real glitch. The window NOR (norw) had its slow input C1S on top of the pfet stack; when WEN and
+  GA fell at C1, the two upper nodes' charge lifted the window node GN by 0.19 V (C1S still high),
+  and in the 3 ns step onto that edge an iterate opened the latches, which then held the new PTR.
+  The same bench with the step bounded to 1 ns keeps the latch at 1 mV. Fix: C1S's pfet next to
+  the window node; the glitch is gone and the bench reads 152, 247 and 124 ns at tt, ss_cold and
+  ff_hot (build/lead/ph5_*).
