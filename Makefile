@@ -68,10 +68,15 @@ mc: deps rtl
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations (minutes, on two cores) run beside the whole amplifier's; their
+# output follows its own, each ending in its verdict.
 signoff: rtl layout
-	@set -o pipefail; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS) || exit 1; done
+	@mkdir -p build/signoff; pids=(); confs=(); \
+	for c in signoff/*.toml; do case $$c in *.limits.toml|signoff/wilrot.toml) continue;; esac; \
+	  $(SIGNOFF) run $$c -j 2 > build/signoff/$$(basename $$c .toml).out 2>&1 & pids+=($$!); confs+=($$c); done; \
+	echo "== signoff run signoff/wilrot.toml"; $(SIGNOFF) run signoff/wilrot.toml -j $(JOBS); ok=$$?; \
+	for i in $${!pids[@]}; do wait $${pids[$$i]} || ok=1; echo "== signoff run $${confs[$$i]}"; \
+	  cat build/signoff/$$(basename $${confs[$$i]} .toml).out; done; exit $$ok
 
 test: pytest rtl sizes signoff pending
 

@@ -15,7 +15,7 @@ CMS = [0.5 * i for i in range(10)]
 # corners' cm benches beside its other runs.
 AT_ONCE = 4
 VX = 4.088e-3
-ZERO, SIGNAL = (5, 12), (13, 20)
+ZERO, SIGNAL = (6, 13), (14, 21)
 
 
 def main():

@@ -144,8 +144,11 @@ XI1 R1 Y VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 + SP1 SP2 SP3 SP4 SP5 SP6 SP7 SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7
 + RST TRM CMPCLK VALID
 
-* ---- clock and delays; the chain idles in OFF (live mode), so reset draws no switching ----
-XCKG ONB ONG VDD VSS wilrot_phases_inv
+* ---- clock and delays; the chain idles once the latches hold OFF, so reset draws no switching ----
+* It runs on in OFF until a window has latched OFF: latches left holding RUN through a reset
+* turned on stale SN and SO gates for 90 ns on leaving it (notes/failures.md).
+XLOF M0L M1L LOFF VDD VSS wilrot_phases_nor2
+XCKG ONB LOFF ONG VDD VSS wilrot_phases_nand2
 XCK1 CLK ONG CKB VDD VSS wilrot_phases_nand2
 XCK2 CKB C0 VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 XD1 CKB C1 VDD VSS wilrot_phases_d1

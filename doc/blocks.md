@@ -69,7 +69,7 @@ near-equal gate area times overdrive, so that what is injected changes little wi
 
 The phases block turns CLK and the controller's PTR, MODE and TPH into the 24 unit enables, RST,
 TRM, CMPCLK and VALID (timing in doc/interfaces.md, "Modes"). It is built of the project's own
-static CMOS gates and latches (360 transistors, no kit cells), each with the junction areas of a
+static CMOS gates and latches (366 transistors, no kit cells), each with the junction areas of a
 drawn minimum diffusion.
 
 - Delays: CLK passes D1 (about 52 ns at tt) and then D2 (about 170 ns). Each delay is one starved
@@ -79,9 +79,13 @@ drawn minimum diffusion.
   spread over the corners) sets a delay. A follower of L = 1 um (pfet twice the nfet's width, so
   its threshold sits near VDD/2) squares the ramp with a crowbar current of a few uA, and an
   inverter drives the delay's load. The two mirror references draw about 2 uA at tt.
-- Idle in OFF: the clock enters the chain through a NAND with the live mode (MODE0 or MODE1), so in
-  OFF nothing in the block switches. Leaving OFF, C0 rises about 2 ns after the CLK rise, when the
-  controller's new mode arrives; every later edge keeps its place.
+- Idle in OFF: the clock enters the chain through a NAND that passes it while the live mode or the
+  latched mode is not OFF. After a reset the chain runs until a latch window has taken OFF (at the
+  next CLK rise), then nothing in the block switches. Leaving OFF, C0 rises about 2 ns after the
+  CLK rise, when the controller's new mode arrives; every later edge keeps its place, and the
+  enables wait for the window as before. (Stopping the chain on the live mode alone left the
+  latches holding the mode from before the reset: leaving OFF after a RUN cycle then closed stale
+  SN and SO gates for 90 ns; notes/failures.md.)
 - Latches: PTR, MODE and TPH pass static latches whose window opens only when every unit enable is
   held low and D2's ramp has fallen to about 1.1 V, and closes at C2. The slow ramp (280 fF fed by
   1.8 uA) moves by at most a few mV a ns, so no Newton iterate of a long time step can open the

@@ -91,8 +91,8 @@ too low, so the search keeps the bit under test.
 
 Figures of the phases bench (benches/phases.sp, schematic, its outputs loaded by 24 real level
 shifters, a reset cell and a comparator), runs of 2026-12-24 (`signoff sim signoff/wilrot.toml
-phases --corner CORNER`) with the one-stage delays. In OFF the block idles: the first C0 edge after
-OFF comes about 2 ns after its CLK rise.
+phases --corner CORNER`) with the one-stage delays. In OFF the block idles once a window has latched OFF: the
+first C0 edge after OFF comes about 2 ns after its CLK rise.
 
 - Gaps: a bottom plate changes connection only while all three of its switches are off, with at least
   50 ns between one opening and the next closing, measured after the level shifters at every corner

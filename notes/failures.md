@@ -262,3 +262,35 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   The same bench with the step bounded to 1 ns keeps the latch at 1 mV. Fix: C1S's pfet next to
   the window node; the glitch is gone and the bench reads 152, 247 and 124 ns at tt, ss_cold and
   ff_hot (build/lead/ph5_*).
+- **R-9 overload, second and third attempts (open, out of reach in the reset cell).** Symptom: with
+  the clamp's comparator outputs carrying 8 times the current (4 uA) and two inverters driving
+  each clamp gate (build/lead/r9h/wilrot_reset.attempt2.spice, 8 uA more supply at tt), the R-9
+  run still peaks at 0.950 V (tt) and 0.818 V (ff_hot); reset_leak's rows stay met. Cause: the
+  peaks are not the Vx steps but the unit switching that follows while the overload is on: about
+  220 ns after each CLK edge a plate moves between the input pins and charges VG at 2 to 3 V a ns,
+  so VG - VREF passes 0.6 V within 0.35 ns and tops at 0.93 V within 0.6 ns. Third attempt, by
+  analysis: test copies with an ideal controller switching the present clamp devices at 0.35 V
+  (build/lead/r9h/ideal_*) give 0.42 and -0.67 V with no delay, 0.84 V with 0.3 ns of lag and
+  0.93 V with 2 ns; a passive or pre-biased path would need eight decades of current between
+  30 pA at rest and milliamperes at 0.6 V, where a device gives about six at 125 C. The cell was
+  left as it was. The fix lies upstream: slower or resistive unit-switch edges on the inputs, a
+  current limit in the input path, or the phases block holding the units while the input is out
+  of range. A faster clamp does cut the charge into VREF (about 4 pC an event with a 2 ns
+  response, against 14 to 30 pC).
+- **Stale SN and SO gates on leaving OFF (fixed).** Symptom: with the chain stopped by the live mode,
+  the gain bench showed SN and SO gates of seven units on for 51 to 90 ns at 71 us, the CLK rise
+  that enters TRIM after the lead cycle's reset; no row saw it (break_before_make reads from the
+  first rotation on). Cause: the latches hold MODE and PTR and open only in a window of the running
+  chain, so they kept RUN through the reset, and on leaving OFF the live mode's gate released the
+  stale RUN gating until the new window. Fix: the chain runs until the latched mode is OFF too
+  (XLOF, XCKG); the gain bench at the three corners (build/lead/g3_*) has no gate pulse shorter than
+  1 us anywhere in the run, and its figures are those of the runs without the fault.
+- **Six closed latches flipped in one mismatch sample (open).** Symptom: in the first signoff run
+  with the one-stage delays (build/signoff/wilrot, 2026-12-24), mismatch sample 24 at ss_cold read
+  gain 7.0022 (the others 6.99996 to 7.00061) and gap_min_ns 0.74: at the CLK rise that ends cycle
+  28 the SO gates of units 0, 1, 2, 5, 6 and 7 rose for 22.7 ns. Cause: a false Newton state; the
+  run rerun with the phases block's nodes saved (build/lead/s24) shows the PTR latches of those six
+  units (D low, window closed, GD at 0 V) going from 0 to 1.55 V in one 1.9 ns step after a 12 ns
+  step, 71 ns after the rise, while only D1's ramp moved; sample 22's state of the last landing is
+  gone in the same run. Not fixed: the latches' two states are both solutions of a long step; a
+  bounded step or storage that a step cannot flip are the next attempts (signoff/pending).
