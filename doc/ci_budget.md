@@ -36,15 +36,16 @@ review case C-1) and the input switches about 120 after the fall.
 | bench | runs | cycles a run | cycles |
 |---|---|---|---|
 | gain (tt, ss_cold, ff_hot and 40 mismatch samples at ss_cold) | 43 | 33 | 1,419 |
-| cm (10 common modes at each of 3 corners) | 30 | 21 | 630 |
+| cm (10 common modes at each of 3 corners) | 30 | 22 | 660 |
 | linearity | 3 | 60 | 180 |
 | trim_search (+6 and -6 mV at 3 corners) | 6 | 22 | 132 |
 | model (one transistor rotation pair at tt, and again under its fault) | 2 | 20 | 40 |
-| all whole-circuit runs | 84 | | 2,401 |
+| all whole-circuit runs | 84 | | 2,431 |
 
-The cm bench lost one cycle a run on 2026-12-24: its common-mode step now comes mid-phi1 of cycle 3,
-the first cycle of RUN, and its rotations read cycles 5 to 12 and 13 to 20 (two cycles after the
-step, as before).
+A cm run one cycle shorter (the common-mode step in cycle 3, the first of RUN, rotations from cycle
+5) was tried on 2026-12-24 and taken back: its zero rotation then starts 20 us after RUN begins and
+carries more of VREF's relaxation from that entry, and cm_gain_change at ss_cold rose from 0.0426%
+to 0.0461% (build/signoff/wilrot of that day), nearer its 0.05% than the numerical error allows.
 
 At 15.8 CPU s a cycle that is about 630 CPU minutes, about 80 minutes on 8 cores: the cycles are
 fixed by what the rows read, so the cost a cycle is what must fall.

@@ -57,13 +57,14 @@ W chosen is the designer's width; W from table is the width that the table gives
 
 | device | model | L um | gm/ID target | I uA | W chosen um | W from table um | reason |
 |---|---|---|---|---|---|---|---|
-| XMS1 XMS2 starving nfets (each starved stage) | nfet_01v8 | 15 |  | 1.8 | 0.42 |  | gate on VDD, two in series: ~1.8 uA at tt, 1.56 ss -40 C, 1.86 ff 125 C (single L 20 um fails the kit's ss bin, Pclm < 0); sets every delay with the MIM |
-| XMP XMN starved inverter switches | nfet_01v8 / pfet_01v8 | 0.15 |  |  | 0.42 |  | minimum: the pull-up is fast, the pull-down is limited by the starving pair |
-| XF followers | nfet_01v8 / pfet_01v8 | 1 |  |  | 0.42 |  | L 1 um limits the crowbar current on the slow ramp (phases total 0.25 uA at tt) |
-| D1 MIM (x2) | cap_mim_m3_1 | 6.8 |  |  | 6.8 |  | ~95 fF: VALID fall to SN/SO fall and RST fall to SP fall 55 ns tt, 46 ns ff 125 C (>= 20 ns), 86 ns ss -40 C |
-| D2 MIM (x2) | cap_mim_m3_1 | 11.7 |  |  | 11.7 |  | ~280 fF: break-before-make gaps 171 ns tt, 151 ns ff 125 C (aim >= 100 ns before the shifters), 246 ns ss -40 C (aim well under 1 us) |
-| gates and latches | nfet_01v8 / pfet_01v8 | 0.15 |  |  | 0.42-1.26 |  | own static CMOS (364 transistors in all, no kit cells), series stacks widened to match one inverter; junction areas of a drawn minimum diffusion |
-| latch window | C1S (D2 first ramp) |  |  |  |  |  | opens only when every unit enable is low and C1S (280 fF fed by 1.8 uA) has fallen to about 1.1 V: no Newton iterate can open it early (C-5) |
+| XMS1 XMS2 XMR1 XMR2 starving and reference nfets (each delay) | nfet_01v8 | 15 |  | 1.8 | 0.42 |  | gate on VDD, two in series: ~1.8 uA at tt, 1.56 ss -40 C, 1.86 ff 125 C (single L 20 um fails the kit's ss bin, Pclm < 0); sets every delay with the MIM, the pull-down directly, the pull-up through the mirror |
+| XMRD XMPS pull-up mirror (each delay) | pfet_01v8 | 4 |  | 1.8 | 2 |  | low overdrive leaves the reference pair about the VDS of the pull-down pair, so both edges ramp at about one current (RST fall to SP fall 54 ns against VALID fall to SN fall 52 ns at tt) |
+| XMP XMN starved inverter switches | nfet_01v8 / pfet_01v8 | 0.15 |  |  | 0.42 |  | minimum: the current sources set the ramp |
+| XF followers | nfet_01v8 / pfet_01v8 | 1 |  |  | 0.42 / 0.84 |  | L 1 um limits the crowbar current on the slow ramp; pfet twice as wide puts the threshold near VDD/2 |
+| D1 MIM | cap_mim_m3_1 | 6.8 |  |  | 6.8 |  | ~95 fF: VALID fall to SN/SO fall 52 ns tt, 41 ns ff 125 C (>= 20 ns), 89 ns ss -40 C |
+| D2 MIM | cap_mim_m3_1 | 11.7 |  |  | 11.7 |  | ~280 fF: break-before-make gaps 152 ns tt, 124 ns ff 125 C (>= 50 ns after the shifters), 247 ns ss -40 C (aim well under 1 us) |
+| gates and latches | nfet_01v8 / pfet_01v8 | 0.15 |  |  | 0.42-1.26 |  | own static CMOS (366 transistors in all, no kit cells), series stacks widened to match one inverter; junction areas of a drawn minimum diffusion |
+| latch window | C1S (D2 ramp) |  |  |  |  |  | opens only when every unit enable is low and C1S (280 fF fed by 1.8 uA) has fallen to about 1.1 V: no Newton iterate can open it early (C-5); C1S's pfet sits next to the window node, so WEN and GA falling at C1 leave it at 0 V |
 
 ## wilrot_core
 
