@@ -487,6 +487,19 @@ of its level before the steps at tt and 0.1 mV at ff_hot, the rest being VREF's 
 from that charge. Not met: the clamp takes about 100 ns to act and the wells at VREF catch VG first
 (signoff/pending, r9_transient).
 
+Second and third attempts (2026-12-24, runs under build/lead/r9h, schematic reset cell with the
+extracted core). Second: the clamp comparator's outputs carry 8 times the current and two
+inverters drive each clamp gate; reset_leak's rows stay met, and the R-9 run reads 0.950 V (tt)
+and 0.818 V (ff_hot). The run's waveforms show why: the peaks come about 220 ns after each CLK edge,
+when a plate moves between the overloaded input pins and charges VG at 2 to 3 V a ns, past 0.6 V
+within 0.35 ns. Third, by analysis: test copies in which an ideal controller switches the present
+clamp devices at 0.35 V give 0.42 and -0.67 V with no delay and 0.84 V with 0.3 ns of lag, and a
+passive path would need eight decades of current between rest and 0.6 V. R-9's 0.6 V is out of
+reach for a clamp on VG; the cell stays as it was, and the next attempt belongs to the input path or
+the phases block (limited unit-switch edges, or units held while the input is out of range). The
+runs also show a -0.78 V peak at 31.24 us, the first RUN cycle after TRIM_LOAD, before any
+overload; the bench's windows start at 58 us and do not read it.
+
 Crossings
 ---------
 
