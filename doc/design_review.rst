@@ -415,8 +415,11 @@ the 3 ns step onto C1. The step bounded to 1 ns kept the latch at 1 mV, so it wa
 and its seed was real: the window NOR had C1S's pfet on top of its stack, and when WEN and GA fell
 at C1 the charge of the two upper nodes lifted the window node by 0.19 V. C1S's pfet now sits next
 to the window node, which then stays at 0 V; the phases bench reads gap_min_ns 152, 247 and 124 at
-tt, ss_cold and ff_hot (build/lead/ph5_*, notes/failures.md). Whether this also removes sample 22's
-state (section "Mismatch: make mc" above) is read from the closing CI's mismatch runs.
+tt, ss_cold and ff_hot (build/lead/ph5_*, notes/failures.md). In the closing CI of 2026-12-24
+sample 22 is clean, but sample 35 shows the PTR latches of six units flipping together while closed,
+67 ns after the CLK rise that ends cycle 29, with only D1's ramp moving (SO gates on for 28.5 ns,
+gain 7.0019, still accepted, since nothing moves in the microsecond before the sample): the false
+state has no single seed, and stays open (signoff/pending, gap_sample22).
 
 The reset cell, third cut
 -------------------------

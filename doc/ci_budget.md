@@ -185,3 +185,18 @@ Its CPU total printed 0: `times` ran in a pipe, whose subshell has no children o
 now writes `times` to a file from its own shell and fails if the total reads 0, so the next CI
 prints the CPU total; this run's is not known. The aim of 45 minutes is not met (signoff/pending,
 ci_time).
+
+## The closing CI of 2026-12-24
+
+`.ci/run` in a fresh clone of 8e1a51d with an empty HOME, 02:25 to 03:36: `make test` 4,228 s,
+70.5 minutes of wall time and 522 CPU minutes (CI's own print) on 8 cores, SIGNOFF PASS on
+signoff/wilrot.toml (spec 28 of 28 in 3,959 s, faults 3 of 3 in 251 s) and on
+signoff/wilrot_core.toml (run beside it on two cores since this issue: spec in 54 s, faults in
+87 s, done before the whole amplifier's gain runs were). Against the landing of 2026-12-23 (74.7
+minutes) and issue 7's closing CI (82 minutes, 603 CPU minutes) the CPU fell by 13%, the wall time
+by 6%: the 43 gain runs take the first half hour, and the three cm commands (four ngspice each in
+one of signoff's slots) and the three 60-cycle linearity runs start only after them, so the last
+quarter of the run has 12 to 18 ngspice on 8 cores. The aim of 45 minutes is not met
+(signoff/pending, ci_time). What would reach it next: a RUN cycle below about 500 points (the
+reset cell's late copy of RST costs about 50 and the delay chain about 300 of its 725), and the
+long commands started first.
