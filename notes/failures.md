@@ -293,4 +293,6 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   units (D low, window closed, GD at 0 V) going from 0 to 1.55 V in one 1.9 ns step after a 12 ns
   step, 71 ns after the rise, while only D1's ramp moved; sample 22's state of the last landing is
   gone in the same run. Not fixed: the latches' two states are both solutions of a long step; a
-  bounded step or storage that a step cannot flip are the next attempts (signoff/pending).
+  bounded step or storage that a step cannot flip are the next attempts (signoff/pending). The closing CI of
+  2026-12-24 shows the same in sample 35 (six SO gates on for 28.5 ns, 67 ns after the CLK rise that
+  ends cycle 29, gain 7.0019); no other sample or corner has a gate pulse under 1 us.
