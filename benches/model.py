@@ -253,7 +253,32 @@ def error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def main_blocks():
+    """The model on the block runs alone: its settling, with no transistor rotation."""
+    corner = Corner()
+    try:
+        params, _ = block_params(corner)
+        samples = run_model(corner.dir / "model", params, gain_schedule())
+        settle = worst_settling(samples, ZERO[0], SIGNAL[1])
+    except BenchError as error:
+        raise SystemExit(f"model_blocks: {error}")
+    c = [params[f"C{j}"] for j in UNITS]
+    cf, ct = c[0] + params["COV"], sum(c) + params["COV"] + params["CP"]
+    figures = {
+        "settling_error_ppm": settle * 1e6,
+        "gain_avg": averaged_gain(samples),
+        "gbw_mhz": params["GBW"] / 1e6,
+        "tau_phi2_ns": 1e9 / (2 * math.pi * params["GBW"] * cf / ct),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
+
+
 def main():
+    if sys.argv[1:] == ["--blocks"]:
+        return main_blocks()
+    if sys.argv[1:]:
+        raise SystemExit(f"model: unknown arguments {sys.argv[1:]} (only --blocks)")
     corner = Corner()
     # the transistors' rotation pair first: the longest run, beside the block runs
     whole = corner.start("whole", "model_gain.sp")

@@ -168,6 +168,22 @@ def gap_min_ns(run, vddh, start=0.0):
     return least * 1e9
 
 
+def short_pulses(run, vddh, shortest=1e-6):
+    """Times a unit switch's gate stays on for less than `shortest`, over the whole run (C-5: a latch
+    in a false state shows as one; no switch closes for less than a clock phase by design, while a
+    short off time is a break); a gate counts on from 10% of VDDH."""
+    t = run["time"]
+    found = 0
+    for j in range(UNITS):
+        for kind in ("sp", "sn", "so"):
+            v = run[f"{kind}{j}"]
+            ons, offs = crossings(t, v, 0.1 * vddh, True), crossings(t, v, 0.1 * vddh, False)
+            for when in ons:
+                later = offs[offs > when]
+                found += int(len(later) > 0 and later[0] - when < shortest)
+    return found
+
+
 def mean_current_ma(run, t0, t1):
     t, i_vdd, i_vddh = need(run, "time", "i_vdd", "i_vddh")
     if not t[0] <= t0 < t1 <= t[-1]:
@@ -212,6 +228,7 @@ def figures_gain(args, raw):
         "out_offset_after_mv": abs(off_after) * 1e3,
         "supply_ma": mean_current_ma(raw, t_sig0, t_sig1),
         "gap_min_ns": gap_min_ns(raw, args.vddh, r.rises[args.zero[0]]),
+        "short_pulses": short_pulses(raw, args.vddh),
         "break_vg_mv": vg_break * 1e3,
         "break_out_mv": out_break * 1e3,
         "vref_charge_pc": r.vref_charge(*args.zero) * 1e12,

@@ -86,6 +86,17 @@ def test_gap_and_current_and_done():
     assert wilrot.cycles_to_done(run, 2e-6, synth.VDD) == 5  # rises at 11, 21, 31, 41 and 51 us
 
 
+def test_short_gate_pulse_counted():
+    # C-5: a false latch state shows as a gate on for a few ns; a clean rotation has none
+    run = gain_run()
+    assert wilrot.short_pulses(run, synth.VDDH) == 0
+    t = run["time"]
+    r6 = synth.T0 + 6 * synth.T
+    blip = (t >= r6 + 60e-9) & (t < r6 + 90e-9)
+    run["so3"] = np.where(blip, synth.VDDH, run["so3"])
+    assert wilrot.short_pulses(run, synth.VDDH) == 1
+
+
 def test_raw_round_trip(tmp_path):
     run = gain_run()
     synth.write_raw(tmp_path / "ok.raw", run)

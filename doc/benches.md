@@ -193,7 +193,7 @@ steps, in the two cycles after each return to Vx = 0 and in three at CM 4.5 V.
 
 ### model (benches/model.py, command)
 
-At the corner it runs at (tt, where rows model_agreement and model_settling read it) it makes its
+At the corner it runs at (tt, where row model_agreement reads it) it makes its
 own block runs through the netlist as simulated: benches/model_caps.sp (the units' capacitances and
 the OUT-VG coupling, AC), model_ota.sp (the OTA's gain table and GBW with its real loads),
 model_trim.sp (the trim step and the OTA's offset at mid code), model_inj.sp (the charge the break
@@ -202,6 +202,12 @@ those parameters and one rotation pair on transistors (benches/model_gain.sp: TR
 Vx = 0 in cycles 4 to 11 and 4.088 mV in 12 to 19, 20 cycles), and prints gain_error_pct (the
 magnitude of the difference of the two averaged gains, in %), the model's gain_avg and
 settling_error_ppm, and its parameters. doc/model.md gives its equations and results.
+
+### model_blocks (benches/model.py --blocks, command)
+
+The same block runs and the same model run at tt, without the transistor rotation: it prints
+settling_error_ppm (row model_settling), the model's gain_avg, gbw_mhz and tau_phi2_ns. The planted
+Miller fault reruns only this bench, about a minute where the model bench takes four.
 
 ### model_records (scripts/model_records.py, command; no row reads it)
 

@@ -122,8 +122,10 @@ benches/model.py is a command bench. At the corner that signoff runs it at, it d
 
 It prints `gain_error_pct` (the magnitude of the difference of the two averaged gains, in % of the
 transistors', row model_agreement, at most 0.1% at tt), `gain_avg` (the model's), `gain_transistors`,
-`settling_error_ppm` (the worst sample, row model_settling, at most 10 ppm, the settling share of
-the gain budget), and the parameters it used. The bench exits non-zero when any run fails, when a
+`settling_error_ppm` (the worst sample, at most 10 ppm by row model_settling, the settling share of
+the gain budget), and the parameters it used. Row model_settling reads the same figure from bench
+model_blocks (`benches/model.py --blocks`): the same block runs and model run without the
+transistor rotation, so that the planted fault below reruns in about a minute. The bench exits non-zero when any run fails, when a
 figure is missing, or when a check above refuses.
 
     make model                      # the bench at tt, in build/model/bench (3 to 4 minutes)
@@ -214,7 +216,8 @@ depend on the signal), so the model's figure is a lower bound.
 tests/faults/miller_cap_tenfold.patch draws the OTA's Miller capacitor 296 um long in place of
 29.6 um: 17.5 pF in place of 1.75 pF. GBW falls tenfold. The loop bench still passes (a larger CC
 only adds phase margin), but phi2 then holds about 3 time constants in place of 29. The model bench's
-`settling_error_ppm` is then 49,663 ppm (5%), and row model_settling (at most 10 ppm) fails. The
+`settling_error_ppm` is then 49,663 ppm (5%), and row model_settling (at most 10 ppm, bench
+model_blocks since 2026-12-24) fails. The
 model's GBW is 0.85 MHz and its tau in phi2 1.55 us. The model's gain of 6.6522 still follows the
 transistors' 6.6437 within 0.13%. This was run with `signoff sim ... model --corner tt` on a patched
 copy of the project (build/model_h/pcopy, run build/model_h/fault_tt).
