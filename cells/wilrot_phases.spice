@@ -70,6 +70,18 @@ XMNB N1 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 XMNC Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends wilrot_phases_aoi21
 
+* Y = !(A | B | S): S trips at ~1.1 V (strong pfet, weak long nfet), for a slow ramp
+.subckt wilrot_phases_norw A B S Y VDD VSS
+* S next to Y: A and B fall at C1 while S is still high, and the stack's charge then stays off
+* Y (with S on top it lifted Y by 0.19 V, enough for a Newton iterate to open the latches)
+XMPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB P2 B P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS Y S P2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS Y S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends wilrot_phases_norw
+
 * ---- latch, transparent while G is high: static in both states, no keeper to overpower ----
 .subckt wilrot_phases_lat D G GB Q QB VDD VSS
 * input clocked inverter onto QB
@@ -126,7 +138,7 @@ XI1 R1 Y VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 .ends wilrot_phases_d1
 
 * ---- D2: both edges delayed by about 170 ns and inverted (11.7 x 11.7 um MIM, ~280 fF on X1) ----
-.subckt wilrot_phases_d2 A Y VDD VSS
+.subckt wilrot_phases_d2 A Y X1 VDD VSS
 XS1 A X1 VDD VSS wilrot_phases_sdm
 XC1 VSS X1 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 XF1 X1 R1 VDD VSS wilrot_phases_fol
@@ -145,7 +157,7 @@ XCKG ONB LOFF ONG VDD VSS wilrot_phases_nand2
 XCK1 CLK ONG CKB VDD VSS wilrot_phases_nand2
 XCK2 CKB C0 VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 XD1 CKB C1 VDD VSS wilrot_phases_d1
-XD2 C1 C2B VDD VSS wilrot_phases_d2
+XD2 C1 C2B C1S VDD VSS wilrot_phases_d2
 XC2 C2B C2 VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 
 * ---- shared enables: WEN low in the break at CLK rise ----
@@ -158,9 +170,11 @@ XNSPR C1 C2 RUNG NSPR VDD VSS wilrot_phases_nand3
 * break then spans D1 + D2, and RST takes over from TRM within a nanosecond
 XNSPT TRIMG MODE0 NSPT VDD VSS wilrot_phases_nand2
 
-* ---- latch window: opens once SORB, NSNR and NSPR hold every unit enable low (R-1), closes at C2 ----
+* ---- latch window: opens once SORB, NSNR and NSPR hold every unit enable low (R-1) and D2's
+*      first ramp C1S has fallen to ~1.1 V, closes at C2 ----
+* C1S sits on 280 fF fed by 1.8 uA: no Newton iterate of a long step can open the window early
 XGA SORB NSNR NSPR GA VDD VSS wilrot_phases_nand3
-XGN WEN GA GN VDD VSS wilrot_phases_nor2
+XGN WEN GA C1S GN VDD VSS wilrot_phases_norw
 XGB GN GB VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 XGD GB GD VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 

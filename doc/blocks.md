@@ -89,10 +89,16 @@ drawn minimum diffusion.
 - Latches: PTR, MODE and TPH pass static latches whose window opens only when every unit enable is
   held low and D2's ramp has fallen to about 1.1 V, and closes at C2. The slow ramp (280 fF fed by
   1.8 uA) moves by at most a few mV a ns, so no Newton iterate of a long time step can open the
-  window early (review case C-5: a glitch from D1's follower had opened it within one iterate). The
-  window's NOR has its slow input (C1S) next to its output: with it on top of the stack, the charge
-  of the two upper pfets lifted the window node by 0.19 V when WEN and GA fell at C1, and at ff_hot a
-  Newton iterate of a 3 ns step onto that edge flipped a closed PTR latch (notes/failures.md).
+  window early (review case C-5: a glitch from D1's follower had opened it within one iterate), and
+  the wait gives the enables time to settle: a window on the enables alone, tried on 2026-12-24,
+  opened while SORB was still rising and put 20 ns pulses on SO gates at tt and ss_cold (gap 0.8 ns,
+  notes/failures.md). The window's NOR has its slow input (C1S) next to its output: with it on top
+  of the stack, the charge of the two upper pfets lifted the window node by 0.19 V when WEN and GA
+  fell at C1, and at ff_hot a Newton iterate of a 3 ns step onto that edge flipped a closed PTR
+  latch (notes/failures.md). Each latch carries 30 fF (MIM) on its QB node: both states of a
+  closed latch solve a long time step, and with a few fF a false flip moved less charge than
+  ngspice's step control notices (six closed latches flipped together in one mismatch run); with
+  30 fF such a step is rejected.
 - Gating: the live mode (MODE0 or MODE1, not latched) gates every enable, so OFF opens every switch
   at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
   CLK rise.
@@ -116,9 +122,13 @@ the trim hold (4/0.5, about 1 kohm, 10 ns on the array's 8.3 pF).
   the clamp's low-side nfet in an isolated p-well inside a deep n-well on VDD, the clamp's high-side
   pfet in an n-well at VREF. Their junctions then see only the offset, not 0.5 V, and the leakage
   into VG at ff_hot falls from about 1.5 nA to 15.8 pA (budget 50 pA, row vg_leakage). The
-  deep-n-well/substrate diode (kit ps2dn) is in the schematic; the p-well/deep-n-well diode (kit
-  pw2dn) is not, because its model misbehaves in ngspice 45 (notes/failures.md); its leakage (about
-  0.3 nA at 125 C) and capacitance (about 0.2 pF) run from VDD to VREF, not into VG.
+  deep-n-well/substrate diode (kit ps2dn) and the p-well/deep-n-well diode (kit pw2dn, 75 to
+  110 fF and 0.24 nA at 125 C) are in the schematic; both run from VDD to VSS or VREF, not into VG.
+  The kit's pw2dn loses current to ground when its anode is off ground (its series resistance of a
+  few picoohm swamps every other conductance on the node), so the cell holds its anode at ground,
+  puts VDD - VREF across it with a controlled source and copies its current from VDD into VREF:
+  the cell's pin currents then add up to within 2 fA (notes/failures.md). These four lines are a
+  simulation construct for one diode, which the cell's LVS must read as such once it is drawn.
 - Active clamp (R-9, C-1). A degenerated lvt pfet pair compares VG with VREF; each side's current is
   compared with an eighth of the tail, and the two comparisons drive an nfet from VDD into VG and a
   pfet from VG to VSS. The clamp's current never goes to the VREF pin. It holds VG - VREF at 0.27

@@ -153,11 +153,18 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   switches' too. Not kept; nor xtrtol 7 alone (+0.014%), nor reltol 3e-4 (+0.1%, doc/ci_budget.md).
 
 ## Reset cell, second cut
-- **Kit p-well/deep-n-well diode misbehaves in ngspice 45 (open).** Symptom: with pw2dn's anode on
-  a node that no source drives, false currents of 4 to 10 uA appear (8.8 uA into VREF); the anode's
-  own current goes to ground, and DC sweeps stop converging. Cause: the model's series resistance
-  rs; a copy without it conserves current. ps2dn with its anode on VSS is unaffected. Fix: none yet;
-  pw2dn is left out of the schematic, listed in signoff/pending.
+- **Kit p-well/deep-n-well diode loses current in ngspice 45 (fixed 2026-12-24).** Symptom: with
+  pw2dn's anode on a node off ground (VREF), 3 to 20 uA from VREF went to ground, the same at every
+  corner, linear in the anode voltage and zero at 0 V; with weak paths the operating point never
+  converged. Cause: the combined kit library's rs is 900e-12 ohm um2, 3 pohm (3e11 S) at 300 um2,
+  which rounds every other conductance on that node to about 6e-5 S whatever the solver; ps2dn has
+  the same rs but sits on VSS, node 0. Three attempts (runs build/lead/pw): the kit's subckt as
+  intended, in halves with m = 2 (17.5 uA in, 1.3 pA out); the kit's ngspice-flavour model as a D
+  element (conserves current, but signoff's netlister maps every kit element onto the combined
+  subckt); the combined subckt with its anode at ground, an E source putting VDD - VREF across it
+  and an F source returning its current from VDD into VREF. Fix: the third; the cell's pin
+  currents add up to within 2 fA at three corners, reset_leak at ff_hot reads the same figures and
+  the gain bench at ff_hot the same iterations.
 - **Ratio error from unequal widths.** Symptom: the clamp's 1/8 reference came out at 0.39 of the
   tail and the window closed at ss_cold. Cause: the narrow-width effect between 0.5/1 and 4/1
   devices. Fix: one 1/2 unit device with m= for every ratio.
@@ -296,3 +303,19 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   bounded step or storage that a step cannot flip are the next attempts (signoff/pending). The closing CI of
   2026-12-24 shows the same in sample 35 (six SO gates on for 28.5 ns, 67 ns after the CLK rise that
   ends cycle 29, gain 7.0019); no other sample or corner has a gate pulse under 1 us.
+  Fixed later that day: sample 35's deck rerun with ngspice (build/lead/s35/base) repeats it to the
+  nanosecond; with the phases nodes saved (s35/dbg2), latch 0 goes from Q = 0, QB = 1.62 V to
+  Q = 1.57 V, QB = 0.05 V in one 2.4 ns step after an 18.5 ns step, with G, GB, D and VDD still, so
+  the flip is the solver's alone: both states solve a long step, and a QB of a few fF moves too
+  little charge for the step control to refuse it. 10 fF MIM on Q and QB still flipped (another
+  cycle, s35/c10); 30 fF on both (s35/c30) and 30 fF on QB alone (s35/c30qb) gave a clean run, gain
+  7.00052, gap 238 ns, at 1.8% more time points for QB alone. Fix: 30 fF on each latch's QB.
+- **A latch window on the enables alone (taken back).** Symptom: with the window's wait for D2's
+  ramp removed (its NOR on WEN and GA only, to merge the window's separate burst of time points
+  into C1's), the gain bench read gap_min_ns 0.77 at tt and 1.46 at ss_cold, with 8 to 16 SO and SN
+  gates on for 17 to 25 ns about 70 ns after CLK rises (signoff sim gain at the three corners,
+  2026-12-24, in a work copy, not kept).
+  Cause: the window then opened while SORB was still rising; the unit NOR gates, with SORB near
+  their threshold and the new LB falling, passed a partial pulse that the shifters made whole. The
+  wait for the ramp is timing margin as well as a guard against a Newton iterate. Fix: the wait
+  stays.
