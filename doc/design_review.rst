@@ -419,7 +419,24 @@ tt, ss_cold and ff_hot (build/lead/ph5_*, notes/failures.md). In the closing CI 
 sample 22 is clean, but sample 35 shows the PTR latches of six units flipping together while closed,
 67 ns after the CLK rise that ends cycle 29, with only D1's ramp moving (SO gates on for 28.5 ns,
 gain 7.0019, still accepted, since nothing moves in the microsecond before the sample): the false
-state has no single seed, and stays open (signoff/pending, gap_sample22).
+state has no single seed.
+
+Fourth attempt, storage that a step cannot flip (2026-12-24, second session). Sample 35's deck from
+that CI, rerun with ngspice (build/lead/s35), repeats the flip to the nanosecond; with the phases
+nodes saved, latch 0 goes from Q = 0, QB = 1.62 V to Q = 1.57 V, QB = 0.05 V in one 2.4 ns step
+after an 18.5 ns step, with its clocks, its input and VDD still: the solver's alone. Both states of
+a closed latch solve a long step, and a QB of a few fF moves too little charge for the step control
+to refuse the step. Each latch now carries 30 fF (MIM) on QB; with 10 fF on both nodes the sample
+still flipped in another cycle. Runs with the committed cells (schematic blocks, extracted core):
+sample 35 clean (gain 7.00053, gap 245 ns, no gate pulse under 1 us, 1.8% more time points); the
+gain bench at tt, ss_cold and ff_hot unchanged (6.9993, 7.0005, 6.9996; gaps 152, 248, 124 ns); the
+phases bench unchanged; a new draw of 24 mismatch samples at ss_cold (``signoff sim
+signoff/wilrot.toml gain --corner ss_cold --samples 24 --seed 2``, in a work copy of the committed
+cells, not kept) had no gate pulse under 1 us in any sample, gain sigma/mean 1.05e-5, offset after
+trim at most 0.168 mV. A row now reads every mismatch run for such states: false_gate_pulses
+(gain.short_pulses, the times a unit switch's gate is on for less than 1 us, at most 0 in each of
+the 40 samples); the measurement already refuses a sample whose gates move in the microsecond
+before it.
 
 The reset cell, third cut
 -------------------------

@@ -44,7 +44,9 @@ Figures: gain_avg, feedback_units, trim_cycles (CLK rises from the release to DO
 OUT), supply_ma (VDD plus VDDH averaged over cycles 25..32), gap_min_ns (least break-before-make gap
 after the shifters from cycle 17 on), break_vg_mv and break_out_mv (largest |VG - VREF| and
 |OUT - VREF| in the 1.5 us after each CLK rise from cycle 17 to 31: the break, C-1), vref_charge_pc
-(largest charge into the VREF pin over one cycle of 17..24, C-1).
+(largest charge into the VREF pin over one cycle of 17..24, C-1), short_pulses (the times any unit
+switch's gate is on for less than 1 us over the whole run: no switch closes for less than a clock
+phase by design, so each is a latch in a false state, C-5; row false_gate_pulses).
 
 The offset before trim is read from one cycle (unit 0) rather than a rotation: the offset differs
 between units only by their capacitor mismatch, and the 14 cycles of a leading rotation cost a third

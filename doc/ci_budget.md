@@ -200,3 +200,52 @@ quarter of the run has 12 to 18 ngspice on 8 cores. The aim of 45 minutes is not
 (signoff/pending, ci_time). What would reach it next: a RUN cycle below about 500 points (the
 reset cell's late copy of RST costs about 50 and the delay chain about 300 of its 725), and the
 long commands started first.
+
+## The fifth attempt (2026-12-24, second session)
+
+The landing of the first session of 2026-12-24 took 81.5 minutes in CI (4,889 s) and 70.5 in its
+closing run: the time is set by the CPU, since eight cores stayed busy (522 CPU minutes in 66
+minutes of signoff's spec stage), so only fewer iterations or fewer cycles shorten it.
+
+A cycle's points, read again (build/lead/h2: the 92 us deck of the third cut, tt, the committed
+cells, every node saved over cycles 8 and 9; each accepted point counted for the node whose
+voltage left its linear extrapolation most): a RUN cycle spends its points in eight bursts, four a
+clock edge. After the rise: the CLK edge (about 60 points: CLK, CKB, C0, VALID, the controller's
+buffers), C1 (about 120: the enables, the shifters, RST, then the reset cell's late copy of RST),
+the latch window (about 35) and C2 (about 115: the new unit's gates, the plates, the OTA). After
+the fall: the CLK edge with RST opening (about 55), the late copy opening RST's OUT side 28 ns
+later (about 55), C1 (about 85, SP opening) and C2 (about 75, SN and SO closing). A TRIM cycle
+spends about 330 of its 590 points in the phases block's chain and about 150 in the reset cell.
+Variants measured on the same deck (points a RUN cycle; OUT - VREF at code 16, which the trim does
+not see):
+
+| variant | points a RUN cycle | OUT - VREF at code 16 |
+|---|---|---|
+| as committed (x0) | 717 | 0.027 mV |
+| the followers of D1 and D2 at L = 0.15 um (v1) | 708 | 0.027 mV |
+| the late copy's inverters at L = 2 um (v2) | 704 | 0.100 mV |
+| the late copy one inverter from RSTB (v3) | 707 | 0.144 mV |
+| trapezoidal damping, xmu 0.49, 0.45, 0.4 (no design change) | 723 to 726 | 0.024, 0.007, -0.014 mV |
+| 30 fF on each latch's Q and QB (c30) | 735 | 0.027 mV |
+| and the latch window on the enables alone (c30w) | 695 | 0.027 mV |
+
+None of the first five buys more than 2%. The last merges the window's burst into C1's, but the
+whole gain bench then showed 17 to 25 ns SO pulses at tt and ss_cold (notes/failures.md), so it is
+not kept. RST's OUT side opened by the phases block's RX (the x5 variant of the third cut, merging
+the late copy's burst into C1's at the fall), run on the whole gain bench at the three corners,
+took 4.5 to 6.9% of the time points off (24,891, 25,357 and 24,027) with gains unchanged, but moved
+the OUT offset that the trim does not see: trim_residual_gain 1.12 -> 1.31 mV and trim_residual at
+ff_hot 1.27 -> 1.46 mV (+6 mV) and 0.97 -> 1.16 mV (-6 mV), against 1.5; not kept.
+
+Kept: the Miller fault reruns only a bench without the transistor rotation (model_blocks, about 75 s
+alone, where the model bench took four minutes at the end of every CI, one core busy); the 30 fF on
+each latch's QB that ends the false latch states (review case C-5) costs 1.8% more time points.
+
+What stands between this design and 45 minutes, by the same counts: a RUN cycle's eight bursts are
+each a switching event that the function needs, at 55 to 120 points; the cycles are fixed by the
+rows (16 RUN cycles for a rotation pair, ten for the trim's five bits, 40 mismatch runs, ten common
+modes at three corners); the iterations a point (4.3) and the CPU an iteration (about 3.5 ms for
+about 900 transistors with the kit's body-resistance network) are the solver's. A 40% cut needs the
+architecture to change: one clock cycle a trim bit (13% of a gain run), the reset cell's OUT side
+timed from an existing edge with the OUT offset that the trim cannot see brought down first (6%),
+fewer separately timed events in the phases block; or fewer transistor cycles in the rows.
