@@ -68,12 +68,7 @@ XMCH VSS GH VG VREF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.
 * ---- wells (areas estimated until drawn) ----
 * deep n-well on VDD over the substrate
 XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=750 perim=110
-* p-well/deep n-well, about 300 um2, 70 um: 75 to 110 fF and 0.24 nA at 125 C, VDD to VREF.
-* Its anode held at ground, VDD - VREF copied across it, its current copied back to the pins: the
-* kit's rs (900e-12 ohm um2, 3 pohm here) swamps every other conductance on a node off ground
-* (3 to 17 uA from VREF lost to ground). Simulation only: LVS must read these four lines as one diode.
-EPW PWK 0 VDD VREF 1
-VPW PWK PWC 0
-XPW 0 PWC sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
-FPW VDD VREF VPW 1
+* p-well/deep n-well (kit pw2dn, about 300 um2, 70 um) left out: in ngspice 45 its anode current
+* goes to ground and DC sweeps stop converging; its reverse leakage (about 0.3 nA at 125 C) and
+* about 0.2 pF both run VDD to VREF
 .ends wilrot_reset

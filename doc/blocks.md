@@ -122,13 +122,11 @@ the trim hold (4/0.5, about 1 kohm, 10 ns on the array's 8.3 pF).
   the clamp's low-side nfet in an isolated p-well inside a deep n-well on VDD, the clamp's high-side
   pfet in an n-well at VREF. Their junctions then see only the offset, not 0.5 V, and the leakage
   into VG at ff_hot falls from about 1.5 nA to 15.8 pA (budget 50 pA, row vg_leakage). The
-  deep-n-well/substrate diode (kit ps2dn) and the p-well/deep-n-well diode (kit pw2dn, 75 to
-  110 fF and 0.24 nA at 125 C) are in the schematic; both run from VDD to VSS or VREF, not into VG.
-  The kit's pw2dn loses current to ground when its anode is off ground (its series resistance of a
-  few picoohm swamps every other conductance on the node), so the cell holds its anode at ground,
-  puts VDD - VREF across it with a controlled source and copies its current from VDD into VREF:
-  the cell's pin currents then add up to within 2 fA (notes/failures.md). These four lines are a
-  simulation construct for one diode, which the cell's LVS must read as such once it is drawn.
+  deep-n-well/substrate diode (kit ps2dn) is in the schematic; the p-well/deep-n-well diode (kit
+  pw2dn, about 75 to 110 fF and 0.24 nA at 125 C) is not: the kit's combined model loses current to
+  ground when its anode is off ground, and a construct that holds its anode at ground stopped the
+  loop bench's operating point at ss_cold (notes/failures.md). Its leakage and capacitance run from
+  VDD to VREF, not into VG.
 - Active clamp (R-9, C-1). A degenerated lvt pfet pair compares VG with VREF; each side's current is
   compared with an eighth of the tail, and the two comparisons drive an nfet from VDD into VG and a
   pfet from VG to VSS. The clamp's current never goes to the VREF pin. It holds VG - VREF at 0.27

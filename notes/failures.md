@@ -153,18 +153,20 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   switches' too. Not kept; nor xtrtol 7 alone (+0.014%), nor reltol 3e-4 (+0.1%, doc/ci_budget.md).
 
 ## Reset cell, second cut
-- **Kit p-well/deep-n-well diode loses current in ngspice 45 (fixed 2026-12-24).** Symptom: with
-  pw2dn's anode on a node off ground (VREF), 3 to 20 uA from VREF went to ground, the same at every
-  corner, linear in the anode voltage and zero at 0 V; with weak paths the operating point never
+- **Kit p-well/deep-n-well diode loses current in ngspice 45 (open).** Symptom: with pw2dn's anode
+  on a node off ground (VREF), 3 to 20 uA from VREF went to ground, the same at every corner,
+  linear in the anode voltage and zero at 0 V; with weak paths the operating point never
   converged. Cause: the combined kit library's rs is 900e-12 ohm um2, 3 pohm (3e11 S) at 300 um2,
   which rounds every other conductance on that node to about 6e-5 S whatever the solver; ps2dn has
-  the same rs but sits on VSS, node 0. Three attempts (runs build/lead/pw): the kit's subckt as
-  intended, in halves with m = 2 (17.5 uA in, 1.3 pA out); the kit's ngspice-flavour model as a D
-  element (conserves current, but signoff's netlister maps every kit element onto the combined
-  subckt); the combined subckt with its anode at ground, an E source putting VDD - VREF across it
-  and an F source returning its current from VDD into VREF. Fix: the third; the cell's pin
-  currents add up to within 2 fA at three corners, reset_leak at ff_hot reads the same figures and
-  the gain bench at ff_hot the same iterations.
+  the same rs but sits on VSS, node 0. Three attempts (2026-12-24, runs build/lead/pw): the kit's
+  subckt as intended, in halves with m = 2 (17.5 uA in, 1.3 pA out); the kit's ngspice-flavour
+  model as a D element (conserves current, but signoff's netlister maps every kit element onto the
+  combined subckt); the combined subckt with its anode at ground, an E source putting VDD - VREF
+  across it and an F source returning its current from VDD into VREF (pin currents within 2 fA,
+  reset_leak and the gain bench at ff_hot unchanged), which was committed and then taken back the
+  same day: in the closing CI the loop bench's operating point at ss_cold (four reset cells) failed
+  with "timestep too small" after gmin and source stepping. pw2dn stays out of the schematic
+  (signoff/pending, well_diode_pw2dn).
 - **Ratio error from unequal widths.** Symptom: the clamp's 1/8 reference came out at 0.39 of the
   tail and the window closed at ss_cold. Cause: the narrow-width effect between 0.5/1 and 4/1
   devices. Fix: one 1/2 unit device with m= for every ratio.
