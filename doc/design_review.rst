@@ -436,7 +436,10 @@ cells, not kept) had no gate pulse under 1 us in any sample, gain sigma/mean 1.0
 trim at most 0.168 mV. A row now reads every mismatch run for such states: false_gate_pulses
 (gain.short_pulses, the times a unit switch's gate is on for less than 1 us, at most 0 in each of
 the 40 samples); the measurement already refuses a sample whose gates move in the microsecond
-before it.
+before it. The closing run of that evening (fresh clone of 4007960, after the reset cell's diode
+construct was taken back) read 1 for that row: sample 11 at ss_cold has SO7 on for 22.4 ns, 75 ns
+after a CLK rise. The false state is rarer (one latch, one sample) but not gone; the row stays
+open in signoff/pending.
 
 The reset cell, third cut
 -------------------------

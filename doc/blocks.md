@@ -98,7 +98,8 @@ drawn minimum diffusion.
   latch (notes/failures.md). Each latch carries 30 fF (MIM) on its QB node: both states of a
   closed latch solve a long time step, and with a few fF a false flip moved less charge than
   ngspice's step control notices (six closed latches flipped together in one mismatch run); with
-  30 fF such a step is rejected.
+  30 fF that run and a new draw of 24 were clean, though one latch of one sample in the closing
+  run of 2026-12-24 still flipped (signoff/pending, false_gate_pulses).
 - Gating: the live mode (MODE0 or MODE1, not latched) gates every enable, so OFF opens every switch
   at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
   CLK rise.

@@ -239,7 +239,14 @@ ff_hot 1.27 -> 1.46 mV (+6 mV) and 0.97 -> 1.16 mV (-6 mV), against 1.5; not kep
 
 Kept: the Miller fault reruns only a bench without the transistor rotation (model_blocks, about 75 s
 alone, where the model bench took four minutes at the end of every CI, one core busy); the 30 fF on
-each latch's QB that ends the false latch states (review case C-5) costs 1.8% more time points.
+each latch's QB against the false latch states (review case C-5) costs 1.8% more time points.
+
+Two closing runs in a fresh clone that evening: of 4ebdd11, 64.2 minutes of wall time for the
+whole `.ci/run` and 495 CPU minutes (user time), spec stage 3,759 s, faults 61 s (251 before), ended
+SIGNOFF FAIL on the loop bench's operating point at ss_cold (the reset cell's diode construct, taken
+back); of 4007960, 64.3 minutes and 492 CPU minutes, spec stage 3,767 s, failed on row
+false_gate_pulses (one pulse in sample 11), wilrot_core PASS,
+now listed in signoff/pending.
 
 What stands between this design and 45 minutes, by the same counts: a RUN cycle's eight bursts are
 each a switching event that the function needs, at 55 to 120 points; the cycles are fixed by the

@@ -294,7 +294,7 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   stale RUN gating until the new window. Fix: the chain runs until the latched mode is OFF too
   (XLOF, XCKG); the gain bench at the three corners (build/lead/g3_*) has no gate pulse shorter than
   1 us anywhere in the run, and its figures are those of the runs without the fault.
-- **Six closed latches flipped in one mismatch sample (fixed, 2026-12-24).** Symptom: in the first signoff run
+- **Six closed latches flipped in one mismatch sample (open).** Symptom: in the first signoff run
   with the one-stage delays (build/signoff/wilrot, 2026-12-24), mismatch sample 24 at ss_cold read
   gain 7.0022 (the others 6.99996 to 7.00061) and gap_min_ns 0.74: at the CLK rise that ends cycle
   28 the SO gates of units 0, 1, 2, 5, 6 and 7 rose for 22.7 ns. Cause: a false Newton state; the
@@ -313,7 +313,9 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   cycle, s35/c10); 30 fF on both (s35/c30) and 30 fF on QB alone (s35/c30qb) gave a clean run, gain
   7.00052, gap 238 ns, at 1.8% more time points for QB alone. Fix: 30 fF on each latch's QB; with
   it sample 35 and a new draw of 24 samples (seed 2) show no gate pulse under 1 us, and row
-  false_gate_pulses reads every mismatch run for one.
+  false_gate_pulses reads every mismatch run for one. Not fixed for every draw: in the closing run
+  of the same evening (the reset cell's diode construct taken back) sample 11 had SO7 on for
+  22.4 ns, 75 ns after a CLK rise; the row is listed in signoff/pending.
 - **A latch window on the enables alone (taken back).** Symptom: with the window's wait for D2's
   ramp removed (its NOR on WEN and GA only, to merge the window's separate burst of time points
   into C1's), the gain bench read gap_min_ns 0.77 at tt and 1.46 at ss_cold, with 8 to 16 SO and SN
