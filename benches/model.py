@@ -253,6 +253,13 @@ def error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def tau_phi2_ns(params):
+    """The amplify loop's time constant: feedback factor Cf / Ct at the OTA's GBW."""
+    c = [params[f"C{j}"] for j in UNITS]
+    cf, ct = c[0] + params["COV"], sum(c) + params["COV"] + params["CP"]
+    return 1e9 / (2 * math.pi * params["GBW"] * cf / ct)
+
+
 def main_blocks():
     """The model on the block runs alone: its settling, with no transistor rotation."""
     corner = Corner()
@@ -262,15 +269,8 @@ def main_blocks():
         settle = worst_settling(samples, ZERO[0], SIGNAL[1])
     except BenchError as error:
         raise SystemExit(f"model_blocks: {error}")
-    c = [params[f"C{j}"] for j in UNITS]
-    cf, ct = c[0] + params["COV"], sum(c) + params["COV"] + params["CP"]
-    figures = {
-        "settling_error_ppm": settle * 1e6,
-        "gain_avg": averaged_gain(samples),
-        "gbw_mhz": params["GBW"] / 1e6,
-        "tau_phi2_ns": 1e9 / (2 * math.pi * params["GBW"] * cf / ct),
-    }
-    for name, value in figures.items():
+    for name, value in {"settling_error_ppm": settle * 1e6, "gain_avg": averaged_gain(samples),
+                        "gbw_mhz": params["GBW"] / 1e6, "tau_phi2_ns": tau_phi2_ns(params)}.items():
         print(f"{name} = {value:.10g}")
 
 
@@ -309,7 +309,7 @@ def main():
         **{f"a0_{k}_db": 20 * math.log10(params[f"A0_{k.upper()}"]) for k in SHIFTS},
         "gbw_mhz": params["GBW"] / 1e6,
         "beta": cf / ct,
-        "tau_phi2_ns": 1e9 / (2 * math.pi * params["GBW"] * cf / ct),
+        "tau_phi2_ns": tau_phi2_ns(params),
         "c_unit_ff": sum(c) / len(c) * 1e15,
         "c_unit_spread_ff": (max(c) - min(c)) * 1e15,
         "c_vg_parasitic_ff": params["CP"] * 1e15,
