@@ -245,8 +245,9 @@ Review of the first cut
    * - C-6
      - 14 of the 40 cycles of each gain run served only offset_before_trim.
      - minor
-     - The gain deck reads the offset before trim from one RUN cycle at code 16 (cycle 3), then
-       resets and trims: 33 cycles in all.
+     - The gain deck reads the offset before trim in phi1 of the trim's first cycle, where the OTA
+       sits in unity feedback through RST at code 16 (before: one RUN cycle at code 16, a reset,
+       then the trim): 29 cycles in all (2026-12-24, third session; was 33).
      - gain bench, stretch row offset_before_trim over 40 samples.
      - README (CI); cost in doc/ci_budget.md.
 

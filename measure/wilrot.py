@@ -102,6 +102,28 @@ class Run:
             found[unit] = out - vref
         return found
 
+    def held(self, n, code=16, ahead=100e-9, closed=0.1e-3):
+        """OUT - VREF near the end of cycle n's phi1, where the trim holds the OTA in unity feedback
+        through RST at `code`: refused unless OUT and VG agree within `closed` and the code is `code`."""
+        vg, out, vref = need(self.run, "vg", "out", "vref")
+        bits = need(self.run, "to0", "to1", "to2", "to3", "to4")
+        (clk,) = need(self.run, "clk")
+        if n + 1 >= len(self.rises):
+            raise MeasureError(f"cycle {n} does not end in the run")
+        falls = crossings(self.t, clk, self.vdd / 2, False)
+        falls = falls[(falls > self.rises[n]) & (falls < self.rises[n + 1])]
+        if not len(falls):
+            raise MeasureError(f"cycle {n} has no CLK fall")
+        when = falls[0] - ahead
+        at = lambda v: float(np.interp(when, self.t, v))
+        read = sum((1 << k) for k, v in enumerate(bits) if at(v) > self.vdd / 2)
+        if read != code:
+            raise MeasureError(f"cycle {n}: the trim code at {when * 1e6:.3f} us is {read}, not {code}")
+        if abs(at(out) - at(vg)) > closed:
+            raise MeasureError(f"cycle {n}: OUT - VG is {(at(out) - at(vg)) * 1e3:.3f} mV at {when * 1e6:.3f} us: "
+                               f"the loop is not closed through RST")
+        return at(out) - at(vref)
+
     def units(self, first, last):
         """Distinct feedback units over cycles first..last, read from the gates; invalid samples count none."""
         return len({self.samples[n].unit for n in range(first, last + 1) if n in self.samples and self.samples[n].unit is not None})
@@ -213,10 +235,10 @@ def _span(text):
 
 def figures_gain(args, raw):
     r = Run(raw, args.vdd, args.vddh)
-    lead, zero, signal = r.window(*args.lead), r.window(*args.zero), r.window(*args.signal)
+    zero, signal = r.window(*args.zero), r.window(*args.signal)
     gain = averaged_gain(zero, signal, args.vx)
     vg_break, out_break = r.breaks(args.zero[0], args.signal[1] - 1)
-    off_before = float(np.mean(list(lead.values())))
+    off_before = r.held(args.before)
     off_after = float(np.mean(list(zero.values())))
     t_sig0, t_sig1 = r.rises[args.signal[0]], r.rises[args.signal[1] + 1]
     return {
@@ -232,7 +254,7 @@ def figures_gain(args, raw):
         "break_vg_mv": vg_break * 1e3,
         "break_out_mv": out_break * 1e3,
         "vref_charge_pc": r.vref_charge(*args.zero) * 1e12,
-        "samples_checked": len(lead) + len(zero) + len(signal),
+        "samples_checked": len(zero) + len(signal),
     }
 
 
@@ -266,7 +288,7 @@ def main(argv=None):
     p.add_argument("--vdd", type=float, required=True)
     p.add_argument("--vddh", type=float, required=True)
     p.add_argument("--vx", type=float)
-    p.add_argument("--lead", type=_span)
+    p.add_argument("--before", type=int, help="the first trim cycle: OUT - VREF at code 16 in its phi1")
     p.add_argument("--zero", type=_span)
     p.add_argument("--signal", type=_span)
     p.add_argument("--release", type=float, help="time of the reset release that starts the trim")
@@ -275,8 +297,8 @@ def main(argv=None):
     try:
         raw = rawfile.read(args.raw)
         if args.bench == "gain":
-            if None in (args.vx, args.lead, args.zero, args.signal, args.release):
-                p.error("gain needs --vx --lead --zero --signal --release")
+            if None in (args.vx, args.before, args.zero, args.signal, args.release):
+                p.error("gain needs --vx --before --zero --signal --release")
             result = figures_gain(args, raw)
         elif args.bench == "trim":
             if args.zero is None:

@@ -131,7 +131,7 @@ def test_short_run_fails_with_reason():
 def test_command_line_exits_nonzero_on_cut_file(tmp_path, capsys):
     synth.write_raw(tmp_path / "cut.raw", gain_run(), cut=10)
     code = wilrot.main(["gain", str(tmp_path / "cut.raw"), "--vdd", "1.8", "--vddh", "5", "--vx", "4.088e-3",
-                        "--lead", "0:7", "--zero", "0:7", "--signal", "8:15", "--release", "0"])
+                        "--before", "0", "--zero", "0:7", "--signal", "8:15", "--release", "0"])
     assert code == 1 and "cut short" in capsys.readouterr().err
 
 
@@ -170,3 +170,31 @@ def test_break_outside_run_fails():
     r = wilrot.Run(gain_run(), synth.VDD, synth.VDDH)
     with pytest.raises(wilrot.MeasureError, match="not in the run"):
         r.breaks(0, 40)
+
+
+def trim_start(run, code=16, n=3, open_loop=False):
+    """Cycle n's phi1 with the OTA in unity feedback through RST (VG = OUT) at the given code."""
+    t = run["time"]
+    phase1 = (t >= synth.T0 + n * synth.T + 100e-9) & (t < synth.T0 + n * synth.T + synth.T / 2)
+    run["out"] = np.where(phase1, synth.VREF + 2e-3, run["out"])
+    run["vg"] = np.where(phase1, synth.VREF + (1.5e-3 if open_loop else 2e-3), run["vg"])
+    for k in range(5):
+        run[f"to{k}"] = np.full_like(t, synth.VDD if (code >> k) & 1 else 0.0)
+    return run
+
+
+def test_offset_before_trim_is_read_in_unity_feedback():
+    r = wilrot.Run(trim_start(gain_run()), synth.VDD, synth.VDDH)
+    assert r.held(3) == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_offset_before_trim_refuses_an_open_loop():
+    r = wilrot.Run(trim_start(gain_run(), open_loop=True), synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="not closed through RST"):
+        r.held(3)
+
+
+def test_offset_before_trim_refuses_another_code():
+    r = wilrot.Run(trim_start(gain_run(), code=24), synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="is 24, not 16"):
+        r.held(3)

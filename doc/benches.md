@@ -31,26 +31,27 @@ ss_cold). It costs about 3% more time points.
 
 | time | what |
 |---|---|
-| 3 us | RST_N rises with TRIM_LOAD high and TRIM_IN = 16 |
-| cycle 3 | RUN at code 16, Vx = 0: the offset before trim |
-| 44 us | RST_N falls (phi1 of cycle 4), TRIM_LOAD falls; 49 us RST_N rises |
-| cycles 7..16 | TRIM, two cycles a bit; DONE rises at the CLK rise that starts cycle 17 |
-| cycles 17..24 | RUN at Vx = 0 |
-| 253.5 us | Vx steps to 4.088 mV at 2.5 V common mode (mid-phi1 of cycle 25) |
-| cycles 25..32 | RUN at Vx = 4.088 mV |
+| 3 us | RST_N rises with TRIM_LOAD low |
+| cycles 3..12 | TRIM, two cycles a bit, from code 16; phi1 of cycle 3 holds the OTA in unity feedback through RST at code 16: the offset before trim; DONE rises at the CLK rise that starts cycle 13 |
+| cycles 13..20 | RUN at Vx = 0 |
+| 213.5 us | Vx steps to 4.088 mV at 2.5 V common mode (mid-phi1 of cycle 21) |
+| cycles 21..28 | RUN at Vx = 4.088 mV |
 
 Figures: gain_avg, feedback_units, trim_cycles (CLK rises from the release to DONE), offset_before_mv
-(cycle 3, over 7), offset_after_mv (mean of cycles 17..24, over 7), out_offset_after_mv (the same at
-OUT), supply_ma (VDD plus VDDH averaged over cycles 25..32), gap_min_ns (least break-before-make gap
-after the shifters from cycle 17 on), break_vg_mv and break_out_mv (largest |VG - VREF| and
-|OUT - VREF| in the 1.5 us after each CLK rise from cycle 17 to 31: the break, C-1), vref_charge_pc
-(largest charge into the VREF pin over one cycle of 17..24, C-1), short_pulses (the times any unit
+(OUT - VREF 100 ns before the CLK fall of cycle 3, over 7; refused unless OUT and VG agree within
+0.1 mV and the code reads 16; it is the OTA's own offset and leaves out RST's charge, 0.3 to 0.5 mV
+at OUT by benches/model_inj.sp), offset_after_mv (mean of cycles 13..20, over 7), out_offset_after_mv (the same at
+OUT), supply_ma (VDD plus VDDH averaged over cycles 21..28), gap_min_ns (least break-before-make gap
+after the shifters from cycle 13 on), break_vg_mv and break_out_mv (largest |VG - VREF| and
+|OUT - VREF| in the 1.5 us after each CLK rise from cycle 13 to 27: the break, C-1), vref_charge_pc
+(largest charge into the VREF pin over one cycle of 13..20, C-1), short_pulses (the times any unit
 switch's gate is on for less than 1 us over the whole run: no switch closes for less than a clock
 phase by design, so each is a latch in a false state, C-5; row false_gate_pulses).
 
-The offset before trim is read from one cycle (unit 0) rather than a rotation: the offset differs
-between units only by their capacitor mismatch, and the 14 cycles of a leading rotation cost a third
-of each mismatch run (review case C-6).
+The offset before trim is read in the trim's own first cycle, where the OTA already sits in unity
+feedback at code 16, rather than in a RUN segment of its own before a second reset: that segment (two
+RUN cycles, a reset and two OFF cycles) cost about 8% of each gain run's time points (review case
+C-6; doc/ci_budget.md, "The sixth attempt").
 
 ### linearity (benches/linearity.sp)
 

@@ -256,3 +256,21 @@ about 900 transistors with the kit's body-resistance network) are the solver's. 
 architecture to change: one clock cycle a trim bit (13% of a gain run), the reset cell's OUT side
 timed from an existing edge with the OUT offset that the trim cannot see brought down first (6%),
 fewer separately timed events in the phases block; or fewer transistor cycles in the rows.
+
+## The sixth attempt (2026-12-24, third session)
+
+The gain deck lost its RUN segment at code 16 and the second reset (benches/gain.sp, 33 -> 29
+cycles): the offset before trim is now read in phi1 of the trim's first cycle, where the OTA is in
+unity feedback through RST at code 16 (doc/benches.md). Runs `signoff sim signoff/wilrot.toml gain
+--corner ss_cold,tt,ff_hot --samples 0` (build/signoff/wilrot.sim.gain, schematic blocks with the
+extracted core), against the whole gain deck of the third cut above:
+
+| corner | time points | analysis s | gain_avg | gap_min_ns | out_offset_after_mv |
+|---|---|---|---|---|---|
+| tt | 26,182 -> 24,169 | 251 -> 215 | 6.9993 -> 6.9983 | 152.4 -> 152.3 | 0.656 |
+| ss_cold | 26,537 -> 24,404 | 267 -> 228 | 7.0005 -> 6.9997 | 247.8 -> 247.8 | 0.646 |
+| ff_hot | 25,347 -> 23,915 | 256 -> 215 | 6.9990 -> 7.0003 | 124.3 -> 124.3 | 1.118 |
+
+The gain runs are about 57% of a landing's time points (the closing run of 4007960), so this takes
+about 4% off the whole. The gains moved by 0.01 to 0.02%: the trim now starts from OFF rather than
+from a RUN segment and a reset, so VREF carries another history into the rotation.
