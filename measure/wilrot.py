@@ -106,7 +106,6 @@ class Run:
         """OUT - VREF near the end of cycle n's phi1, where the trim holds the OTA in unity feedback
         through RST at `code`: refused unless OUT and VG agree within `closed` and the code is `code`."""
         vg, out, vref = need(self.run, "vg", "out", "vref")
-        bits = need(self.run, "to0", "to1", "to2", "to3", "to4")
         (clk,) = need(self.run, "clk")
         if n + 1 >= len(self.rises):
             raise MeasureError(f"cycle {n} does not end in the run")
@@ -116,7 +115,7 @@ class Run:
             raise MeasureError(f"cycle {n} has no CLK fall")
         when = falls[0] - ahead
         at = lambda v: float(np.interp(when, self.t, v))
-        read = sum((1 << k) for k, v in enumerate(bits) if at(v) > self.vdd / 2)
+        read = trim_code(self.run, self.vdd, when)
         if read != code:
             raise MeasureError(f"cycle {n}: the trim code at {when * 1e6:.3f} us is {read}, not {code}")
         if abs(at(out) - at(vg)) > closed:
@@ -269,10 +268,11 @@ def figures_linearity(args, raw):
     return out
 
 
-def trim_code(run, vdd):
-    """The trim code on TRIM_OUT4..0 at the end of the run."""
-    bits = need(run, "to0", "to1", "to2", "to3", "to4")
-    return sum((1 << k) for k, v in enumerate(bits) if v[-1] > vdd / 2)
+def trim_code(run, vdd, when=None):
+    """The trim code on TRIM_OUT4..0 at an instant, by default the end of the run."""
+    t, *bits = need(run, "time", "to0", "to1", "to2", "to3", "to4")
+    at = (lambda v: v[-1]) if when is None else (lambda v: float(np.interp(when, t, v)))
+    return sum((1 << k) for k, v in enumerate(bits) if at(v) > vdd / 2)
 
 
 def figures_trim(args, raw):
