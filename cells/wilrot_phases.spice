@@ -22,6 +22,17 @@ XMNB N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps
 XMNC N2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 .ends wilrot_phases_nand3
 
+.subckt wilrot_phases_nand4 A B C D Y VDD VSS
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPD Y D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNB N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNC N2 C N3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMND N3 D VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends wilrot_phases_nand4
+
 .subckt wilrot_phases_nor2 A B Y VDD VSS
 XMPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMPB Y B P1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
@@ -230,9 +241,9 @@ XTX TRM TRX VDD VSS wilrot_phases_inv
 
 * ---- RST: RUN (live MODE1) from C1, or at once on entering RUN from TRIM (the loop stays closed
 *      through the break, C-1); the TRIM of a TPH = 0 cycle from C2; both open at once at CLK fall ----
-* TRX: RST waits for TRM to open
+* TRX: RST waits for TRM to open, on both paths (at C2 TRM opens and RST closes)
 XR1 C1 TRIMG MODE1 TRX RN1 VDD VSS wilrot_phases_oai211
-XR2 C2 TRIMG TPB RN2 VDD VSS wilrot_phases_nand3
+XR2 C2 TRIMG TPB TRX RN2 VDD VSS wilrot_phases_nand4
 XRX RN1 RN2 RX VDD VSS wilrot_phases_nand2
 XRB C0 RX RSB VDD VSS wilrot_phases_nand2
 XRS RSB RST VDD VSS wilrot_phases_inv wn=1.3 wp=2.6
