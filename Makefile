@@ -57,11 +57,12 @@ benches/probe.inc benches/probe_trim.inc: scripts/probe_inc.py
 WATCH = while kill -0 $$pid 2>/dev/null; do sleep 30; \
 	  for f in $(1)/spec/gain/*/run.log; do [ -f "$$f" ] && echo "$$f: $$(grep -h 'progress:' "$$f" | tail -1)"; done; done; wait $$pid
 
-sim: deps rtl
+# the whole-circuit benches simulate the drawn core: a fresh clone builds it first (D-1)
+sim: deps rtl build/layout/wilrot_core.gds
 	@rm -rf build/sim; $(SIGNOFF) sim signoff/wilrot.toml gain --corner $(SIMCORNER) --samples 0 \
 	  $(foreach a,$(AT),--at $(a)) --out build/sim -j 1 & pid=$$!; $(call WATCH,build/sim)
 
-mc: deps rtl
+mc: deps rtl build/layout/wilrot_core.gds
 	@rm -rf build/mc; $(SIGNOFF) sim signoff/wilrot.toml gain --corner ss_cold --samples $(SEEDS) \
 	  $(foreach a,$(AT),--at $(a)) --out build/mc -j $(JOBS) & pid=$$!; $(call WATCH,build/mc)
 
@@ -95,6 +96,10 @@ build/layout/devices.gds: layout/devices.tcl
 	  || { tail -20 $(@D)/devices.log; exit 1; }
 
 layout: deps build/layout/devices.gds
+	$(PYTHON) layout/wilrot_core.py
+
+# what the simulating targets need: the GDS, drawn once and again only after its script changes
+build/layout/wilrot_core.gds: layout/wilrot_core.py build/layout/devices.gds | deps
 	$(PYTHON) layout/wilrot_core.py
 
 drc: layout

@@ -11,6 +11,7 @@ from . import rawfile
 UNITS = 8
 LATE = 20e-9     # latest VALID fall after CLK's 50% point
 SETTLED = 1e-6   # the gates hold still this long before a sampling instant
+STILL = 10e-6    # OUT - VREF's largest move over SETTLED before a held reading (a 60th of a trim step)
 Sample = namedtuple("Sample", "out vref unit when moved")
 
 
@@ -102,9 +103,11 @@ class Run:
             found[unit] = out - vref
         return found
 
-    def held(self, n, code=16, ahead=100e-9, closed=0.1e-3):
-        """OUT - VREF near the end of cycle n's phi1, where the trim holds the OTA in unity feedback
-        through RST at `code`: refused unless OUT and VG agree within `closed` and the code is `code`."""
+    def held(self, n, code=16, ahead=100e-9, closed=0.1e-3, still=STILL):
+        """OUT - VREF near the end of cycle n's phi1 (100 ns before its CLK fall), where RST holds the OTA
+        in unity feedback (phi1 of a trim bit's first cycle, and phi1 of every RUN cycle): refused unless
+        the code is `code`, OUT and VG agree within `closed`, and OUT - VREF has moved by no more than
+        `still` in the SETTLED before the reading."""
         vg, out, vref = need(self.run, "vg", "out", "vref")
         (clk,) = need(self.run, "clk")
         if n + 1 >= len(self.rises):
@@ -121,7 +124,26 @@ class Run:
         if abs(at(out) - at(vg)) > closed:
             raise MeasureError(f"cycle {n}: OUT - VG is {(at(out) - at(vg)) * 1e3:.3f} mV at {when * 1e6:.3f} us: "
                                f"the loop is not closed through RST")
+        lo, hi = np.searchsorted(self.t, [when - SETTLED, when])
+        grid = np.r_[when - SETTLED, self.t[lo:hi], when]
+        diff = np.interp(grid, self.t, out) - np.interp(grid, self.t, vref)
+        moved = float(np.max(np.abs(diff - diff[-1])))
+        if moved > still:
+            raise MeasureError(f"cycle {n}: OUT - VREF moved by {moved * 1e6:.1f} uV in the {SETTLED * 1e6:g} us before "
+                               f"{when * 1e6:.3f} us (at most {still * 1e6:g} uV): OUT has not settled")
         return at(out) - at(vref)
+
+    def offset_before(self, before, zero, after):
+        """OUT - VREF of the amplifier at code 16, from a trimmed run (E-3): the offset after trim `after`
+        (mean OUT - VREF sampled over the zero window), plus the change of the OTA's offset from code 16
+        to the final code, read in unity feedback at the same point of phi1: at code 16 in cycle `before`
+        (the trim's first cycle), at the final code as the mean over the zero window's RUN cycles. It
+        carries RST's charge, the gate lines' coupling and the leakage as `after` does.
+        Returns (before, held at 16, held at the final code), in V at OUT."""
+        final = trim_code(self.run, self.vdd)
+        held16 = self.held(before, 16)
+        held_final = float(np.mean([self.held(n, final) for n in range(zero[0], zero[1] + 1)]))
+        return after + held16 - held_final, held16, held_final
 
     def units(self, first, last):
         """Distinct feedback units over cycles first..last, read from the gates; invalid samples count none."""
@@ -237,18 +259,20 @@ def figures_gain(args, raw):
     zero, signal = r.window(*args.zero), r.window(*args.signal)
     gain = averaged_gain(zero, signal, args.vx)
     vg_break, out_break = r.breaks(args.zero[0], args.signal[1] - 1)
-    off_before = r.held(args.before)
     off_after = float(np.mean(list(zero.values())))
+    off_before, held16, held_final = r.offset_before(args.before, args.zero, off_after)
     t_sig0, t_sig1 = r.rises[args.signal[0]], r.rises[args.signal[1] + 1]
     return {
         "gain_avg": gain,
         "feedback_units": min(r.units(*args.zero), r.units(*args.signal)),
         "trim_cycles": cycles_to_done(raw, args.release, args.vdd),
         "offset_before_mv": abs(off_before) / 7 * 1e3,
+        "held16_out_mv": held16 * 1e3,
+        "held_final_out_mv": held_final * 1e3,
         "offset_after_mv": abs(off_after) / 7 * 1e3,
         "out_offset_after_mv": abs(off_after) * 1e3,
         "supply_ma": mean_current_ma(raw, t_sig0, t_sig1),
-        "gap_min_ns": gap_min_ns(raw, args.vddh, r.rises[args.zero[0]]),
+        "gap_min_ns": gap_min_ns(raw, args.vddh),
         "short_pulses": short_pulses(raw, args.vddh),
         "break_vg_mv": vg_break * 1e3,
         "break_out_mv": out_break * 1e3,
@@ -288,7 +312,7 @@ def main(argv=None):
     p.add_argument("--vdd", type=float, required=True)
     p.add_argument("--vddh", type=float, required=True)
     p.add_argument("--vx", type=float)
-    p.add_argument("--before", type=int, help="the first trim cycle: OUT - VREF at code 16 in its phi1")
+    p.add_argument("--before", type=int, help="the trim's first cycle, whose phi1 holds the OTA in unity feedback at code 16")
     p.add_argument("--zero", type=_span)
     p.add_argument("--signal", type=_span)
     p.add_argument("--release", type=float, help="time of the reset release that starts the trim")

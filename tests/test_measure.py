@@ -198,3 +198,66 @@ def test_offset_before_trim_refuses_another_code():
     r = wilrot.Run(trim_start(gain_run(), code=24), synth.VDD, synth.VDDH)
     with pytest.raises(wilrot.MeasureError, match="is 24, not 16"):
         r.held(3)
+
+
+def trimmed_run(held16=2e-3, held_final=0.3e-3, final=20, drift=0.0):
+    """Cycle 1: the trim's first cycle at code 16; cycles 9..16 RUN at Vx = 0 at the final code, 17..24 at Vx.
+    In phi1 OUT = VG (unity feedback through RST) at VREF + held16 or VREF + held_final; `drift` moves
+    OUT and VG together over cycle 1's last microsecond before the reading."""
+    run = synth.make(25, lambda n: VX if n >= 17 else 0.0, GAINS, OFFSETS, done_at=synth.T0 + 9 * synth.T + 2e-9)
+    t = run["time"]
+    for n in [1] + list(range(9, 17)):
+        start = synth.T0 + n * synth.T
+        phase1 = (t >= start + 100e-9) & (t < start + synth.T / 2)
+        level = synth.VREF + (held16 if n == 1 else held_final)
+        if n == 1 and drift:
+            reading = start + synth.T / 2 - 100e-9
+            level = level + drift * np.clip((t - (reading - 1e-6)) / 1e-6, 0, 1)
+        run["out"] = np.where(phase1, level, run["out"])
+        run["vg"] = np.where(phase1, level, run["vg"])
+    rerun = t >= synth.T0 + 8 * synth.T
+    for k in range(5):
+        run[f"to{k}"] = np.where(rerun, synth.VDD if (final >> k) & 1 else 0.0, synth.VDD if (16 >> k) & 1 else 0.0)
+    return run
+
+
+def test_offset_before_trim_carries_what_the_offset_after_does():
+    # E-3: before = after + (held at 16 - held at the final code), at OUT; 1 + 2 - 0.3 = 2.7 mV
+    r = wilrot.Run(trimmed_run(), synth.VDD, synth.VDDH)
+    after = float(np.mean(list(r.window(9, 16).values())))
+    assert after == pytest.approx(1e-3, abs=1e-9)
+    before, held16, held_final = r.offset_before(1, (9, 16), after)
+    assert held16 == pytest.approx(2e-3, abs=1e-9) and held_final == pytest.approx(0.3e-3, abs=1e-9)
+    assert before == pytest.approx(2.7e-3, abs=1e-9)
+
+
+def test_offset_before_trim_from_the_command_line(tmp_path, capsys):
+    synth.write_raw(tmp_path / "trimmed.raw", trimmed_run(held16=-1e-3, held_final=0.5e-3))
+    code = wilrot.main(["gain", str(tmp_path / "trimmed.raw"), "--vdd", "1.8", "--vddh", "5", "--vx", "4.088e-3",
+                        "--before", "1", "--zero", "9:16", "--signal", "17:24", "--release", "0"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(printed["offset_before_mv"]) == pytest.approx(abs(1e-3 - 1e-3 - 0.5e-3) / 7 * 1e3, rel=1e-6)
+    assert float(printed["offset_after_mv"]) == pytest.approx(1e-3 / 7 * 1e3, rel=1e-6)
+
+
+def test_offset_before_trim_refuses_a_moving_out():
+    # OUT and VG together 50 uV higher over the microsecond before the reading: closed, not settled
+    r = wilrot.Run(trimmed_run(drift=50e-6), synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="has not settled"):
+        r.held(1)
+
+
+def test_offset_before_trim_accepts_a_small_drift():
+    r = wilrot.Run(trimmed_run(drift=5e-6), synth.VDD, synth.VDDH)
+    assert r.held(1) == pytest.approx(2e-3 + 5e-6, abs=1e-9)
+
+
+def test_final_code_reading_refuses_another_code():
+    # the final code is read at the end of the run; a RUN cycle at another code is refused
+    run = trimmed_run()
+    t = run["time"]
+    run["to0"] = np.where(t < synth.T0 + 12 * synth.T, 0.0, synth.VDD)  # code 20 -> 21 within the zero window
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="is 20, not 21"):
+        r.offset_before(1, (9, 16), 1e-3)

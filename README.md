@@ -136,8 +136,12 @@ Configuration wilrot_core (its spec/table.md):
     make readme-results RUNNAME="..."      # README's results tables from the last signoff run
     make test                              # measurement tests, build, signoff run, pending list
 
-`make sim`, `make mc` and `make test` install the Python packages they import first, and the long
-runs print "progress: cycle N" every 30 s. `make tables` and `make sizes` remake the gm/ID tables
+`make sim`, `make mc`, `make model` and `make model-records` first install the Python packages they
+import and build what they simulate (the core's GDS, drawn again only when layout/wilrot_core.py
+changes, and the controller's image), so they run from a fresh clone; `make test` does the same. While
+they run they print their progress every 30 s: "progress: cycle N" from the gain bench, and from the
+model's targets the runs started so far (with the transistor rotation's cycle) and the model's runs
+done. `make tables` and `make sizes` remake the gm/ID tables
 (build/tables) and doc/sizes.md.
 
 ## Tools
