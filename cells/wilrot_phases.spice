@@ -108,11 +108,6 @@ XMP4 P2 Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 XMP5 QB G P2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN5 QB GB N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN4 N2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* storage: 30 fF MIM on QB (3.87 um square, over the gates)
-* Both states solve a long time step: with a few fF on QB, ngspice once kept a false flip of six
-* closed latches in one 2.4 ns step after an 18 ns one (mismatch sample 35). 30 fF makes a flip
-* about 50 fC, which the step control rejects; 10 fF still flipped (notes/failures.md).
-XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 .ends wilrot_phases_lat
 
 * ---- starved inverter: both edges at one current, the pull-down through 2 x (0.42/15) nfets
