@@ -612,3 +612,152 @@ not kept): trim_range, trim_step and startup met at each; phases bench least gap
 197.5 and 151.8 ns. Seen then, no row: the transmission gates reach 487 ohm at VDDH 4.5 V and
 125 C, and a core shifter's gate peaks at 0.397 V at ss with VDDH 5.5 V in the start-up (0.33 V at
 ss_cold).
+
+Review of the signed-off design (D-1 to D-8)
+--------------------------------------------
+
+The review of the closing CI of 2026-12-23 evening. D-2, D-3 and D-7 are carried by the
+rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result (run)
+   * - D-1
+     - A fresh clone's ``make sim`` stopped at once: no build/layout/wilrot_core.gds (make mc the
+       same); make model ran minutes with no progress.
+     - moderate
+     - sim and mc depend on the core's GDS (a rule that redraws it only when layout/wilrot_core.py
+       or the kit's device cells change); model and model-records build the rtl and the GDS and
+       print a progress line every 30 s.
+     - tests/test_make.py: ``make -n`` of sim, mc, model and model-records in a copy of the tracked
+       files must draw the core before ``signoff sim`` (it fails on the Makefile before the fix).
+       ``make sim`` in a fresh clone with an empty HOME.
+     - Met: the fresh clone (1dfb21c with the fix) ran pip, the rtl, Magic's devices, the layout,
+       then "progress: cycle 5" to "cycle 30", exit 0 after 334 s, gain 6.99826 at tt, every row
+       of the bench met (build/lead/h2_clone_sim). make model and make mc were not run from a
+       fresh clone.
+   * - D-2
+     - Gain 6.9892 at CM = VDDH (ff_hot); VG - VREF -0.38 V at the SN edges.
+     - serious
+     - Carried by the rail-and-VREF issue.
+     - Rows cm_to_vddh and vg_excursion (that issue).
+     - |open| (cm_to_vddh, vg_excursion).
+   * - D-3
+     - Picocoulombs into the VREF pin in reset and trim.
+     - serious
+     - Carried by the rail-and-VREF issue.
+     - Rows vref_charge_reset and vref_charge_run (that issue).
+     - |open| (vref_charge_reset, vref_charge_run).
+   * - D-4
+     - The cm figure's numerical error (0.008% at ss_cold) is a sixth of its row, not a tenth.
+     - moderate
+     - D4_FIX
+     - D4_TEST
+     - D4_RESULT
+   * - D-5
+     - The noise stretch row misses (2.78 uV at tt) and was not listed.
+     - moderate
+     - Carried by the drawn-blocks issue (three attempts before the OTA is drawn).
+     - The noise bench at three corners.
+     - |open| (noise_stretch).
+   * - D-6
+     - A false latch state passes unseen: break_before_make read the corners only.
+     - serious
+     - See E-1: the cause fixed in the rig; the gap read over the 40 samples as well.
+     - Rows break_before_make (three corners) and break_before_make_samples (40 samples at
+       ss_cold), both from cycle 0.
+     - See E-1.
+   * - D-7
+     - The first rotation after DONE carries VREF's relaxation.
+     - moderate
+     - Carried by the rail-and-VREF issue (D-3's fix; the datasheet's time from DONE to within
+       10 uV).
+     - The gain bench's zero readings after DONE (that issue).
+     - |open| (done_settling).
+   * - D-8
+     - benches/core_startup.sp was four (in fact six) pasted copies of one harness, 617 lines.
+     - minor
+     - One harness subcircuit (wilrot_cs_harness) with six instances, its saves and lets written
+       by a loop; 119 lines.
+     - The bench at tt before and after (build/lead/h2_cs_before, h2_cs_after, schematic).
+     - Met: the same 43 figures, equal to the 5 digits signoff prints (at most 2.4e-8 relative
+       at the log's 11 digits).
+
+Review of the third cut of the phases block (E-1 to E-5)
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result (run)
+   * - E-1
+     - A closed latch still flipped with 30 fF on QB (sample 11, closing run of 4007960); the row
+       had left signoff/pending after one clean draw.
+     - serious
+     - The row back in signoff/pending at once. Cause: each flip on record follows a long step on
+       D1's ramp (12 to 41 ns) and comes in a step about an eighth as long, ngspice's retry after a
+       failed Newton iteration, from the failed iterate. A pacer in benches/rig.inc bounds the step
+       to about 5 ns for 150 ns after each CLK edge; the 30 fF came out (a solver aid, and not a
+       sufficient one).
+     - Sample 11's deck rerun (build/lead/s11: base, dbg with the phases nodes, xmu40, chg15,
+       pace); the gain bench at the three corners (build/lead/pace3); two 40-sample draws at
+       ss_cold: CI's seeds (build/lead/drawA) and ``--seed 3`` (build/lead/drawB). Rows
+       short_pulses (three corners), false_gate_pulses and break_before_make_samples (40
+       samples), break_before_make (three corners), all from cycle 0.
+     - E1_RESULT
+   * - E-2
+     - No CI bench leaves OFF after RUN; the R-7 and crossings tables predate the rebuilt block.
+     - moderate
+     - E2_FIX
+     - E2_TEST
+     - E2_RESULT
+   * - E-3
+     - offset_before_trim read the OTA's offset alone (unity feedback through RST at code 16), not
+       the amplifier's with RST's charge, coupling and leakage; held() did not check settling.
+     - moderate
+     - offset_before_mv = (after + held at code 16 - held at the final code) / 7 from the same
+       run: the code-16 reading in phi1 of the trim's first cycle, the final-code reading as the
+       mean over the zero rotation's RUN cycles at the same point of phi1 (100 ns before the CLK
+       fall, RST closed); no cycle added. held() refuses an OUT - VREF that moved more than 10 uV
+       in the microsecond before the reading.
+     - tests/test_measure.py (a known offset, a moving OUT refused, a small drift accepted, a wrong
+       final code refused); against a rotation at code 16 (the gain deck with TRIM_LOAD high at
+       code 16, build/lead/h2_rot16_*), nominal runs at each corner, schematic blocks with the
+       extracted core.
+     - tt 0.0046 mV against 0.0039 mV from the code-16 rotation (the old reading 0.0797);
+       ss_cold 0.0041 against 0.0036 (0.0449); ff_hot 0.118 against 0.134 (0.244): 15 uV
+       input-referred apart at ff_hot, of which about 3 uV is VREF relaxing differently in the
+       two runs; the rest is not traced (|open|, offset_before_ff_hot). No mismatch sample was
+       compared: signoff sim runs no single sample.
+   * - E-4
+     - D-2 and D-3 stand at the low supply and at ss_cold; every RUN cycle draws 18 to 23 fC from
+       the VREF pin.
+     - serious
+     - Carried by the rail-and-VREF issue.
+     - Rows vref_charge_reset, vref_charge_run, cm_to_vddh (that issue).
+     - |open| (as D-2 and D-3).
+   * - E-5
+     - ci_time gave the aim as 45 minutes; XR2 (RST's TRIM path from C2) had no interlock against
+       TRM; TRM closes with SP at entry into TRIM; model_blocks seemed to run at three corners;
+       D-1 to D-8 were not in this table.
+     - minor
+     - signoff/pending's ci_time states the specification's 30 minutes; XR2 is a NAND4 with TRX,
+       as XR1 waits for TRM to open (cells/wilrot_phases.spice); TRM at TRIM entry is D-3's and is
+       carried by the rail-and-VREF issue; D-1 to D-8 above.
+     - Read. signoff runs a bench only at the corners of the rows that read it, and a fault only
+       the rows it names: model_blocks ran at tt alone (build/lead/h2_mb, 77 s), as do model and
+       the logic and flow commands; no bench key was needed.
+     - Met, but TRM at TRIM entry (|open|, trm_at_trim_entry).

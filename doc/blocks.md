@@ -95,11 +95,15 @@ drawn minimum diffusion.
   notes/failures.md). The window's NOR has its slow input (C1S) next to its output: with it on top
   of the stack, the charge of the two upper pfets lifted the window node by 0.19 V when WEN and GA
   fell at C1, and at ff_hot a Newton iterate of a 3 ns step onto that edge flipped a closed PTR
-  latch (notes/failures.md). Each latch carries 30 fF (MIM) on its QB node: both states of a
-  closed latch solve a long time step, and with a few fF a false flip moved less charge than
-  ngspice's step control notices (six closed latches flipped together in one mismatch run); with
-  30 fF that run and a new draw of 24 were clean, though one latch of one sample in the closing
-  run of 2026-12-24 still flipped (signoff/pending, false_gate_pulses).
+  latch (notes/failures.md). The latches carry no storage capacitor: the 30 fF (MIM) that each QB
+  carried from 2026-12-24 was a solver aid, not storage (a static latch holds its state in both
+  phases with no charge to keep), and it did not hold: a closed latch still flipped in mismatch
+  sample 11 with it. That flip came after a long time step on D1's slow ramp toward C1 (12 to 41 ns
+  in the four flips on record), in a step about an eighth as long, which is how ngspice retries a
+  step whose Newton iteration failed, from the failed iterate; the whole-circuit rig now bounds the
+  step after each CLK edge
+  (doc/benches.md, the pacer), which removes the long step itself, and the 30 fF came out with it
+  (1.8% of a gain run's time points and 11 MIM squares of 3.87 um).
 - Gating: the live mode (MODE0 or MODE1, not latched) gates every enable, so OFF opens every switch
   at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
   CLK rise.

@@ -325,3 +325,23 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   their threshold and the new LB falling, passed a partial pulse that the shifters made whole. The
   wait for the ramp is timing margin as well as a guard against a Newton iterate. Fix: the wait
   stays.
+
+## Issue 18: figures that hold on any draw of the solver's steps
+
+- **A closed latch flipped after a long step over D1's ramp (fixed in the rig).** Symptom: in the
+  closing run of 4007960, mismatch sample 11 at ss_cold had SO7 on for 22.4 ns, 75 ns after the
+  CLK rise at 181 us, with 30 fF on every latch's QB; the next 40-sample run, with no cell changed,
+  was clean. Cause: sample 11's deck of that run, rerun with ngspice (build/lead/s11/base), repeats
+  it; with the phases nodes saved (s11/dbg) latch 7 goes from Q = 0, QB = 1.62 V to Q = 1.45 V,
+  QB = 0.41 V in one 1.94 ns step that follows a 12.3 ns step, with D, G, GB still and D1's ramp at
+  0.58 V, 22 ns before C1. The step is about an eighth of the one the solver would try next, which
+  is how ngspice cuts a step whose Newton iteration fails, retrying from the failed iterate; the
+  three earlier flips on record (samples 22, 24 and 35) have the same pattern (1.4 ns after 41 ns,
+  1.9 after 12, 2.4 after 18.5), so the 30 fF, which made the flip 36 fC, could not stop it.
+  Tried on the same deck: xmu 0.4 and chgtol 1e-15 each give a clean run (s11/xmu40, s11/chg15), as
+  any change of the step sequence does; chgtol costs 79% more time points. Fix: a pacer in
+  benches/rig.inc bounds the step to about 5 ns for 150 ns after each CLK edge, which removes the
+  long step before C1 (s11/pace with a 3.5 ns bound: clean); the 30 fF came out. Cost: 5 to 6%
+  more time points a gain run at ss_cold and ff_hot, 6.4% at tt (build/lead/pace3).
+- **Control-language variable with a dot (bench slip).** In ngspice's control language `$c.xc`
+  reads the dot as part of the variable's name; `{$c}.xc` is meant (benches/core_startup.sp).
