@@ -1,5 +1,6 @@
 """Wilrot common-mode sweep."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -12,13 +13,20 @@ from decks import ERROR, DeckError, deck_text  # noqa: E402
 
 CMS = [0.5 * i for i in range(10)]
 # Runs at once: each ngspice of the whole circuit holds about 640 MB, and signoff runs the three
-# corners' cm benches beside its other runs.
-AT_ONCE = 4
+# corners' cm benches beside its other runs. WILROT_CM_AT_ONCE sets fewer for a design run.
+AT_ONCE = int(os.environ.get("WILROT_CM_AT_ONCE", "4"))
+# The cm decks' own settings, after the configuration's: chgtol ten times below the default. At the
+# default the setting's own error was a sixth of the cm row, where R-11 asks for a tenth (D-4).
+OPTIONS = "chgtol=1e-15"
 VX = 4.088e-3
 ZERO, SIGNAL = (6, 13), (14, 21)
 
 
-def main():
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--options", default=OPTIONS, help="the cm decks' .options in place of OPTIONS (runs of other settings; '' for none)")
+    args = ap.parse_args(argv)
+    options = f".options {args.options}\n" if args.options.strip() else ""
     env = os.environ
     try:
         here, header, netlist = Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
@@ -35,7 +43,16 @@ def main():
         if not vvp.is_file():
             raise SystemExit(f"cm_sweep: {vvp} is missing: run make rtl")
         body = body.replace(f"$ROOT/build/rtl/{name}.vvp", f"./{name}.vvp")
-    runs, active = [], []
+    runs, active = [], {}
+
+    def reap():
+        """Wait for any run, and end its log with the CPU it took (ngspice prints elapsed time only)."""
+        pid, status, usage = os.wait4(-1, 0)
+        folder, log, process = active.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.write(f"ngspice CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.3f}\n")
+        log.close()
+
     for i, cm in enumerate(CMS):
         folder = here / f"cm_{i}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -44,19 +61,20 @@ def main():
             link.unlink(missing_ok=True)
             link.symlink_to(vvp)
         cm_from = CMS[i - 1] if i else 0.0
-        text = (f"* Wilrot cm bench, common mode {cm:g} V (from {cm_from:g} V)\n.include {header}\n.include {netlist}\n"
+        text = (f"* Wilrot cm bench, common mode {cm:g} V (from {cm_from:g} V)\n.include {header}\n{options}.include {netlist}\n"
                 f"{body}\n.param vdd={vdd} vddh={vddh} cm_from={cm_from} cm={cm}\n.end\n")
         (folder / "run.sp").write_text(text)
         while len(active) >= AT_ONCE:
-            active.pop(0).wait()
+            reap()
         log = open(folder / "run.log", "w")
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
-        runs.append((cm, folder, log, process))
-        active.append(process)
+        runs.append((cm, folder, process))
+        active[process.pid] = (folder, log, process)
+    while active:
+        reap()
     failed = []
-    for cm, folder, log, process in runs:
-        code = process.wait()
-        log.close()
+    for cm, folder, process in runs:
+        code = process.returncode
         text = (folder / "run.log").read_text(errors="replace")
         errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
         if code or errors or not (folder / "run.raw").is_file():
@@ -65,7 +83,7 @@ def main():
         raise SystemExit("cm_sweep: " + "; ".join(failed))
     gains = {}
     try:
-        for cm, folder, _, _ in runs:
+        for cm, folder, _ in runs:
             r = wilrot.Run(rawfile.read(folder / "run.raw"), vdd, vddh)
             gains[cm] = wilrot.averaged_gain(r.window(*ZERO), r.window(*SIGNAL), VX)
     except (rawfile.RawError, wilrot.MeasureError) as error:

@@ -12,27 +12,78 @@ voff off 0 0
 vhalf half 0 0.5
 vcin cin 0 0.51
 
-* CLK 100 kHz, 5 ns edges, rises at 2, 12, ... 52 us; the controller's lines 1 ns after each rise
+* CLK 100 kHz, 5 ns edges, rises at 2, 12, ... 242 us; the controller's lines 1 ns after each rise
 vclk clks 0 pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
 rclk clks clk 1k
-vm0 mode0s 0 pwl(0 0 2.0035u 0 2.0045u {vdd} 22.0035u {vdd} 22.0045u 0)
+
+* ---- controller: OFF, TRIM (one bit), RUN PTR0..PTR3 to 54 us, then three resets (E-2) ----
+* RST_N low forces MODE to OFF and clears PTR and TPH at once (1 ns edges, from RST_N's half);
+* the mode leaves OFF at the third CLK rise after release: one TRIM bit, then RUN from PTR0.
+* Only the repeats of the TPH 0/1 pair are left out of the trim: the block sees every bit alike.
+* A: 54.5 us, CLK high (phi1 of PTR3), release 59.5 us, TRIM at 82 us, RUN at 102 us
+* B: 119.5 us, CLK low (phi2 of PTR1), release 124.5 us, TRIM at 152 us, RUN at 172 us
+* C: inside the latch window after the CLK rise at 182 us (PTR1), release 189.5 us, TRIM at
+*    212 us, RUN at 232 us
+vm0 mode0s 0 pwl(0 0 2.0035u 0 2.0045u {vdd} 22.0035u {vdd} 22.0045u 0
++ 82.0035u 0 82.0045u {vdd} 102.0035u {vdd} 102.0045u 0 152.0035u 0 152.0045u {vdd} 172.0035u {vdd}
++ 172.0045u 0 212.0035u 0 212.0045u {vdd} 232.0035u {vdd} 232.0045u 0)
 rm0 mode0s mode0 1k
-vm1 mode1s 0 pwl(0 0 22.0035u 0 22.0045u {vdd})
+vm1 m1p 0 pwl(0 0 22.0035u 0 22.0045u {vdd} 54.5u {vdd} 54.501u 0 102.0035u 0 102.0045u {vdd}
++ 119.5u {vdd} 119.501u 0 172.0035u 0 172.0045u {vdd} 189.5u {vdd} 189.501u 0 232.0035u 0
++ 232.0045u {vdd})
+rm1p m1p mode1s 1
 rm1 mode1s mode1 1k
-vtph tphs 0 pwl(0 0 12.0035u 0 12.0045u {vdd} 22.0035u {vdd} 22.0045u 0)
+vtph tphs 0 pwl(0 0 12.0035u 0 12.0045u {vdd} 22.0035u {vdd} 22.0045u 0
++ 92.0035u 0 92.0045u {vdd} 102.0035u {vdd} 102.0045u 0 162.0035u 0 162.0045u {vdd} 172.0035u {vdd}
++ 172.0045u 0 222.0035u 0 222.0045u {vdd} 232.0035u {vdd} 232.0045u 0)
 rtph tphs tph 1k
-vp0 ptr0s 0 pwl(0 0 22.0035u 0 22.0045u {vdd} 32.0035u {vdd} 32.0045u 0)
+vp0 ptr0s 0 pwl(0 0 22.0035u 0 22.0045u {vdd} 32.0035u {vdd} 32.0045u 0
++ 102.0035u 0 102.0045u {vdd} 112.0035u {vdd} 112.0045u 0 172.0035u 0 172.0045u {vdd} 182.0035u {vdd}
++ 182.0045u 0 232.0035u 0 232.0045u {vdd} 242.0035u {vdd} 242.0045u 0)
 rp0 ptr0s ptr0 1k
-vp1 ptr1s 0 pwl(0 0 32.0035u 0 32.0045u {vdd} 42.0035u {vdd} 42.0045u 0)
+vp1 p1p 0 pwl(0 0 32.0035u 0 32.0045u {vdd} 42.0035u {vdd} 42.0045u 0
++ 112.0035u 0 112.0045u {vdd} 119.5u {vdd} 119.501u 0 182.0035u 0 182.0045u {vdd} 189.5u {vdd}
++ 189.501u 0 242.0035u 0 242.0045u {vdd})
+rp1p p1p ptr1s 1
 rp1 ptr1s ptr1 1k
 vp2 ptr2s 0 pwl(0 0 42.0035u 0 42.0045u {vdd} 52.0035u {vdd} 52.0045u 0)
 rp2 ptr2s ptr2 1k
-vp3 ptr3s 0 pwl(0 0 52.0035u 0 52.0045u {vdd})
+vp3 ptr3s 0 pwl(0 0 52.0035u 0 52.0045u {vdd} 54.5u {vdd} 54.501u 0)
 rp3 ptr3s ptr3 1k
+* RST_N, read by the measurement only: the reset instant is its fall through VDD/2
+vrn rnp 0 pwl(0 {vdd} 54.4995u {vdd} 54.5005u 0 59.5u 0 59.501u {vdd} 119.4995u {vdd} 119.5005u 0
++ 124.5u 0 124.501u {vdd})
+rrn rnp rst_n 1k
+* reset C follows the circuit: the window's timing moves 2x over the corners, so no fixed instant
+* lies inside it everywhere. Switches, not behavioural sources: a set-reset latch QRC, armed by CW
+* after 182.1 us, set by the window (GD) through 10 kohm into 1 pF and held by itself until CW falls
+* at 189.5 us; QRC pulls MODE1, PTR1 and the RST_N marker to VSS through 10 ohm (against their
+* 1 kohm) about 9 ns after GD's rise, inside a window of 39 to 64 ns.
+vcw cw 0 pwl(0 0 182.1u 0 182.1001u 1 189.5u 1 189.501u 0)
+vqh qh 0 8
+scwa qh qa cw 0 swarm
+scgd qa qrc xdut.gd 0 swwin
+scho qa qrc qrc 0 swhold
+rq qrc 0 100k
+cq qrc 0 1p
+sfm1 mode1 0 qrc 0 swforce
+sfp1 ptr1 0 qrc 0 swforce
+sfrn rst_n 0 qrc 0 swforce
+.model swarm sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.model swwin sw vt={0.5*vdd} vh=0.05 ron=10k roff=1e12
+.model swhold sw vt=4.5 vh=0.5 ron=10k roff=1e12
+.model swforce sw vt=4 vh=0.5 ron=10 roff=1e12
 vp4 ptr4 0 0
 vp5 ptr5 0 0
 vp6 ptr6 0 0
 vp7 ptr7 0 0
+
+* latches from OFF, as the controller's reset leaves them: the bench enters TRIM at the first CLK
+* rise, before any window could latch OFF (in the product OFF lasts three rises)
+.ic v(xdut.m0l)=0 v(xdut.m0b)={vdd} v(xdut.m1l)=0 v(xdut.m1b)={vdd} v(xdut.tpl)=0 v(xdut.tpb)={vdd}
++ v(xdut.l0)=0 v(xdut.lb0)={vdd} v(xdut.l1)=0 v(xdut.lb1)={vdd} v(xdut.l2)=0 v(xdut.lb2)={vdd}
++ v(xdut.l3)=0 v(xdut.lb3)={vdd} v(xdut.l4)=0 v(xdut.lb4)={vdd} v(xdut.l5)=0 v(xdut.lb5)={vdd}
++ v(xdut.l6)=0 v(xdut.lb6)={vdd} v(xdut.l7)=0 v(xdut.lb7)={vdd}
 
 xdut vdd vss clk ptr0 ptr1 ptr2 ptr3 ptr4 ptr5 ptr6 ptr7 mode0 mode1 tph
 + sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7
@@ -96,9 +147,14 @@ bgo gos 0 v=v(go0)+v(go1)+v(go2)+v(go3)+v(go4)+v(go5)+v(go6)+v(go7)
 blop lop 0 v=(v(rst)<0.5*{vdd} && v(gos)<0.5*{vddh}) ? 1 : 0
 bov ov 0 v=min(v(rst),v(trm))
 
-.tran 10n 54u
+.tran 10n 245u
 .save v(clk) v(rst) v(trm) v(valid) v(cmpclk) v(sn) v(sp) v(sno) v(soc) v(soi) i(vsup) v(lop) v(ov)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(xdut.c0) v(xdut.c1) v(xdut.c2)
+* reset and restart (benches/phases_restart.py reads run.raw)
+.save v(rst_n) v(mode0) v(xdut.gn)
++ v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gp7)
++ v(gn0) v(gn1) v(gn2) v(gn3) v(gn4) v(gn5) v(gn6) v(gn7)
++ v(go0) v(go1) v(go2) v(go3) v(go4) v(go5) v(go6) v(go7)
 
 * bottom-plate gaps after the shifters (10% of VDDH, as the gain bench reads them): every unit at
 * each CLK rise, every unit but the feedback one at each CLK fall of RUN
@@ -326,14 +382,14 @@ bov ov 0 v=min(v(rst),v(trm))
 .meas tran rst_first_ns param='1e9*min(min(rf27,rf37),rf47)'
 .meas tran rst_to_sn_ns param='1e9*min(min(rs27,rs37),rs47)'
 * reset cell: RST fall to TRM rise at 7 us (TPH 0), TRM fall to RST rise at 22 us (TRIM to RUN),
-* and the largest min(RST, TRM) over the run (both never on: well under VREF + Vth)
+* and the largest min(RST, TRM) over the run, resets included (both never on: well under VREF + Vth)
 .meas tran t_rst7 when v(rst)='0.5*vdd' fall=1 td=7u
 .meas tran t_trm7 when v(trm)='0.5*vdd' rise=1 td=7u
 .meas tran rst_to_trm_ns param='1e9*(t_trm7-t_rst7)'
 .meas tran t_trf22 when v(trm)='0.5*vdd' fall=1 td=22u
 .meas tran t_rsr22 when v(rst)='0.5*vdd' rise=1 td=22u
 .meas tran trm_to_rst_ns param='1e9*(t_rsr22-t_trf22)'
-.meas tran rst_trm_overlap_v max v(ov) from=1u to=54u
+.meas tran rst_trm_overlap_v max v(ov) from=1u to=245u
 * TRIM holds every SP and TRM closed through the break between the two cycles of a bit (12 us)
 .meas tran trm_hold_v min v(trm) from=11.9u to=12.5u
 .meas tran sp_hold_v min v(u0) from=11.9u to=12.5u
@@ -355,18 +411,28 @@ bov ov 0 v=min(v(rst),v(trm))
 .meas tran so_count_max param='max(max(soc32,soc42),soc52)'
 .meas tran so_moves param='(abs(soi32)<0.05 && abs(soi42-1)<0.05 && abs(soi52-2)<0.05) ? 1 : 0'
 .meas tran valid_at_sample param='min(min(val32,val42),val52)/vdd'
-* at most one switch on in any unit, over the whole run (1 = no overlap)
-.meas tran umax0 max v(c0) from=1u to=54u
-.meas tran umax1 max v(c1) from=1u to=54u
-.meas tran umax2 max v(c2) from=1u to=54u
-.meas tran umax3 max v(c3) from=1u to=54u
-.meas tran umax4 max v(c4) from=1u to=54u
-.meas tran umax5 max v(c5) from=1u to=54u
-.meas tran umax6 max v(c6) from=1u to=54u
-.meas tran umax7 max v(c7) from=1u to=54u
+* at most one switch on in any unit, over the whole run, resets included (1 = no overlap)
+.meas tran umax0 max v(c0) from=1u to=245u
+.meas tran umax1 max v(c1) from=1u to=245u
+.meas tran umax2 max v(c2) from=1u to=245u
+.meas tran umax3 max v(c3) from=1u to=245u
+.meas tran umax4 max v(c4) from=1u to=245u
+.meas tran umax5 max v(c5) from=1u to=245u
+.meas tran umax6 max v(c6) from=1u to=245u
+.meas tran umax7 max v(c7) from=1u to=245u
 .meas tran en_max param='max(max(max(umax0,umax1),max(umax2,umax3)),max(max(umax4,umax5),max(umax6,umax7)))'
 
 * average current of the block over five whole cycles (vsup's current is negative when it supplies)
 .meas tran i_avg avg i(vsup) from=2u to=52u
 .meas tran i_phases_ua param='-1e6*i_avg'
+* quit after the write: in batch mode ngspice would run the analysis a second time
+.control
+run
+* the window opens as its NOR (GN) rises: the latches pass from GB's fall, before GD's rise
+let win = v(xdut.gn)
+let c2d = v(xdut.c2)
+set filetype=binary
+write run.raw clk rst_n mode0 rst trm win c2d gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 go0 go1 go2 go3 go4 go5 go6 go7
+quit
+.endc
 .end

@@ -471,10 +471,12 @@ is at the floor of the reading.
 Review runs: R-7 and R-9
 ------------------------
 
-Whole circuit, extracted core, the T-switch reset cell as committed on 2026-12-23 evening (runs
-build/lead/r7_tt, r7_ff, r9_tt, r9_ff; ``signoff sim signoff/wilrot.toml r7_reset --corner tt
---samples 0`` and the like reproduces them). The runs of issue 6 (schematic core, the reset cell of
-issue 6) gave nearly the same figures; where they differ, theirs is in brackets.
+R-7, rerun on 2026-12-24 evening on the rebuilt phases block (E-2): whole circuit, extracted core,
+the cells of 1dfb21c (the one-stage delays, the XR2 interlock, 30 fF on each latch's QB, the rig
+before the pacer of E-1), runs build/lead/h1_r7_tt and h1_r7_ff_hot (``signoff sim
+signoff/wilrot.toml r7_reset --corner tt --samples 0`` and the like). The pacer and the latches'
+30 fF, changed after these runs, are numerical and were not rerun here. The runs of 2026-12-23
+evening (the T-switch reset cell, the phases block before its rebuilds) are in brackets.
 
 R-7, reset asserted in mid-phi1 (cycle 5) and mid-phi2 (cycle 9) at CM = VDDH:
 
@@ -485,24 +487,27 @@ R-7, reset asserted in mid-phi1 (cycle 5) and mid-phi2 (cycle 9) at CM = VDDH:
      - tt
      - ff_hot
    * - OUT range
-     - 0.009 to 1.801 V
-     - 0.018 to 1.981 V
+     - 0.009 to 1.801 V (the same)
+     - 0.018 to 1.981 V (the same)
    * - VG - VREF
-     - -0.49 to +0.87 V
-     - -0.38 to +0.63 V
+     - -0.49 to +0.87 V (the same)
+     - -0.38 to +0.63 V (the same)
    * - peak input current
-     - 1.13 mA
-     - 0.76 mA
+     - 1.11 mA (1.13)
+     - 0.75 mA (0.76)
    * - peak current into the VREF pin
-     - 433 uA (349)
-     - 226 uA (303)
+     - 467 uA (433)
+     - 226 uA (226)
    * - charge into VREF, one RUN cycle
-     - -0.34 pC (0.68)
-     - -0.23 pC (5.56)
+     - +0.046 pC (-0.34)
+     - -0.125 pC (-0.23)
+   * - OUT at the sample before each reset and at the end
+     - 0.52866, 0.52867, 0.52866 V
+     - 0.52690, 0.52689, 0.52691 V
 
 Every switch opens at once and the circuit restarts cleanly: the OUT samples before both resets and
-at the end agree within 0.02 mV. OUT stays inside the rails and reaches VSS; RST's OUT side now sits
-in the substrate, so no diffusion on OUT faces the VREF well.
+at the end agree within 0.02 mV. OUT stays inside the rails and reaches VSS; RST's OUT side sits in
+the substrate, so no diffusion on OUT faces the VREF well.
 
 R-9, Vx = +VDDH and -VDDH and a 0 to 4.5 V common-mode step, each in mid-phi2: VG - VREF peaks at
 0.95 V (tt) and 0.82 V (ff_hot), against the 0.6 V that the clamp holds in DC; up to 59 pC (tt) and
@@ -527,9 +532,10 @@ overload; the bench's windows start at 58 us and do not read it.
 Crossings
 ---------
 
-Whole gain bench, extracted core, the cells as committed on 2026-12-23 evening (the T-switch reset
-cell; runs build/lead/x1_gain and x2_gain: ``signoff sim signoff/wilrot.toml gain --corner ss_cold
---at vddh=5.5 --samples 0`` and ``--corner ff_hot --at vdd=1.62 --at vddh=4.5``):
+Whole gain bench, extracted core, rerun on 2026-12-24 evening on the cells of 1dfb21c (as for R-7
+above; runs build/lead/h1_x1_gain and h1_x2_gain: ``signoff sim signoff/wilrot.toml gain --corner
+ss_cold --at vddh=5.5 --samples 0`` and ``--corner ff_hot --at vdd=1.62 --at vddh=4.5``); the runs
+of 2026-12-23 evening in brackets:
 
 .. list-table::
    :header-rows: 1
@@ -538,27 +544,28 @@ cell; runs build/lead/x1_gain and x2_gain: ``signoff sim signoff/wilrot.toml gai
      - ss, -40 C, VDD 1.62 V, VDDH 5.5 V
      - ff, 125 C, VDD 1.62 V, VDDH 4.5 V
    * - gain_avg
-     - 7.0005
-     - 6.9955
+     - 6.9990 (7.0005)
+     - 6.9970 (6.9955)
    * - offset_after_mv / out_offset_after_mv
-     - 0.092 / 0.643
-     - 0.168 / 1.174
+     - 0.093 / 0.652 (0.092 / 0.643)
+     - 0.167 / 1.166 (0.168 / 1.174)
    * - gap_min_ns (R-10)
-     - 251.8
-     - 202.2
+     - 247.4 (251.8)
+     - 177.7 (202.2)
    * - break_vg_mv / break_out_mv
-     - 123.2 / 144.3
-     - 87.3 / 144.9
+     - 125.6 / 140.9 (123.2 / 144.3)
+     - 87.5 / 145.3 (87.3 / 144.9)
    * - vref_charge_pc
-     - 0.030
-     - 0.015
+     - 0.042 (0.030)
+     - 0.024 (0.015)
    * - supply_ma
-     - 0.117
-     - 0.240
+     - 0.119 (0.117)
+     - 0.242 (0.240)
+   * - short_pulses
+     - 0
+     - 0
 
-Every row that the gain bench feeds is met at both crossings, all 17 samples of each accepted. At
-the second the gain was 6.9797 with the reset cell of issue 6 (VREF pumped by RST's OUT-side
-diffusion in the well at VREF, "The reset cell, third cut"); with the T-switch it is 6.9955.
+Every row that the gain bench feeds is met at both crossings, all 16 samples of each accepted.
 
 Block benches that hold the reset cell, at the four crossings (ss, -40 C, 1.62 V, VDDH 5.5 V; ff,
 125 C, 1.62 V, VDDH 4.5 V; passives high, then low, with tt transistors), schematic, runs
@@ -658,9 +665,21 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
    * - D-4
      - The cm figure's numerical error (0.008% at ss_cold) is a sixth of its row, not a tenth.
      - moderate
-     - D4_FIX
-     - D4_TEST
-     - D4_RESULT
+     - The cm decks carry chgtol 1e-15 after the configuration's options (OPTIONS in
+       benches/cm_sweep.py), for the cm runs alone. The rise below 2 V traced: the entry into RUN
+       steps seven plates by about 3 V onto a floating VG (0.9 V below VREF), the VG-side wells at
+       VREF draw about 10.5 pC from the pin, and VREF's 100 us recovery enters every phi2; its fix
+       is D-3's (rail-and-VREF issue), notes/failures.md.
+     - The cm bench at ss_cold at reltol 1e-5 with chgtol 1e-15 (build/lead/h3_cm_tight) and at
+       chgtol 1e-15 alone (h3_cm_chg15), on the cells and rig of 0dbb02e; the cm bench at every
+       corner in CI; the gain bench at CM 0.5 and 2.5 V with the wells' currents read
+       (h3_trace).
+     - Met for the numerics: chgtol 1e-15 alone reads 0.03572% against the tight run's
+       0.03547% (each level within 0.0006%), against 0.0426% at the committed setting in the
+       closing CI of 2026-12-24; about 25% more time points a cm run, some 38 CPU minutes a
+       landing (doc/ci_budget.md). The rise itself stays until D-3's fix: with 7 dVREF(phi2) taken
+       out of each level the tight run reads 0.0013%. The pacer of E-1 came after these runs; the
+       cm figures of the closing CI are on it.
    * - D-5
      - The noise stretch row misses (2.78 uV at tt) and was not listed.
      - moderate
@@ -717,13 +736,32 @@ Review of the third cut of the phases block (E-1 to E-5)
        ss_cold: CI's seeds (build/lead/drawA) and ``--seed 3`` (build/lead/drawB). Rows
        short_pulses (three corners), false_gate_pulses and break_before_make_samples (40
        samples), break_before_make (three corners), all from cycle 0.
-     - E1_RESULT
+     - Sample 11's deck: the flip at 181.07 us repeats in base and dbg; clean with the pacer at
+       3.5 ns (s11/pace). The gain bench at tt, ss_cold and ff_hot with the pacer (pace3): no gate
+       pulse under 1 us, gaps from cycle 0 of 152.4, 248.2 and 124.3 ns, gains unchanged. CI's
+       seeds: see the closing CI (the separate run of them, build/lead/drawA, was stopped after
+       the nominal and samples 1 to 11, all clean, least gap 232.7 ns, to give the closing CI the
+       cores). Seed 3: DRAWB_RESULT.
    * - E-2
      - No CI bench leaves OFF after RUN; the R-7 and crossings tables predate the rebuilt block.
      - moderate
-     - E2_FIX
-     - E2_TEST
-     - E2_RESULT
+     - benches/phases.sp runs on to 245 us with three controller resets, each followed by a restart
+       at the third CLK rise after release into one trim bit and RUN from PTR0: A during CLK high
+       (54.5 us), B during CLK low (119.5 us), C inside the latch window after the 182 us rise, set
+       by a latch of switches about 9 ns after GD rises (the window's place moves 2x over the
+       corners). The latches start from OFF (.ic). benches/phases_restart.py reads the gates after
+       the shifters.
+     - Rows at every corner: restart_cases (the three resets where meant), restart_first_unit
+       (PTR0 first), restart_early_enables and restart_early_rst_trm (nothing closes before the
+       first window after a restart, the window counted open from its NOR's first tenth),
+       restart_short_pulses (no unit gate on for under 1 us anywhere in the bench), reset_open
+       (every unit gate, RST and TRM open within 20 ns of the reset). R-7 and the crossings rerun
+       (sections below).
+     - Met at tt, ss_cold and ff_hot (build/lead/ph_e2b, schematic, the committed cells): 3 resets
+       placed, first unit 0, 0 early enables, 0 early RST or TRM, 0 short pulses, every switch
+       open within 1.2 to 2.0 ns of the reset; the bench's other figures as before (gap 151.6,
+       246.6 and 123.8 ns). The phases bench was not run at the crossings; R-7 and the gain
+       crossings ran on the cells of 1dfb21c (before the pacer).
    * - E-3
      - offset_before_trim read the OTA's offset alone (unity feedback through RST at code 16), not
        the amplifier's with RST's charge, coupling and leakage; held() did not check settling.

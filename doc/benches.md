@@ -27,31 +27,56 @@ edge, so that the solver never takes a long step onto an edge: one step of 863 n
 ramp's start gave a false state in the enable path (review case C-5, mismatch sample 24 at
 ss_cold). It costs about 3% more time points.
 
+A pacer bounds the time step to about 5 ns for 150 ns after every CLK edge, while D1's ramp runs
+to C1 with the unit enables still live (review case E-1): a behavioural source drives a 1 pF
+capacitor on a node of its own with an 8 MHz wave inside a sin^2 window, and the truncation error
+of that capacitor sets the step; it draws no current from the circuit. Without it the solver's
+steps grew to 12 to 41 ns on D1's slow ramp, and each false latch state on record came in the step
+after such a step, about an eighth as long: ngspice cuts a step by eight when its Newton iteration
+fails and retries from the failed iterate, and the step control kept the flipped latch (mismatch
+sample 11 of 4007960 at ss_cold: SO7 on for 22.4 ns, notes/failures.md). It costs 5 to 8% more
+time points a gain run (runs build/lead/pace3 against build/lead/base_tt and the sixth attempt of
+doc/ci_budget.md).
+
 ### gain (benches/gain.sp)
 
 | time | what |
 |---|---|
 | 3 us | RST_N rises with TRIM_LOAD low |
-| cycles 3..12 | TRIM, two cycles a bit, from code 16; phi1 of cycle 3 holds the OTA in unity feedback through RST at code 16: the offset before trim; DONE rises at the CLK rise that starts cycle 13 |
+| cycles 3..12 | TRIM, two cycles a bit, from code 16; phi1 of cycle 3 holds the OTA in unity feedback through RST at code 16; DONE rises at the CLK rise that starts cycle 13 |
 | cycles 13..20 | RUN at Vx = 0 |
 | 213.5 us | Vx steps to 4.088 mV at 2.5 V common mode (mid-phi1 of cycle 21) |
 | cycles 21..28 | RUN at Vx = 4.088 mV |
 
 Figures: gain_avg, feedback_units, trim_cycles (CLK rises from the release to DONE), offset_before_mv
-(OUT - VREF 100 ns before the CLK fall of cycle 3, over 7; refused unless OUT and VG agree within
-0.1 mV and the code reads 16; it is the OTA's own offset and leaves out RST's charge, 0.3 to 0.5 mV
-at OUT by benches/model_inj.sp), offset_after_mv (mean of cycles 13..20, over 7), out_offset_after_mv (the same at
-OUT), supply_ma (VDD plus VDDH averaged over cycles 21..28), gap_min_ns (least break-before-make gap
-after the shifters from cycle 13 on), break_vg_mv and break_out_mv (largest |VG - VREF| and
-|OUT - VREF| in the 1.5 us after each CLK rise from cycle 13 to 27: the break, C-1), vref_charge_pc
-(largest charge into the VREF pin over one cycle of 13..20, C-1), short_pulses (the times any unit
-switch's gate is on for less than 1 us over the whole run: no switch closes for less than a clock
-phase by design, so each is a latch in a false state, C-5; row false_gate_pulses).
+and offset_after_mv (below), out_offset_after_mv (the offset after trim at OUT), held16_out_mv and
+held_final_out_mv (the two unity-feedback readings below, at OUT), supply_ma (VDD plus VDDH averaged
+over cycles 21..28), gap_min_ns (least break-before-make gap after the shifters from cycle 13 on),
+break_vg_mv and break_out_mv (largest |VG - VREF| and |OUT - VREF| in the 1.5 us after each CLK rise
+from cycle 13 to 27: the break, C-1), vref_charge_pc (largest charge into the VREF pin over one cycle
+of 13..20, C-1), short_pulses (the times any unit switch's gate is on for less than 1 us over the whole
+run: no switch closes for less than a clock phase by design, so each is a latch in a false state, C-5;
+row false_gate_pulses).
 
-The offset before trim is read in the trim's own first cycle, where the OTA already sits in unity
-feedback at code 16, rather than in a RUN segment of its own before a second reset: that segment (two
-RUN cycles, a reset and two OFF cycles) cost about 8% of each gain run's time points (review case
-C-6; doc/ci_budget.md, "The sixth attempt").
+The offsets. offset_after_mv is the mean of OUT - VREF over the samples of cycles 13..20, over 7: it
+holds the OTA's offset at the final code and what the switches add, RST's charge at its opening (0.3
+to 0.5 mV at OUT by benches/model_inj.sp), the gate lines' coupling onto VG and the leakage over
+phi2. offset_before_mv holds the same terms at code 16, with no cycle of its own (review case E-3):
+
+    before = after + (held at code 16 - held at the final code), at OUT, then over 7
+
+where "held" is OUT - VREF 100 ns before the CLK fall, in phi1, while RST holds the OTA in unity
+feedback: at code 16 in cycle 3 (the trim's first cycle), at the final code as the mean over cycles
+13..20 (phi1 of RUN). Both readings sit at the same point of the same phase, before RST opens, so their
+difference holds the change of the OTA's offset between the two codes and nothing of RST's opening. measure/wilrot.py refuses a reading unless
+the code is the one expected, OUT and VG agree within 0.1 mV (the loop is closed through RST), and OUT -
+VREF has moved by no more than 10 uV in the 1 us before it (OUT has settled); the refusal names the
+cycle and the reason. The figure takes the switches' terms as the same at both codes. Against a
+rotation at code 16 with no trim (this deck with TRIM_LOAD high), on the schematic with the core
+extracted, it agrees within 5 uV at OUT at tt and ss_cold; at ff_hot, where the two codes' offsets
+differ by 1.9 mV, it reads 0.106 mV at OUT (15 uV at the input) below the rotation's magnitude.
+About 18 uV of that is VREF relaxing differently in the two runs; the rest is not traced (the leakage
+into VG, which depends on VG - VREF, is the first suspect). doc/design_review.rst, E-3, gives the runs.
 
 ### linearity (benches/linearity.sp)
 
@@ -64,7 +89,18 @@ cycle. Figure nl_pct = (Gmax - Gmin)/Gavr over the six offset-corrected averaged
 One run a common mode, 0 to 4.5 V in 0.5 V steps, each run starting at the previous common mode
 (the first at 0 V): TRIM_LOAD code 16, RUN from cycle 3, the common-mode step mid-phi1 of cycle 4,
 cycles 4..5 recovery, 6..13 at Vx = 0, 14..21 at 4.088 mV (stepping mid-phi1 of cycle 14). Four runs
-at a time. Figure gain_change_pct = (Gmax - Gmin)/Gavr over the ten gains.
+at a time (WILROT_CM_AT_ONCE sets fewer while you design). Figure gain_change_pct = (Gmax - Gmin)/Gavr
+over the ten gains.
+
+The decks carry `.options chgtol=1e-15` after the configuration's options (OPTIONS in
+benches/cm_sweep.py): at the default chgtol the figure's own error was about a sixth of its row, with
+it under a hundredth (doc/ci_budget.md, "The cm runs' numerics (D-4)"). `--options TEXT` runs the
+sweep at other settings, `--options ''` at the configuration's alone.
+
+Below 2 V the figure reads VREF's recovery from the entry into RUN, not a common-mode effect of the
+switches: at a low previous level the plates step about 3 V in cycle 3, the VG-side wells draw about
+10 pC from the VREF pin, and the rig's 100 us leaves VREF moving through both rotations
+(notes/failures.md, cm bench).
 
 ### trim_search (benches/trim_search.sp)
 
@@ -128,14 +164,79 @@ wilrot_comp deciding +-0.1 mV and +-10 mV around 0.5 V, with both inputs through
 comparator on the real nodes (INP as OUT with 1 kohm and 2 pF, INN as VREF with 1 kohm and 100 nF)
 gives kick_mv, the peak kickback on INP during one decision.
 
+### phases (benches/phases.sp, with benches/phases_restart.py)
+
+The phases block with its real loads: the core's 24 level shifters (at VDDH, their OFF input low),
+the reset cell and the comparator, on a VDD source of their own, so that vsup's current is the
+block's. CLK at 100 kHz, 5 ns edges through 1 kohm, rises at 2, 12, ... 242 us. The controller's
+lines (PTR0..7, MODE0..1, TPH) come from sources through 1 kohm with 1 ns edges, 3.5 ns after the
+CLK rise, as the controller drives them.
+
+| time | what |
+|---|---|
+| 0 to 2 us | OFF |
+| 2 us, 12 us | TRIM: a TPH = 0 cycle, then a TPH = 1 cycle |
+| 22 us | RUN from PTR0; PTR1 at 32 us, PTR2 at 42 us, PTR3 at 52 us |
+| 54.5 us | reset A, CLK high (phi1 of PTR3); release at 59.5 us; TRIM at 82 us, RUN from PTR0 at 102 us, PTR1 at 112 us |
+| 119.5 us | reset B, CLK low (phi2 of PTR1); release at 124.5 us; TRIM at 152 us, RUN from PTR0 at 172 us, PTR1 at 182 us |
+| about 182.17 us | reset C, inside the latch window after the CLK rise at 182 us (PTR1); release at 189.5 us; TRIM at 212 us, RUN from PTR0 at 232 us, PTR1 at 242 us; the run ends at 245 us |
+
+A reset is the controller's: RST_N falls through VDD/2 (the reset instant), and from that instant the
+lines move where its asynchronous reset puts them, MODE to OFF with every PTR and TPH low. The mode
+leaves OFF at the third CLK rise after the release, into TRIM; RUN then starts from PTR0. Each trim
+here is one bit (a TPH = 0 and a TPH = 1 cycle): the block sees the controller's five bits alike,
+so the repeats are left out. Reset C follows the circuit, since the window's place moves by about
+a factor of two over the corners and no fixed instant lies inside it at every corner: a node charges
+while the latches' enable (GD) is high after 182.1 us, and RST_N falls when it reaches 5 V, about
+3 ns after the window opens.
+
+Figures of the deck (.meas): gap_min_ns (least bottom-plate gap after the shifters at 10% of VDDH,
+at the CLK rises of 22 to 52 us and the CLK falls of RUN), d1_ns and d2_ns (the chain's delays at
+32 us), valid_to_open_ns (VALID's fall to the first SN or SO fall), rst_close_ns (RST's closing
+against the enables' fall in RUN, C-1), loop_open_ns (longest time in a RUN break with RST off and
+no OUT switch on), rst_first_ns and rst_to_sn_ns (RST's fall at CLK fall to the first SP fall and
+to the first SN rise), rst_to_trm_ns and trm_to_rst_ns (the reset cell's hand-overs in TRIM),
+rst_trm_overlap_v (the largest min(RST, TRM) over the whole run), trm_hold_v and sp_hold_v (TRM and
+the SP gates held through the break between a bit's two cycles), cmpclk_on_v and cmpclk_off_v,
+so_count_min, so_count_max, so_moves and valid_at_sample (the feedback unit at each sampling
+instant of the first RUN), en_max (at most one switch on in any unit over the whole run) and
+i_phases_ua (the block's current over 2 to 52 us).
+
+Figures of benches/phases_restart.py, from the gate waveforms in run.raw. A unit gate counts on
+from 10% of VDDH after its shifter, RST and TRM from 10% of VDD; a, b and c name the three resets.
+
+- reset_cases_placed: resets that fall where the bench means them (A with CLK high, B with CLK low,
+  C with the window open); row restart_cases, 3.
+- reset_open_ns_a, _b, _c, and reset_open_ns, their largest: the time from the reset instant until
+  every unit gate, RST and TRM is off and stays off until the restart; row reset_open, at most
+  20 ns. The path from RST_N is the line's 1 ns edge, four gates of the live-mode gating (the mode
+  NOR, RUNG or TRIMG, the shared enable, the unit's gate; for RST its own four) and the shifter's
+  fall, a few ns in all; 20 ns keeps the limit well inside the 50 ns that a break between two
+  switches of one plate must last (row break_before_make).
+- early_enables_a, _b, _c, and early_enables, their sum: unit gates that close between the reset
+  and the first latch window after the restart; row restart_early_enables, 0. early_rst_trm_*:
+  the same for RST and TRM; row restart_early_rst_trm, 0.
+- first_unit_a, _b, _c: the unit whose OUT gate closes first after each restart (-1 if none), and
+  first_unit_after_trim_us_*: when, from the restart; wrong_first_units counts the restarts whose
+  first unit is not 0 (PTR0); row restart_first_unit, 0.
+- short_gate_pulses: unit gates on for less than 1 us anywhere in the run; row
+  restart_short_pulses, 0.
+
+The script ends with an error, and the run fails, when a reset, a release, a restart at the third
+CLK rise or the window after it is missing, or when a switch is still on at its restart.
+
 ### core_startup (benches/core_startup.sp)
 
-Six copies of wilrot_core, each on its own supplies, come up in both supply orders (VDDH first with
-VDD = 0 until 1.5 ms, or VDD first), with 1 us and 1 ms ramps, and with the enables held low or
-following VDD (R-8). VINP = 0.6 VDDH, VINN = 0.4 VDDH through 1 kohm; OUT with 2 pF and 100 kohm to
-0.5 V, VG with 1 Mohm to 0.5 V (weak stand-ins that show any switch that closes). Figures for each
-copy: gate_peak_v (highest switch gate while VDD < 1.0 V), pgate_peak_v (pfet drive), out_dev_mv and
-vg_dev_mv, off_gap_v, off_release_us and off_release_vdd; gate_peak_v over all copies.
+One harness, wilrot_cs_harness (a wilrot_core on its own supplies, with its inputs, loads and
+enables), in six instances: VDDH first with VDD = 0 until 1.5 ms, or VDD first; 1 us or 1 ms ramps;
+the enables held low or following VDD (R-8). Its parameters are the times at which VDDH and VDD start
+and end their ramps and `follow` (0: enables low, 1: enables at VDD). VINP = 0.6 VDDH, VINN = 0.4
+VDDH through 1 kohm; OUT with 2 pF and 100 kohm to 0.5 V, VG with 1 Mohm to 0.5 V (weak stand-ins that
+show any switch that closes). Figures for each instance (h1u, h1m, d1u, d1m, h1ue, h1me: h VDDH first,
+d VDD first, u and m the 1 us and 1 ms ramps, e the enables following VDD): gate_peak_v (highest switch
+gate while VDD < 1.0 V), pgate_peak_v (pfet drive), out_dev_mv and vg_dev_mv (over the whole run, or
+while VDD < 1.0 V for the e instances); for the VDDH-first instances off_gap_v, off_release_us and
+off_release_vdd; gate_peak_v over all six.
 
 ### core_switch (benches/core_switch.sp)
 

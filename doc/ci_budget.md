@@ -274,3 +274,67 @@ extracted core), against the whole gain deck of the third cut above:
 The gain runs are about 57% of a landing's time points (the closing run of 4007960), so this takes
 about 4% off the whole. The gains moved by 0.01 to 0.02%: the trim now starts from OFF rather than
 from a RUN segment and a reset, so VREF carries another history into the rotation.
+
+## What issue 18 adds (2026-12-24, fourth session)
+
+Runs `signoff sim signoff/wilrot.toml gain --corner tt,ss_cold,ff_hot --samples 0` before and after
+(build/lead/base_tt of the committed cells, and build/lead/pace3 with the pacer of benches/rig.inc
+and the latches' 30 fF taken out; schematic blocks with the extracted core):
+
+| corner | time points before | after | analysis s after | gain_avg after |
+|---|---|---|---|---|
+| tt | 24,169 | 25,715 (+6.4%) | 337 | 6.9983 (6.9983) |
+| ss_cold | 24,404 | 25,654 (+5.1%) | 331 | 6.9997 (6.9997) |
+| ff_hot | 23,915 | 25,127 (+5.1%) | 321 | 7.0003 (7.0003) |
+
+(the "before" points of ss_cold and ff_hot are those of the sixth attempt above; the analysis
+seconds of pace3 ran beside six other runs.) The pacer costs about 7% of a whole-circuit run's
+points and the 30 fF gave back 1.8%: about 5% of every whole-circuit run, some 20 CPU minutes of a
+landing. The other choices measured on mismatch sample 11's deck at ss_cold (build/lead/s11): chgtol
+1e-15 for the whole deck, 48,984 points against 27,333 (+79%); xmu 0.4, 27,302 (no cost, but it
+only moves the steps; it does not bound them).
+
+The phases bench now runs in CI, since rows read it (E-2): 245 us of the block with its real
+loads at three corners, a few CPU minutes a corner, on three of the eight cores beside the
+whole-circuit runs. The rows short_pulses and break_before_make_samples read runs that CI already
+makes. The second 40-sample draw of E-1 (--seed 3) runs outside CI, once.
+
+## The cm runs' numerics (D-4)
+
+The review read the cm figure at ss_cold as 0.0426% in CI (reltol 1e-4) and 0.0350% at reltol 1e-5:
+the setting's own error, 0.008%, was a sixth of the 0.05% row, where R-11 asks for a tenth (0.005%).
+Runs of 2026-12-24 evening, ss_cold, schematic blocks with the extracted core, all on the cells and
+rig of 0dbb02e (before the rig's pacer of e80e5a1, with the 30 fF on each latch's QB): the cm sweep
+through a configuration copy that includes signoff/wilrot.toml and passes `--options` to
+benches/cm_sweep.py (build/lead/h3.toml), and the committed setting as the same decks without the
+line, in plain ngspice (build/lead/h3_cm_base). Each level's gain, read as cm_sweep.py reads it:
+
+@@TABLE@@
+
+chgtol 1e-15 alone agrees with the tight run within 0.0006% at every level and within 0.0003% on the
+figure, under a hundredth of the row, so the cm decks now carry it (OPTIONS in benches/cm_sweep.py); the
+configuration's reltol 1e-4 stays. The default chgtol, 1e-14 C, is a floor under the charge that
+the truncation test scales by reltol; a logic node of a few fF holds a few fC, under that floor.
+
+What it costs, a run (means of the ten; the committed row @@BASEN@@):
+
+| setting | time points | accepted | rejected | iterations |
+|---|---|---|---|---|
+@@COST@@
+
+The sweeps ran under different loads (load average about 8 to 10 during the chgtol sweep, 13 to 16
+during the committed one, other designers' runs beside them), so their CPU seconds are not compared:
+the chgtol sweep took 466 CPU s a run (4,670 s for the whole command), 3.6 ms an iteration, and the
+committed runs 690 to 720 s under the heavier load. chgtol 1e-15 adds about 25% time points and 20%
+iterations a run. For a landing, three corners of ten runs, that is about 220,000 time points and
+640,000 iterations more, about 38 CPU minutes at 3.6 ms an iteration: about 7% of the closing CI's
+522 CPU minutes, and about a fifth more CPU for each cm command. The other two corners were
+not run at the new setting; the figures above assume that they cost alike. The tight setting costs
+2.5 times the committed one's time points and 2.7 times its iterations.
+
+reltol 5e-5 and fewer runs a sweep were not measured: chgtol alone meets the bound below 40% of the
+bench's CPU. A sweep that steps through several levels in one run would read the low levels later
+in VREF's recovery from the entry into RUN, which is what the low levels of this structure read
+(notes/failures.md, cm bench), so it would change the figure, not only its cost. The pacer of e80e5a1
+bounds the step after each CLK edge and may change the numerical error; the sweeps have not been
+rerun on it.

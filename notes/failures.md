@@ -345,3 +345,38 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   more time points a gain run at ss_cold and ff_hot, 6.4% at tt (build/lead/pace3).
 - **Control-language variable with a dot (bench slip).** In ngspice's control language `$c.xc`
   reads the dot as part of the variable's name; `{$c}.xc` is meant (benches/core_startup.sp).
+
+## cm bench (review case D-4)
+- **Gain low below 2 V common mode (open: fix with the rail-and-VREF issue, D-3).** Symptom: cm
+  bench at ss_cold, ten times tighter settings (build/lead/h3_cm_tight): 6.9973 at CM 0 and 0.5 V,
+  6.9981 at 1 V, 6.9990 at 1.5 V, 6.9997 from 2 V up; 0.0355% of the 0.05% row. Cause: the entry
+  into RUN, not the common mode. In OFF the open switches leave the bottom plates near 3.0 V; in
+  cycle 3 the input units close onto the previous level (0 V in the CM 0.5 V run), and the 3 V step
+  on seven plates takes VG to 0.90 V below VREF. The n+/p-well junctions of the VG-side nfets (RST's
+  VG side, its dummy, TRM, the clamp's low side, in wells at VREF) then draw 10.45 pC from the VREF
+  pin (10.69 pC in all that cycle): VREF falls 97 uV and relaxes over the rig's 100 us, moving 4.3
+  to 0.7 uV in each phi2, which OUT - VREF carries times 7. Gain 6.99722, and 6.99969 with
+  7 dVREF(phi2) taken out. From 2.0 V the step is 1 V: VG stops 0.47 V below VREF, the wells carry
+  0.06 pC, VREF stays within 2 uV (6.99979, and 6.99974 corrected). Not the cause: the RUN cycle's own
+  charge, 18.1 fC into the VREF pin and under 0.1 fC through the wells at both levels, although
+  the plates' spike as SN closes moves from +64/-153 mV to +93/-125 mV with the TGs' nfet/pfet
+  balance (build/lead/h3_trace, cm0p5 and cm2p5: committed settings, schematic blocks, extracted
+  core, the wells on a 0 V meter). With 7 dVREF(phi2) taken out of every level of the tight
+  run the figure reads 0.0013% in place of 0.0355%. Fix: with D-3's (VG-side wells off the VREF
+  pin; no volt-sized plate step onto a floating VG at RUN entry). Until then the figure reads
+  VREF's recovery.
+- **Phases bench: reset C never fired under signoff (fixed in the bench).** Symptom: the reset meant
+  to fall inside the latch window did not come in signoff's runs (two resets and two releases), while
+  the same deck in plain ngspice fired it; a trigger node named `q` had first been shorted to the
+  comparator's output of the same name. Cause: not traced; the trigger was a behavioural current
+  source with a condition (`a && b ? 1 : 0`), and signoff runs ngspice in its HSPICE-compatible mode.
+  Fix: the trigger is a latch of voltage-controlled switches (armed by a PWL, set by the window, held
+  by itself), and the forcing of MODE1, PTR1 and the RST_N marker is by switches too; it fires about
+  9 ns after GD's rise at every corner (build/lead/ph_e2b).
+- **Phases bench: enables counted before the window that they follow (fixed in the measurement).**
+  Symptom: every restart counted SP0..7 and TRM as closing before its first latch window. Cause: the
+  window was read at GD's half-swing, while the latches already pass as the window's NOR (GN) ramps:
+  TRIM's SP and TRM followed GN's first tenth by 2.3 ns and preceded GD's half by 7 ns at tt. Fix:
+  the window counts open from GN's first tenth (benches/phases_restart.py). The bench's own start
+  also showed eight SN pulses of 51 ns at tt: it entered TRIM at the first CLK rise from latches left
+  by the operating point in RUN; they now start from OFF (.ic), as the controller's reset leaves them.
