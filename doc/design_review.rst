@@ -675,8 +675,9 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
        corner in CI; the gain bench at CM 0.5 and 2.5 V with the wells' currents read
        (h3_trace).
      - Met for the numerics: chgtol 1e-15 alone reads 0.03572% against the tight run's
-       0.03547% (each level within 0.0006%), against 0.0426% at the committed setting in the
-       closing CI of 2026-12-24; about 25% more time points a cm run, some 38 CPU minutes a
+       0.03547% (each level within 0.0006%); the setting before it read 0.03683% on the same
+       cells (within 0.0014% a level, build/lead/h3_cm_base) and 0.0426% in the closing CI of
+       2026-12-24, so its error moves with the cells, and chgtol 1e-15 stays; about 25% more time points a cm run, some 38 CPU minutes a
        landing (doc/ci_budget.md). The rise itself stays until D-3's fix: with 7 dVREF(phi2) taken
        out of each level the tight run reads 0.0013%. The pacer of E-1 came after these runs; the
        cm figures of the closing CI are on it.

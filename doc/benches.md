@@ -93,9 +93,10 @@ at a time (WILROT_CM_AT_ONCE sets fewer while you design). Figure gain_change_pc
 over the ten gains.
 
 The decks carry `.options chgtol=1e-15` after the configuration's options (OPTIONS in
-benches/cm_sweep.py): at the default chgtol the figure's own error was about a sixth of its row, with
-it under a hundredth (doc/ci_budget.md, "The cm runs' numerics (D-4)"). `--options TEXT` runs the
-sweep at other settings, `--options ''` at the configuration's alone.
+benches/cm_sweep.py): at the default chgtol the figure's own error has read from a sixth of its row
+to a 37th as the cells changed, with it under a hundredth (doc/ci_budget.md, "The cm runs' numerics
+(D-4)"). `--options TEXT` runs the sweep at other settings, `--options ''` at the configuration's
+alone.
 
 Below 2 V the figure reads VREF's recovery from the entry into RUN, not a common-mode effect of the
 switches: at a low previous level the plates step about 3 V in cycle 3, the VG-side wells draw about

@@ -309,28 +309,49 @@ through a configuration copy that includes signoff/wilrot.toml and passes `--opt
 benches/cm_sweep.py (build/lead/h3.toml), and the committed setting as the same decks without the
 line, in plain ngspice (build/lead/h3_cm_base). Each level's gain, read as cm_sweep.py reads it:
 
-@@TABLE@@
+| CM V | committed (reltol 1e-4, chgtol 1e-14) | chgtol 1e-15 | tight (reltol 1e-5, chgtol 1e-15) | committed - tight | chgtol 1e-15 - tight |
+|---|---|---|---|---|---|
+| 0.0 | 6.997362 | 6.997281 | 6.997292 | +0.0010% | -0.0002% |
+| 0.5 | 6.997223 | 6.997245 | 6.997257 | -0.0005% | -0.0002% |
+| 1.0 | 6.998244 | 6.998166 | 6.998146 | +0.0014% | +0.0003% |
+| 1.5 | 6.999102 | 6.998973 | 6.999008 | +0.0013% | -0.0005% |
+| 2.0 | 6.999755 | 6.999649 | 6.999679 | +0.0011% | -0.0004% |
+| 2.5 | 6.999796 | 6.999693 | 6.999722 | +0.0011% | -0.0004% |
+| 3.0 | 6.999780 | 6.999745 | 6.999725 | +0.0008% | +0.0003% |
+| 3.5 | 6.999800 | 6.999716 | 6.999731 | +0.0010% | -0.0002% |
+| 4.0 | 6.999786 | 6.999696 | 6.999740 | +0.0007% | -0.0006% |
+| 4.5 | 6.999755 | 6.999688 | 6.999701 | +0.0008% | -0.0002% |
+| gain_change_pct | 0.03683% | 0.03572% | 0.03547% | +0.00136 points | +0.00025 points |
 
-chgtol 1e-15 alone agrees with the tight run within 0.0006% at every level and within 0.0003% on the
-figure, under a hundredth of the row, so the cm decks now carry it (OPTIONS in benches/cm_sweep.py); the
-configuration's reltol 1e-4 stays. The default chgtol, 1e-14 C, is a floor under the charge that
-the truncation test scales by reltol; a logic node of a few fF holds a few fC, under that floor.
+(build/lead/h3_cm_base, h3_cm_chg15 and h3_cm_tight.)
 
-What it costs, a run (means of the ten; the committed row @@BASEN@@):
+On these cells both settings meet R-11's tenth: the committed one within 0.0014% at every level and
+by 0.0014 on the figure (a 37th of the row), chgtol 1e-15 within 0.0006% and by 0.0003. The
+committed setting's error on the figure was 0.008 in the review's runs (the CI of 8e1a51d against
+its rerun at reltol 1e-5) and 0.0014 on these: it
+moves with the cells, as a latch state did in E-1, so it is not dependably under a tenth. The cm
+decks carry chgtol 1e-15 (OPTIONS in benches/cm_sweep.py) and the configuration's reltol 1e-4 stays.
+The default chgtol, 1e-14 C, is a floor under the charge that the truncation test scales by reltol;
+a logic node of a few fF holds a few fC, under that floor.
+
+What it costs, a run (means of the ten runs of each sweep):
 
 | setting | time points | accepted | rejected | iterations |
 |---|---|---|---|---|
-@@COST@@
+| committed | 30,089 | 21,924 | 8,165 | 109,439 |
+| chgtol 1e-15 | 37,176 (+23.6%) | 26,654 | 10,522 | 130,105 (+18.9%) |
+| tight | 75,306 (2.50 x) | 55,468 | 19,838 | 293,517 (2.68 x) |
 
-The sweeps ran under different loads (load average about 8 to 10 during the chgtol sweep, 13 to 16
-during the committed one, other designers' runs beside them), so their CPU seconds are not compared:
+The sweeps ran under different loads (the load average rose from about 1 to 15 over the chgtol
+sweep and stayed at 11 to 17 over the committed one, with other designers' runs beside them), so
+their CPU seconds are not compared:
 the chgtol sweep took 466 CPU s a run (4,670 s for the whole command), 3.6 ms an iteration, and the
-committed runs 690 to 720 s under the heavier load. chgtol 1e-15 adds about 25% time points and 20%
-iterations a run. For a landing, three corners of ten runs, that is about 220,000 time points and
-640,000 iterations more, about 38 CPU minutes at 3.6 ms an iteration: about 7% of the closing CI's
+committed runs 708 s a run under the heavier load. chgtol 1e-15 adds about 24% time points and 19%
+iterations a run. For a landing, three corners of ten runs, that is about 210,000 time points and
+620,000 iterations more, about 37 CPU minutes at 3.6 ms an iteration: about 7% of the closing CI's
 522 CPU minutes, and about a fifth more CPU for each cm command. The other two corners were
 not run at the new setting; the figures above assume that they cost alike. The tight setting costs
-2.5 times the committed one's time points and 2.7 times its iterations.
+2.5 times the committed one's time points and 2.7 times its iterations (1,115 CPU s a run).
 
 reltol 5e-5 and fewer runs a sweep were not measured: chgtol alone meets the bound below 40% of the
 bench's CPU. A sweep that steps through several levels in one run would read the low levels later
