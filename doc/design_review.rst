@@ -727,11 +727,11 @@ Review of the third cut of the phases block (E-1 to E-5)
      - A closed latch still flipped with 30 fF on QB (sample 11, closing run of 4007960); the row
        had left signoff/pending after one clean draw.
      - serious
-     - The row back in signoff/pending at once. Cause: each flip on record follows a long step on
-       D1's ramp (12 to 41 ns) and comes in a step about an eighth as long, ngspice's retry after a
-       failed Newton iteration, from the failed iterate. A pacer in benches/rig.inc bounds the step
-       to about 5 ns for 150 ns after each CLK edge; the 30 fF came out (a solver aid, and not a
-       sufficient one).
+     - The row back in signoff/pending at once. Cause: each flip on record comes in a step about
+       an eighth as long as the one before, ngspice's retry after a failed Newton iteration, from
+       the failed iterate, on D1's approach to C1. Fifth attempt: a pacer in benches/rig.inc bounds
+       the step to about 5 ns for 150 ns after each CLK edge; the 30 fF came out (a solver aid, and
+       not a sufficient one). The pacer does not suffice either (result).
      - Sample 11's deck rerun (build/lead/s11: base, dbg with the phases nodes, xmu40, chg15,
        pace); the gain bench at the three corners (build/lead/pace3); two 40-sample draws at
        ss_cold: CI's seeds (build/lead/drawA) and ``--seed 3`` (build/lead/drawB). Rows
@@ -739,10 +739,13 @@ Review of the third cut of the phases block (E-1 to E-5)
        samples), break_before_make (three corners), all from cycle 0.
      - Sample 11's deck: the flip at 181.07 us repeats in base and dbg; clean with the pacer at
        3.5 ns (s11/pace). The gain bench at tt, ss_cold and ff_hot with the pacer (pace3): no gate
-       pulse under 1 us, gaps from cycle 0 of 152.4, 248.2 and 124.3 ns, gains unchanged. CI's
-       seeds: see the closing CI (the separate run of them, build/lead/drawA, was stopped after
-       the nominal and samples 1 to 11, all clean, least gap 232.7 ns, to give the closing CI the
-       cores). Seed 3: DRAWB_RESULT.
+       pulse under 1 us, gaps from cycle 0 of 152.4, 248.2 and 124.3 ns, gains unchanged. Not
+       fixed: the closing run of 4d130e5 (CI's seeds) has sample 19 at ss_cold with seven SO
+       gates on for 5.1 to 5.3 ns, 87 ns after a CLK rise (gap 0.45 ns): a 0.72 ns step after the
+       pacer's 5.3 ns ones, the same Newton retry closer to C1 (notes/failures.md). |open|
+       (false_gate_pulses, break_before_make_samples). The separate run of CI's seeds
+       (build/lead/drawA) was stopped after the nominal and samples 1 to 11 (all clean) to give
+       the closing run the cores. Seed 3: DRAWB_RESULT.
    * - E-2
      - No CI bench leaves OFF after RUN; the R-7 and crossings tables predate the rebuilt block.
      - moderate

@@ -36,7 +36,9 @@ after such a step, about an eighth as long: ngspice cuts a step by eight when it
 fails and retries from the failed iterate, and the step control kept the flipped latch (mismatch
 sample 11 of 4007960 at ss_cold: SO7 on for 22.4 ns, notes/failures.md). It costs 5 to 8% more
 time points a gain run (runs build/lead/pace3 against build/lead/base_tt and the sixth attempt of
-doc/ci_budget.md).
+doc/ci_budget.md). It is not enough: a Newton failure also comes on one of its 5 ns steps close to
+C1 (mismatch sample 19 of the closing run of 4d130e5), so row false_gate_pulses stays open in
+signoff/pending.
 
 ### gain (benches/gain.sp)
 

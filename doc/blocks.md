@@ -102,8 +102,10 @@ drawn minimum diffusion.
   in the four flips on record), in a step about an eighth as long, which is how ngspice retries a
   step whose Newton iteration failed, from the failed iterate; the whole-circuit rig now bounds the
   step after each CLK edge
-  (doc/benches.md, the pacer), which removes the long step itself, and the 30 fF came out with it
-  (1.8% of a gain run's time points and 11 MIM squares of 3.87 um).
+  (doc/benches.md, the pacer), and the 30 fF came out with it (1.8% of a gain run's time points and
+  11 MIM squares of 3.87 um). The pacer shortens the steps but does not stop the retry: one
+  mismatch sample of the closing run of 4d130e5 still flipped seven latches 87 ns after a CLK
+  rise (signoff/pending, false_gate_pulses).
 - Gating: the live mode (MODE0 or MODE1, not latched) gates every enable, so OFF opens every switch
   at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
   CLK rise.

@@ -343,6 +343,17 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   benches/rig.inc bounds the step to about 5 ns for 150 ns after each CLK edge, which removes the
   long step before C1 (s11/pace with a 3.5 ns bound: clean); the 30 fF came out. Cost: 5 to 6%
   more time points a gain run at ss_cold and ff_hot, 6.4% at tt (build/lead/pace3).
+  Not fixed for every draw (open): in the closing run of 4d130e5 (fresh clone, CI's seeds), mismatch
+  sample 19 at ss_cold has the SO gates of seven units on for 5.1 to 5.3 ns at 171.087 us, 87 ns
+  after a CLK rise, gap 0.45 ns. Its raw file shows the pacer's steps of 4.6 to 5.3 ns up to
+  84.8 ns, then a 0.72 ns step (about an eighth of the next attempt again), after which SN0 falls
+  and SO0 rises over 1.5 ns as the latches regenerate from a half-flipped state, until C1 turns
+  every enable off at 91.6 ns. So a Newton failure also comes on a 5 to 6 ns attempt this close to
+  C1 (the follower's switching onset), and the retry from its iterate flips the latches as before:
+  the bound is not small enough, and bounding the whole approach to C1 at about 1 ns would cost
+  far more. Next attempts: more Newton iterations a time point (itl4), so that the attempt
+  converges instead of being retried from a failed iterate, or a latch that a half-flipped
+  iterate cannot start regenerating (signoff/pending, false_gate_pulses).
 - **Control-language variable with a dot (bench slip).** In ngspice's control language `$c.xc`
   reads the dot as part of the variable's name; `{$c}.xc` is meant (benches/core_startup.sp).
 
