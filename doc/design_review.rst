@@ -745,7 +745,8 @@ Review of the third cut of the phases block (E-1 to E-5)
        pacer's 5.3 ns ones, the same Newton retry closer to C1 (notes/failures.md). |open|
        (false_gate_pulses, break_before_make_samples). The separate run of CI's seeds
        (build/lead/drawA) was stopped after the nominal and samples 1 to 11 (all clean) to give
-       the closing run the cores. Seed 3: DRAWB_RESULT.
+       the closing run the cores. Seed 3 (build/lead/drawB): the nominal and samples 1 to 26 clean,
+       least gap 231.6 ns; stopped once the closing run had shown sample 19.
    * - E-2
      - No CI bench leaves OFF after RUN; the R-7 and crossings tables predate the rebuilt block.
      - moderate
