@@ -728,8 +728,10 @@ Review of the third cut of the phases block (E-1 to E-5)
        had left signoff/pending after one clean draw.
      - serious
      - The row back in signoff/pending at once. Cause: each flip on record comes in a step about
-       an eighth as long as the one before, ngspice's retry after a failed Newton iteration, from
-       the failed iterate, on D1's approach to C1. Fifth attempt: a pacer in benches/rig.inc bounds
+       an eighth as long as the one before, on D1's approach to C1: ngspice retries a refused step
+       from the refused solution, in which closed latches had flipped (more Newton iterations,
+       itl4 100, change nothing in sample 19: the refusals are the truncation test's). Fifth
+       attempt: a pacer in benches/rig.inc bounds
        the step to about 5 ns for 150 ns after each CLK edge; the 30 fF came out (a solver aid, and
        not a sufficient one). The pacer does not suffice either (result).
      - Sample 11's deck rerun (build/lead/s11: base, dbg with the phases nodes, xmu40, chg15,
@@ -742,7 +744,7 @@ Review of the third cut of the phases block (E-1 to E-5)
        pulse under 1 us, gaps from cycle 0 of 152.4, 248.2 and 124.3 ns, gains unchanged. Not
        fixed: the closing run of 4d130e5 (CI's seeds) has sample 19 at ss_cold with seven SO
        gates on for 5.1 to 5.3 ns, 87 ns after a CLK rise (gap 0.45 ns): a 0.72 ns step after the
-       pacer's 5.3 ns ones, the same Newton retry closer to C1 (notes/failures.md). |open|
+       pacer's 5.3 ns ones, the same retry closer to C1 (notes/failures.md). |open|
        (false_gate_pulses, break_before_make_samples). The separate run of CI's seeds
        (build/lead/drawA) was stopped after the nominal and samples 1 to 11 (all clean) to give
        the closing run the cores. Seed 3 (build/lead/drawB): the nominal and samples 1 to 26 clean,

@@ -32,12 +32,12 @@ to C1 with the unit enables still live (review case E-1): a behavioural source d
 capacitor on a node of its own with an 8 MHz wave inside a sin^2 window, and the truncation error
 of that capacitor sets the step; it draws no current from the circuit. Without it the solver's
 steps grew to 12 to 41 ns on D1's slow ramp, and each false latch state on record came in the step
-after such a step, about an eighth as long: ngspice cuts a step by eight when its Newton iteration
-fails and retries from the failed iterate, and the step control kept the flipped latch (mismatch
+after such a step, about an eighth as long: the longer attempt was refused and ngspice retried from
+its solution, in which closed latches had flipped, and the step control kept them (mismatch
 sample 11 of 4007960 at ss_cold: SO7 on for 22.4 ns, notes/failures.md). It costs 5 to 8% more
 time points a gain run (runs build/lead/pace3 against build/lead/base_tt and the sixth attempt of
-doc/ci_budget.md). It is not enough: a Newton failure also comes on one of its 5 ns steps close to
-C1 (mismatch sample 19 of the closing run of 4d130e5), so row false_gate_pulses stays open in
+doc/ci_budget.md). It is not enough: a 5 ns attempt close to C1 is refused and retried the same way
+(mismatch sample 19 of the closing run of 4d130e5), so row false_gate_pulses stays open in
 signoff/pending.
 
 ### gain (benches/gain.sp)

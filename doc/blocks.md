@@ -99,8 +99,9 @@ drawn minimum diffusion.
   carried from 2026-12-24 was a solver aid, not storage (a static latch holds its state in both
   phases with no charge to keep), and it did not hold: a closed latch still flipped in mismatch
   sample 11 with it. That flip came after a long time step on D1's slow ramp toward C1 (12 to 41 ns
-  in the four flips on record), in a step about an eighth as long, which is how ngspice retries a
-  step whose Newton iteration failed, from the failed iterate; the whole-circuit rig now bounds the
+  in the four flips on record), in a step about an eighth as long: the longer attempt was refused
+  and ngspice retried from its solution, in which closed latches had flipped; the whole-circuit rig
+  now bounds the
   step after each CLK edge
   (doc/benches.md, the pacer), and the 30 fF came out with it (1.8% of a gain run's time points and
   11 MIM squares of 3.87 um). The pacer shortens the steps but does not stop the retry: one

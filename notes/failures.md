@@ -334,10 +334,12 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   was clean. Cause: sample 11's deck of that run, rerun with ngspice (build/lead/s11/base), repeats
   it; with the phases nodes saved (s11/dbg) latch 7 goes from Q = 0, QB = 1.62 V to Q = 1.45 V,
   QB = 0.41 V in one 1.94 ns step that follows a 12.3 ns step, with D, G, GB still and D1's ramp at
-  0.58 V, 22 ns before C1. The step is about an eighth of the one the solver would try next, which
-  is how ngspice cuts a step whose Newton iteration fails, retrying from the failed iterate; the
-  three earlier flips on record (samples 22, 24 and 35) have the same pattern (1.4 ns after 41 ns,
-  1.9 after 12, 2.4 after 18.5), so the 30 fF, which made the flip 36 fC, could not stop it.
+  0.58 V, 22 ns before C1. The step is about an eighth of the one the solver would try next: that
+  attempt was refused and ngspice retried from its solution, in which the latch had flipped (both
+  states solve a long step); the three earlier flips on record (samples 22, 24 and 35) have the same
+  pattern (1.4 ns after 41 ns, 1.9 after 12, 2.4 after 18.5), so the 30 fF, which made the flip
+  36 fC, could not stop it. (Read first as a failed Newton iteration; itl4 100 on sample 19 below
+  changed nothing, so the refusals are the truncation test's.)
   Tried on the same deck: xmu 0.4 and chgtol 1e-15 each give a clean run (s11/xmu40, s11/chg15), as
   any change of the step sequence does; chgtol costs 79% more time points. Fix: a pacer in
   benches/rig.inc bounds the step to about 5 ns for 150 ns after each CLK edge, which removes the
@@ -348,12 +350,15 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   after a CLK rise, gap 0.45 ns. Its raw file shows the pacer's steps of 4.6 to 5.3 ns up to
   84.8 ns, then a 0.72 ns step (about an eighth of the next attempt again), after which SN0 falls
   and SO0 rises over 1.5 ns as the latches regenerate from a half-flipped state, until C1 turns
-  every enable off at 91.6 ns. So a Newton failure also comes on a 5 to 6 ns attempt this close to
-  C1 (the follower's switching onset), and the retry from its iterate flips the latches as before:
-  the bound is not small enough, and bounding the whole approach to C1 at about 1 ns would cost
-  far more. Next attempts: more Newton iterations a time point (itl4), so that the attempt
-  converges instead of being retried from a failed iterate, or a latch that a half-flipped
-  iterate cannot start regenerating (signoff/pending, false_gate_pulses).
+  every enable off at 91.6 ns. So a 5 to 6 ns attempt this close to C1 (the follower's switching
+  onset) is refused too, and the retry from its solution flips the latches as before: the bound is
+  not small enough, and bounding the whole approach to C1 at about 1 ns would cost far more. The
+  sample's deck rerun with ngspice (build/lead/s19/base) repeats it to the time point (26,254), and
+  with itl4 = 100 (s19/itl4) gives the same 26,254 points and the same flip: no Newton iteration
+  ran out, so the refusals are the truncation test's. Next attempt: a latch whose flipped state
+  cannot solve a step of the pacer's bound, i.e. storage on QB whose C/h outweighs the hold
+  devices' drive (about 200 fF at 5 ns and 50 uA), sized to the bound rather than to a charge
+  (signoff/pending, false_gate_pulses).
 - **Control-language variable with a dot (bench slip).** In ngspice's control language `$c.xc`
   reads the dot as part of the variable's name; `{$c}.xc` is meant (benches/core_startup.sp).
 
