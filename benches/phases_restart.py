@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from measure import rawfile  # noqa: E402
+from measure.wilrot import MeasureError, crossings  # noqa: E402
 
 UNITS = 8
 KINDS = ("gp", "gn", "go")
@@ -16,17 +17,6 @@ PLACED = ("clk_high", "clk_low", "window")
 SHORTEST = 1e-6
 # the window counts open from its NOR's (GN's) first tenth: the latches pass while GN still ramps
 START = 0.1
-
-
-class MeasureError(Exception):
-    """The run can't give the figure: the reason says why."""
-
-
-def crossings(t, v, level, rising):
-    above = v > level
-    idx = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def at(t, v, when):
