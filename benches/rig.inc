@@ -19,14 +19,6 @@ rclk  clk_s clk 50
 * onto the ramp's start gave a false state in the enable path (C-5, mismatch sample 24)
 vbp   bp 0 pulse(0 1 0.98u 1n 1n 4.999u 10u)
 rbp   bp 0 1meg
-* pacer: the time step bounded to about 5 ns for 150 ns after each CLK edge, where D1 ramps to C1
-* with the unit enables live. A long step toward C1's switching was refused and ngspice retried a
-* far shorter one from the refused solution, in which a closed PTR latch had flipped (E-1, mismatch
-* sample 11: 1.94 ns after 12.3 ns). It does not suffice (notes/failures.md, sample 19 of the
-* closing run of 4d130e5). The pacer's node is its own: a 1 pF load on an 8 MHz wave in a
-* sin^2 window of 150 ns, whose truncation error sets the step; it draws no current from the circuit.
-bpace pace 0 v = ((time-1u-5u*floor((time-1u)/5u)) < 150n) ? sin(pi*(time-1u-5u*floor((time-1u)/5u))/150n)^2*(1+0.5*sin(2*pi*8meg*time)) : 0
-cpace pace 0 1p
 rrst  rst_s rst_n 1k
 rtl   tl_s tl 1k
 * next stage: 2 pF

@@ -94,20 +94,27 @@ XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 .ends wilrot_phases_norw
 
 * ---- latch, transparent while G is high: static in both states, no keeper to overpower ----
+* Hold slews QB at most 1.8 uA into 150 fF: no solver step under ~75 ns can carry a closed latch
+* across its threshold, so a refused step cannot hand a flipped state to its retry (E-1)
 .subckt wilrot_phases_lat D G GB Q QB VDD VSS
-* input clocked inverter onto QB
+* input clocked inverter onto QB: 150 fF in ~4 ns at ss
 XMP1 P1 D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP2 QB GB P1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN2 QB G N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN1 N1 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* storage, 8.5 x 8.5 um MIM
+XCS VSS QB sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * Q
 XMP3 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN3 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hold: clocked inverter from Q onto QB, as strong as the input
-XMP4 P2 Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* hold: clocked inverter from Q onto QB with long data devices, 1.1 uA up and 1.8 uA down at
+* ff_hot, 12x the off input pfet's 145 nA there; two L = 15 um nfets for one of 30 (the kit bin
+* of L = 20 um fails at ss, as in the starved inverter)
+XMP4 P2 Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP5 QB G P2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN5 QB GB N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN4 N2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN4 N2 Q N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN6 N3 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends wilrot_phases_lat
 
 * ---- starved inverter: both edges at one current, the pull-down through 2 x (0.42/15) nfets
