@@ -27,18 +27,12 @@ edge, so that the solver never takes a long step onto an edge: one step of 863 n
 ramp's start gave a false state in the enable path (review case C-5, mismatch sample 24 at
 ss_cold). It costs about 3% more time points.
 
-A pacer bounds the time step to about 5 ns for 150 ns after every CLK edge, while D1's ramp runs
-to C1 with the unit enables still live (review case E-1): a behavioural source drives a 1 pF
-capacitor on a node of its own with an 8 MHz wave inside a sin^2 window, and the truncation error
-of that capacitor sets the step; it draws no current from the circuit. Without it the solver's
-steps grew to 12 to 41 ns on D1's slow ramp, and each false latch state on record came in the step
-after such a step, about an eighth as long: the longer attempt was refused and ngspice retried from
-its solution, in which closed latches had flipped, and the step control kept them (mismatch
-sample 11 of 4007960 at ss_cold: SO7 on for 22.4 ns, notes/failures.md). It costs 5 to 8% more
-time points a gain run (runs build/lead/pace3 against build/lead/base_tt and the sixth attempt of
-doc/ci_budget.md). It is not enough: a 5 ns attempt close to C1 is refused and retried the same way
-(mismatch sample 19 of the closing run of 4d130e5), so row false_gate_pulses stays open in
-signoff/pending.
+The rig sets no bound on the step after the CLK edges. The pacer that did so from 2026-12-24 (a
+behavioural source on a node of its own that held the step to about 5 ns for 150 ns after each edge,
+5 to 8% more time points a gain run) came out on 2026-12-25: it did not stop a closed latch from
+flipping in a retried step (review case E-1, mismatch sample 19 of the closing run of 4d130e5), and
+the phases block's latches now hold through a slew limit that no step under about 75 ns can cross
+(doc/blocks.md, wilrot_phases).
 
 ### gain (benches/gain.sp)
 

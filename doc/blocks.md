@@ -69,7 +69,7 @@ near-equal gate area times overdrive, so that what is injected changes little wi
 
 The phases block turns CLK and the controller's PTR, MODE and TPH into the 24 unit enables, RST,
 TRM, CMPCLK and VALID (timing in doc/interfaces.md, "Modes"). It is built of the project's own
-static CMOS gates and latches (366 transistors, no kit cells), each with the junction areas of a
+static CMOS gates and latches (379 transistors and 13 MIM capacitors, no kit cells), each with the junction areas of a
 drawn minimum diffusion.
 
 - Delays: CLK passes D1 (about 52 ns at tt) and then D2 (about 170 ns). Each delay is one starved
@@ -95,18 +95,18 @@ drawn minimum diffusion.
   notes/failures.md). The window's NOR has its slow input (C1S) next to its output: with it on top
   of the stack, the charge of the two upper pfets lifted the window node by 0.19 V when WEN and GA
   fell at C1, and at ff_hot a Newton iterate of a 3 ns step onto that edge flipped a closed PTR
-  latch (notes/failures.md). The latches carry no storage capacitor: the 30 fF (MIM) that each QB
-  carried from 2026-12-24 was a solver aid, not storage (a static latch holds its state in both
-  phases with no charge to keep), and it did not hold: a closed latch still flipped in mismatch
-  sample 11 with it. That flip came after a long time step on D1's slow ramp toward C1 (12 to 41 ns
-  in the four flips on record), in a step about an eighth as long: the longer attempt was refused
-  and ngspice retried from its solution, in which closed latches had flipped; the whole-circuit rig
-  now bounds the
-  step after each CLK edge
-  (doc/benches.md, the pacer), and the 30 fF came out with it (1.8% of a gain run's time points and
-  11 MIM squares of 3.87 um). The pacer shortens the steps but does not stop the retry: one
-  mismatch sample of the closing run of 4d130e5 still flipped seven latches 87 ns after a CLK
-  rise (signoff/pending, false_gate_pulses).
+  latch (notes/failures.md). Each latch holds through a clocked inverter of long, weak devices (1.1
+  uA up, 1.8 uA down at ff_hot) onto about 150 fF of MIM on QB, so a closed latch's QB slews at most
+  12 mV a ns. That storage is sized to the simulator, not to a charge: a static latch needs none to
+  hold its state, and 1.8 uA is 12 times the off input pfet's leakage at ff_hot. It is there because
+  a closed latch with strong hold devices flipped in the whole-circuit runs (review case E-1): on
+  D1's slow ramp toward C1, after steps of 12 to 41 ns, the next attempt was refused and ngspice
+  retried a far shorter one from the refused solution, in which closed latches had flipped, and both
+  states solved the step. With the slew limit the flipped state is no solution of any step shorter
+  than about 75 ns, so it can't be handed on. Earlier attempts, 30 fF on QB with the strong hold
+  devices and a pacer in the whole-circuit rig that bounded the step to about 5 ns after each CLK
+  edge, did not stop it (notes/failures.md) and came out. The input stack writes the 150 fF within
+  the window in a few ns.
 - Gating: the live mode (MODE0 or MODE1, not latched) gates every enable, so OFF opens every switch
   at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
   CLK rise.

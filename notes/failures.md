@@ -328,7 +328,7 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
 
 ## Issue 18: figures that hold on any draw of the solver's steps
 
-- **A closed latch flipped after a long step over D1's ramp (fixed in the rig).** Symptom: in the
+- **A closed latch flipped after a long step over D1's ramp (fixed in the latch).** Symptom: in the
   closing run of 4007960, mismatch sample 11 at ss_cold had SO7 on for 22.4 ns, 75 ns after the
   CLK rise at 181 us, with 30 fF on every latch's QB; the next 40-sample run, with no cell changed,
   was clean. Cause: sample 11's deck of that run, rerun with ngspice (build/lead/s11/base), repeats
@@ -355,10 +355,17 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   not small enough, and bounding the whole approach to C1 at about 1 ns would cost far more. The
   sample's deck rerun with ngspice (build/lead/s19/base) repeats it to the time point (26,254), and
   with itl4 = 100 (s19/itl4) gives the same 26,254 points and the same flip: no Newton iteration
-  ran out, so the refusals are the truncation test's. Next attempt: a latch whose flipped state
-  cannot solve a step of the pacer's bound, i.e. storage on QB whose C/h outweighs the hold
-  devices' drive (about 200 fF at 5 ns and 50 uA), sized to the bound rather than to a charge
-  (signoff/pending, false_gate_pulses).
+  ran out, so the refusals are the truncation test's. Fix (sixth attempt, 2026-12-25): a latch
+  whose flipped state solves no short step. Each latch's hold inverter now has long data devices
+  (pfet 0.42/15, two nfets 0.42/15 in series: 1.1 and 1.8 uA at ff_hot) and QB carries 150 fF of
+  MIM, so a closed QB slews at most 12 mV a ns and can't cross its threshold in a step under
+  about 75 ns, while the steps near C1 without the pacer reach 26 ns in running cycles (sample
+  19's deck without the pacer, build/lead/e1s19nop). Sample 19's deck with the new latch and no
+  pacer (build/lead/e2s19): clean, gap 253 ns, 26,254 time points as before. The pacer came out:
+  at 1/64 of its amplitude it still cost 880 points of sample 19's deck (e1v2), since its sin^2
+  window, not the wave's amplitude, set its steps. A first cut with one hold nfet (3.6 uA at
+  ff_hot, threshold in about 37 ns of a first-order step) took 1.5% fewer points on that deck
+  (25,877, e1s19nop) but kept only 1.4x over the 26 ns; the slower one stays.
 - **Control-language variable with a dot (bench slip).** In ngspice's control language `$c.xc`
   reads the dot as part of the variable's name; `{$c}.xc` is meant (benches/core_startup.sp).
 
