@@ -97,7 +97,7 @@ XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 * Hold slews QB at most 1.8 uA into 150 fF: no solver step under ~75 ns can carry a closed latch
 * across its threshold, so a refused step cannot hand a flipped state to its retry (E-1)
 .subckt wilrot_phases_lat D G GB Q QB VDD VSS
-* input clocked inverter onto QB: 150 fF in ~4 ns at ss
+* input clocked inverter onto QB: 150 fF in 4 to 10 ns at ss, in a 64 ns window
 XMP1 P1 D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP2 QB GB P1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN2 QB G N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -442,6 +442,16 @@ construct was taken back) read 1 for that row: sample 11 at ss_cold has SO7 on f
 after a CLK rise. The false state is rarer (one latch, one sample) but not gone; the row stays
 open in signoff/pending.
 
+Fifth attempt (2026-12-24, fourth session): a pacer in the whole-circuit rig bounded the step to
+about 5 ns for 150 ns after each CLK edge, and the 30 fF came out. The closing run of 4d130e5 still
+had sample 19 at ss_cold with seven SO gates on for 5.1 to 5.3 ns, 87 ns after a CLK rise: a
+0.72 ns retry after the pacer's 5.3 ns steps (review case E-1 below).
+
+Sixth attempt (2026-12-25): a latch whose flipped state solves no short step. The hold inverter's
+data devices are long (a pfet 0.42/15 and two nfets 0.42/15 in series: 1.1 and 1.8 uA at ff_hot),
+and QB carries 150 fF of MIM, so a closed QB slews at most 12 mV a ns and needs a step of about
+75 ns to cross its threshold; the pacer came out. Runs in review case E-1. SIXTH_RESULT
+
 The reset cell, third cut
 -------------------------
 
@@ -679,8 +689,8 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
        cells (within 0.0014% a level, build/lead/h3_cm_base) and 0.0426% in the closing CI of
        2026-12-24, so its error moves with the cells, and chgtol 1e-15 stays; about 25% more time points a cm run, some 38 CPU minutes a
        landing (doc/ci_budget.md). The rise itself stays until D-3's fix: with 7 dVREF(phi2) taken
-       out of each level the tight run reads 0.0013%. The pacer of E-1 came after these runs; the
-       cm figures of the closing CI are on it.
+       out of each level the tight run reads 0.0013%. The pacer of E-1 came after these runs and
+       went again with E-1's latch; the cm figures of the closing CI are on the committed cells.
    * - D-5
      - The noise stretch row misses (2.78 uV at tt) and was not listed.
      - moderate
@@ -690,7 +700,7 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
    * - D-6
      - A false latch state passes unseen: break_before_make read the corners only.
      - serious
-     - See E-1: the cause fixed in the rig; the gap read over the 40 samples as well.
+     - See E-1: the cause fixed in the latch; the gap read over the 40 samples as well.
      - Rows break_before_make (three corners) and break_before_make_samples (40 samples at
        ss_cold), both from cycle 0.
      - See E-1.
@@ -729,26 +739,25 @@ Review of the third cut of the phases block (E-1 to E-5)
      - serious
      - The row back in signoff/pending at once. Cause: each flip on record comes in a step about
        an eighth as long as the one before, on D1's approach to C1: ngspice retries a refused step
-       from the refused solution, in which closed latches had flipped (more Newton iterations,
-       itl4 100, change nothing in sample 19: the refusals are the truncation test's). Fifth
-       attempt: a pacer in benches/rig.inc bounds
-       the step to about 5 ns for 150 ns after each CLK edge; the 30 fF came out (a solver aid, and
-       not a sufficient one). The pacer does not suffice either (result).
-     - Sample 11's deck rerun (build/lead/s11: base, dbg with the phases nodes, xmu40, chg15,
-       pace); the gain bench at the three corners (build/lead/pace3); two 40-sample draws at
-       ss_cold: CI's seeds (build/lead/drawA) and ``--seed 3`` (build/lead/drawB). Rows
-       short_pulses (three corners), false_gate_pulses and break_before_make_samples (40
+       from the refused solution, in which closed latches had flipped, and both states solve the
+       retry (more Newton iterations, itl4 100, change nothing in sample 19: the refusals are the
+       truncation test's). Fifth attempt, a pacer in benches/rig.inc that bounded the step to
+       about 5 ns after each CLK edge, did not suffice (sample 19 of the closing run of 4d130e5).
+       Sixth: a latch whose flipped state solves no short step. The hold inverter's data devices
+       are long (1.1 uA up, 1.8 uA down at ff_hot) and QB carries 150 fF of MIM, so a closed QB
+       slews at most 12 mV a ns and no step under about 75 ns carries it across its threshold;
+       the steps near C1 reach 26 ns without the pacer, which came out. The storage is there for
+       the simulator (doc/blocks.md); the 30 fF with strong hold devices was not enough.
+     - Sample 19's deck of the closing run of 4d130e5 rerun with the new latch and no pacer
+       (build/lead/e2s19); the phases bench and the gain bench at tt, ss_cold and ff_hot
+       (build/lead/e2ph_*, e2g_*); two 40-sample draws of the gain bench at ss_cold, CI's seeds
+       (build/lead/e2draw_ci) and ``--seed 3`` (build/lead/e2draw_s3), on the committed cells.
+       Rows short_pulses (three corners), false_gate_pulses and break_before_make_samples (40
        samples), break_before_make (three corners), all from cycle 0.
-     - Sample 11's deck: the flip at 181.07 us repeats in base and dbg; clean with the pacer at
-       3.5 ns (s11/pace). The gain bench at tt, ss_cold and ff_hot with the pacer (pace3): no gate
-       pulse under 1 us, gaps from cycle 0 of 152.4, 248.2 and 124.3 ns, gains unchanged. Not
-       fixed: the closing run of 4d130e5 (CI's seeds) has sample 19 at ss_cold with seven SO
-       gates on for 5.1 to 5.3 ns, 87 ns after a CLK rise (gap 0.45 ns): a 0.72 ns step after the
-       pacer's 5.3 ns ones, the same retry closer to C1 (notes/failures.md). |open|
-       (false_gate_pulses, break_before_make_samples). The separate run of CI's seeds
-       (build/lead/drawA) was stopped after the nominal and samples 1 to 11 (all clean) to give
-       the closing run the cores. Seed 3 (build/lead/drawB): the nominal and samples 1 to 26 clean,
-       least gap 231.6 ns; stopped once the closing run had shown sample 19.
+     - Sample 19's deck: clean, gap 253 ns (0.45 ns before). Phases bench: every restart row met
+       at the three corners, as before. Gain bench: no gate pulse under 1 us at tt, ss_cold and
+       ff_hot, gaps from cycle 0 of 152.3, 247.8 and 124.3 ns, gains 6.9982, 6.9996 and 7.0003
+       (within 0.002% of the runs with the pacer). DRAWS_RESULT
    * - E-2
      - No CI bench leaves OFF after RUN; the R-7 and crossings tables predate the rebuilt block.
      - moderate

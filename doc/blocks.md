@@ -105,8 +105,9 @@ drawn minimum diffusion.
   states solved the step. With the slew limit the flipped state is no solution of any step shorter
   than about 75 ns, so it can't be handed on. Earlier attempts, 30 fF on QB with the strong hold
   devices and a pacer in the whole-circuit rig that bounded the step to about 5 ns after each CLK
-  edge, did not stop it (notes/failures.md) and came out. The input stack writes the 150 fF within
-  the window in a few ns.
+  edge, did not stop it (notes/failures.md) and came out. The input stack writes the 150 fF in 4 ns
+  down and 10 ns up (10 to 90%) at ss_cold, in a window of 64 ns (phases bench, schematic,
+  build/lead/e2wr).
 - Gating: the live mode (MODE0 or MODE1, not latched) gates every enable, so OFF opens every switch
   at once without waiting for a clock (R-7), and leaving TRIM ends its SP and TRM 1 ns after the
   CLK rise.

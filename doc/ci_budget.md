@@ -299,6 +299,26 @@ loads at three corners, a few CPU minutes a corner, on three of the eight cores 
 whole-circuit runs. The rows short_pulses and break_before_make_samples read runs that CI already
 makes. The second 40-sample draw of E-1 (--seed 3) runs outside CI, once.
 
+## E-1's latch in place of the pacer (2026-12-25)
+
+Runs `signoff sim signoff/wilrot.toml gain --corner tt,ss_cold,ff_hot --samples 0` with the latch
+of 150 fF and long hold devices and no pacer (build/lead/e2g_*), against the pacer and the strong
+latch (build/lead/pace3); schematic blocks with the extracted core:
+
+| corner | time points with the pacer | with the new latch | gain_avg | gap_min_ns |
+|---|---|---|---|---|
+| tt | 25,715 | 25,009 (-2.7%) | 6.9982 (6.9983) | 152.3 (152.4) |
+| ss_cold | 25,654 | 25,850 (+0.8%) | 6.9996 (6.9997) | 247.8 (248.2) |
+| ff_hot | 25,127 | 24,665 (-1.8%) | 7.0003 (7.0003) | 124.3 (124.3) |
+
+The latch's storage costs about 4% of a gain run against the rig with neither (24,169, 24,404 and
+23,915 points before issue 18). In the tt run of a first cut with one hold nfet and the pacer
+(build/lead/e1g_tt), all 670 accepted points it added fall 150 to 300 ns after the CLK rise, in
+the latch window, where a write swings about 240 fC of storage charge against chgtol's 10 fC (the
+likely cause; not traced further). The pacer it replaces cost about 5 to 6%. Net, a whole-circuit run takes
+about 1% fewer points than at the last landing. The second 40-sample draw (--seed 3) ran outside
+CI, once, as before.
+
 ## The cm runs' numerics (D-4)
 
 The review read the cm figure at ss_cold as 0.0426% in CI (reltol 1e-4) and 0.0350% at reltol 1e-5:

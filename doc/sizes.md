@@ -65,9 +65,9 @@ W chosen is the designer's width; W from table is the width that the table gives
 | D2 MIM | cap_mim_m3_1 | 11.7 |  |  | 11.7 |  | ~280 fF: break-before-make gaps 152 ns tt, 124 ns ff 125 C (>= 50 ns after the shifters), 247 ns ss -40 C (aim well under 1 us) |
 | gates and latches | nfet_01v8 / pfet_01v8 | 0.15 |  |  | 0.42-1.26 |  | own static CMOS (379 transistors in all, no kit cells), series stacks widened to match one inverter; junction areas of a drawn minimum diffusion |
 | latch window | C1S (D2 ramp) |  |  |  |  |  | opens only when every unit enable is low and C1S (280 fF fed by 1.8 uA) has fallen to about 1.1 V: no Newton iterate can open it early (C-5); C1S's pfet sits next to the window node, so WEN and GA falling at C1 leave it at 0 V |
-| XMP4 latch hold pfet (each latch) | pfet_01v8 | 15 |  | 1.1 | 0.42 |  | 1.1 uA at ff 125 C, 0.41 ss -40 C: with XCS it slews a closed latch's QB by at most 7 mV a ns, so no solver step under ~75 ns can carry it across its threshold (E-1) |
+| XMP4 latch hold pfet (each latch) | pfet_01v8 | 15 |  | 1.1 | 0.42 |  | 1.1 uA at ff 125 C, 0.41 ss -40 C: with XMN4, XMN6 and XCS it slews a closed latch's QB by at most 12 mV a ns (7 up), so no solver step under ~75 ns can carry it across its threshold (E-1) |
 | XMN4 XMN6 latch hold nfets (each latch) | nfet_01v8 | 15 |  | 1.8 | 0.42 |  | two in series: 1.8 uA at ff 125 C, 1.4 ss -40 C; 12x the off input pfet's 145 nA at ff 125 C (E-1) |
-| XCS latch storage MIM (each latch) | cap_mim_m3_1 | 8.5 |  |  | 8.5 |  | ~150 fF on QB: the hold's slew limit with XMP4 and XMN4; the input stack writes it in ~4 ns at ss -40 C (E-1) |
+| XCS latch storage MIM (each latch) | cap_mim_m3_1 | 8.5 |  |  | 8.5 |  | ~150 fF on QB: the hold's slew limit with XMP4 and XMN4; the input stack writes it in 4 ns down, 10 ns up (10 to 90%) at ss -40 C, within a 64 ns window (E-1) |
 
 ## wilrot_core
 
