@@ -487,6 +487,11 @@ before the pacer of E-1), runs build/lead/h1_r7_tt and h1_r7_ff_hot (``signoff s
 signoff/wilrot.toml r7_reset --corner tt --samples 0`` and the like). The pacer and the latches'
 30 fF, changed after these runs, are numerical and were not rerun here. The runs of 2026-12-23
 evening (the T-switch reset cell, the phases block before its rebuilds) are in brackets.
+E-1's latch (2026-12-25: 150 fF on each QB, long hold devices, no pacer) is a circuit change; R-7
+was rerun on it at tt only (build/lead/e2r7_tt): OUT 0.009 to 1.801 V, VG - VREF -0.49 to
++0.87 V, peak input current 1.11 mA, 464 uA into the VREF pin, -0.090 pC into VREF in one RUN
+cycle, OUT 0.52866, 0.52867 and 0.52866 V, so the tt column below stands but for the charge. ff_hot
+was not rerun; the phases bench's three resets ran at every corner on the new latch (E-2).
 
 R-7, reset asserted in mid-phi1 (cycle 5) and mid-phi2 (cycle 9) at CM = VDDH:
 
@@ -576,6 +581,11 @@ of 2026-12-23 evening in brackets:
      - 0
 
 Every row that the gain bench feeds is met at both crossings, all 16 samples of each accepted.
+
+Rerun on E-1's latch (2026-12-25, runs build/lead/e2x1_gain and e2x2_gain, the same commands):
+gain 6.9990 and 6.9970, offset after trim 0.093 and 0.167 mV, gaps 247.4 and 177.8 ns, break
+125.6 / 141.2 and 87.5 / 145.0 mV, vref_charge_pc 0.032 and 0.020, supply 0.119 and 0.242 mA, no
+gate pulse under 1 us; every row that the gain bench feeds met, all 16 samples accepted.
 
 Block benches that hold the reset cell, at the four crossings (ss, -40 C, 1.62 V, VDDH 5.5 V; ff,
 125 C, 1.62 V, VDDH 4.5 V; passives high, then low, with tt transistors), schematic, runs
@@ -777,7 +787,7 @@ Review of the third cut of the phases block (E-1 to E-5)
        placed, first unit 0, 0 early enables, 0 early RST or TRM, 0 short pulses, every switch
        open within 1.2 to 2.0 ns of the reset; the bench's other figures as before (gap 151.6,
        246.6 and 123.8 ns). The phases bench was not run at the crossings; R-7 and the gain
-       crossings ran on the cells of 1dfb21c (before the pacer).
+       crossings ran on the cells of 1dfb21c (before the pacer), and again on E-1's latch (R-7 at tt only).
    * - E-3
      - offset_before_trim read the OTA's offset alone (unity feedback through RST at code 16), not
        the amplifier's with RST's charge, coupling and leakage; held() did not check settling.
