@@ -450,7 +450,9 @@ had sample 19 at ss_cold with seven SO gates on for 5.1 to 5.3 ns, 87 ns after a
 Sixth attempt (2026-12-25): a latch whose flipped state solves no short step. The hold inverter's
 data devices are long (a pfet 0.42/15 and two nfets 0.42/15 in series: 1.1 and 1.8 uA at ff_hot),
 and QB carries 150 fF of MIM, so a closed QB slews at most 12 mV a ns and needs a step of about
-75 ns to cross its threshold; the pacer came out. Runs in review case E-1. SIXTH_RESULT
+75 ns to cross its threshold; the pacer came out. Runs in review case E-1: sample 19's deck clean, the three corners
+and two 40-sample draws at ss_cold (CI's seeds and seed 3) with no gate pulse under 1 us and gaps of
+at least 231 ns; false_gate_pulses and break_before_make_samples left signoff/pending.
 
 The reset cell, third cut
 -------------------------
@@ -767,7 +769,12 @@ Review of the third cut of the phases block (E-1 to E-5)
      - Sample 19's deck: clean, gap 253 ns (0.45 ns before). Phases bench: every restart row met
        at the three corners, as before. Gain bench: no gate pulse under 1 us at tt, ss_cold and
        ff_hot, gaps from cycle 0 of 152.3, 247.8 and 124.3 ns, gains 6.9982, 6.9996 and 7.0003
-       (within 0.002% of the runs with the pacer). DRAWS_RESULT
+       (within 0.002% of the runs with the pacer). The two draws: no gate pulse under 1 us in any
+       of the 80 samples; least gaps 232.7 ns (CI's seeds) and 231.5 ns (seed 3); gains 6.99949
+       to 6.99983 and 6.99943 to 6.99983, sigma/mean 1.15e-5 and 1.19e-5; offset after trim at
+       most 0.143 and 0.132 mV. Met; the rows left signoff/pending. Sample 17 of CI's seeds was
+       first refused by held()'s stillness bound of E-3 (below), not by a gate; read with the
+       bound of 50 uV its figures are among the above.
    * - E-2
      - No CI bench leaves OFF after RUN; the R-7 and crossings tables predate the rebuilt block.
      - moderate
@@ -795,10 +802,13 @@ Review of the third cut of the phases block (E-1 to E-5)
      - offset_before_mv = (after + held at code 16 - held at the final code) / 7 from the same
        run: the code-16 reading in phi1 of the trim's first cycle, the final-code reading as the
        mean over the zero rotation's RUN cycles at the same point of phi1 (100 ns before the CLK
-       fall, RST closed); no cycle added. held() refuses an OUT - VREF that moved more than 10 uV
-       in the microsecond before the reading.
-     - tests/test_measure.py (a known offset, a moving OUT refused, a small drift accepted, a wrong
-       final code refused); against a rotation at code 16 (the gain deck with TRIM_LOAD high at
+       fall, RST closed); no cycle added. held() refuses an OUT - VREF that moved more than 50 uV
+       in the microsecond before the reading, the solver's own tolerance on OUT (reltol 1e-4 of
+       0.5 V): the first bound, 10 uV, refused sample 17 of E-1's draw (CI's seeds), a settled OUT
+       that zigzags by 11.8 uV between ngspice's 1 us steps (9.4 uV in sample 10 of the closing
+       run of 4d130e5), so that reading passed or failed by the solver's steps.
+     - tests/test_measure.py (a known offset, a moving OUT refused, a small drift and a 12 uV
+       zigzag accepted, a wrong final code refused); against a rotation at code 16 (the gain deck with TRIM_LOAD high at
        code 16, build/lead/h2_rot16_*), nominal runs at each corner, schematic blocks with the
        extracted core.
      - tt 0.0046 mV against 0.0039 mV from the code-16 rotation (the old reading 0.0797);

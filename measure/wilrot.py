@@ -11,7 +11,11 @@ from . import rawfile
 UNITS = 8
 LATE = 20e-9     # latest VALID fall after CLK's 50% point
 SETTLED = 1e-6   # the gates hold still this long before a sampling instant
-STILL = 10e-6    # OUT - VREF's largest move over SETTLED before a held reading (a 60th of a trim step)
+# OUT - VREF's largest move over SETTLED before a held reading: the solver's own tolerance on OUT
+# (reltol 1e-4 of 0.5 V, plus vntol), a 12th of a trim step. In phi1 ngspice steps 1 us, and a
+# settled OUT zigzags between those points by up to 12 uV (mismatch sample 17, E-1's draw); the
+# 10 uV first used refused that, so the reading passed or failed by the solver's steps.
+STILL = 50e-6
 Sample = namedtuple("Sample", "out vref unit when moved")
 
 

@@ -242,8 +242,9 @@ def test_offset_before_trim_from_the_command_line(tmp_path, capsys):
 
 
 def test_offset_before_trim_refuses_a_moving_out():
-    # OUT and VG together 50 uV higher over the microsecond before the reading: closed, not settled
-    r = wilrot.Run(trimmed_run(drift=50e-6), synth.VDD, synth.VDDH)
+    # OUT and VG together 200 uV higher over the microsecond before the reading: closed, not
+    # settled (the case read 50 uV while the bound was 10 uV)
+    r = wilrot.Run(trimmed_run(drift=200e-6), synth.VDD, synth.VDDH)
     with pytest.raises(wilrot.MeasureError, match="has not settled"):
         r.held(1)
 
@@ -251,6 +252,13 @@ def test_offset_before_trim_refuses_a_moving_out():
 def test_offset_before_trim_accepts_a_small_drift():
     r = wilrot.Run(trimmed_run(drift=5e-6), synth.VDD, synth.VDDH)
     assert r.held(1) == pytest.approx(2e-3 + 5e-6, abs=1e-9)
+
+
+def test_offset_before_trim_accepts_the_solvers_zigzag():
+    # a settled OUT that the solver's 1 us steps put 12 uV off between two points (sample 17 of
+    # E-1's draw at ss_cold read 11.8 uV)
+    r = wilrot.Run(trimmed_run(drift=12e-6), synth.VDD, synth.VDDH)
+    assert r.held(1) == pytest.approx(2e-3 + 12e-6, abs=1e-9)
 
 
 def test_final_code_reading_refuses_another_code():

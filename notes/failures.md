@@ -366,6 +366,14 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   window, not the wave's amplitude, set its steps. A first cut with one hold nfet (3.6 uA at
   ff_hot, threshold in about 37 ns of a first-order step) took 1.5% fewer points on that deck
   (25,877, e1s19nop) but kept only 1.4x over the 26 ns; the slower one stays.
+- **A settled OUT refused as moving (measurement).** Symptom: in E-1's draw with CI's seeds
+  (build/lead/e2draw_ci), sample 17 at ss_cold gave no figures: held() read OUT - VREF moving
+  11.8 uV in the microsecond before the code-16 reading (bound 10 uV). Cause: in phi1 ngspice steps
+  1 us, and OUT - VREF zigzags between those points (up 13 uV a us, then down 15) by less than the
+  solver's tolerance on OUT (reltol 1e-4 of 0.5 V, about 50 uV); the other samples read 0.5 to
+  6.7 uV, and sample 10 of the closing run of 4d130e5 read 9.4. Fix: the bound is that tolerance,
+  50 uV (measure/wilrot.py, STILL), a 12th of a trim step and 7 uV input-referred; the test's
+  moving OUT is now 200 uV, and a 12 uV case is accepted.
 - **Control-language variable with a dot (bench slip).** In ngspice's control language `$c.xc`
   reads the dot as part of the variable's name; `{$c}.xc` is meant (benches/core_startup.sp).
 
