@@ -370,7 +370,7 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   (build/lead/e2draw_ci), sample 17 at ss_cold gave no figures: held() read OUT - VREF moving
   11.8 uV in the microsecond before the code-16 reading (bound 10 uV). Cause: in phi1 ngspice steps
   1 us, and OUT - VREF zigzags between those points (up 13 uV a us, then down 15) by less than the
-  solver's tolerance on OUT (reltol 1e-4 of 0.5 V, about 50 uV); the other samples read 0.5 to
+  solver's tolerance on OUT (reltol 1e-4 of 0.5 V, about 50 uV); the other samples read up to
   6.7 uV, and sample 10 of the closing run of 4d130e5 read 9.4. Fix: the bound is that tolerance,
   50 uV (measure/wilrot.py, STILL), a 12th of a trim step and 7 uV input-referred; the test's
   moving OUT is now 200 uV, and a 12 uV case is accepted.
