@@ -319,6 +319,16 @@ likely cause; not traced further). The pacer it replaces cost about 5 to 6%. Net
 about 1% fewer points than at the last landing. The second 40-sample draw (--seed 3) ran outside
 CI, once, as before.
 
+## The closing CI of 2026-12-25
+
+.ci/run in a fresh clone of 158b3f1 with an empty HOME, 02:28 to 04:02, alone on the machine:
+make test took 5,323 s (88.7 minutes) of wall time and 679 CPU minutes; spec 5,229 s, SIGNOFF PASS
+on both configurations. That is 157 CPU minutes over the closing run of 4007960 (492). Priced
+above: chgtol 1e-15 in the cm decks (about 37) and the phases bench at three corners (about 15);
+the gain runs take about 1% fewer points than with the pacer. The rest is not traced. In its cm
+stage the machine ran twelve cm decks beside the trim search and the phases bench (load 15 to 16
+on 8 cores), so part of it may be contention, which this run does not separate.
+
 ## The cm runs' numerics (D-4)
 
 The review read the cm figure at ss_cold as 0.0426% in CI (reltol 1e-4) and 0.0350% at reltol 1e-5:
