@@ -254,9 +254,9 @@ def test_offset_before_trim_accepts_a_small_drift():
     assert r.held(1) == pytest.approx(2e-3 + 5e-6, abs=1e-9)
 
 
-def test_offset_before_trim_accepts_the_solvers_zigzag():
-    # a settled OUT that the solver's 1 us steps put 12 uV off between two points (sample 17 of
-    # E-1's draw at ss_cold read 11.8 uV)
+def test_offset_before_trim_accepts_a_move_within_the_solvers_tolerance():
+    # OUT 12 uV off over the microsecond, as much as a settled OUT moved between two of the
+    # solver's 1 us steps (sample 17 of E-1's draw at ss_cold: 11.8 uV)
     r = wilrot.Run(trimmed_run(drift=12e-6), synth.VDD, synth.VDDH)
     assert r.held(1) == pytest.approx(2e-3 + 12e-6, abs=1e-9)
 
