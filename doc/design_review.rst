@@ -808,7 +808,7 @@ Review of the third cut of the phases block (E-1 to E-5)
        that zigzags by 11.8 uV between ngspice's 1 us steps (9.4 uV in sample 10 of the closing
        run of 4d130e5), so that reading passed or failed by the solver's steps.
      - tests/test_measure.py (a known offset, a moving OUT refused, a small drift and a 12 uV
-       zigzag accepted, a wrong final code refused); against a rotation at code 16 (the gain deck with TRIM_LOAD high at
+       move accepted, a wrong final code refused); against a rotation at code 16 (the gain deck with TRIM_LOAD high at
        code 16, build/lead/h2_rot16_*), nominal runs at each corner, schematic blocks with the
        extracted core.
      - tt 0.0046 mV against 0.0039 mV from the code-16 rotation (the old reading 0.0797);

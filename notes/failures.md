@@ -373,7 +373,7 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   solver's tolerance on OUT (reltol 1e-4 of 0.5 V, about 50 uV); the other samples read up to
   6.7 uV, and sample 10 of the closing run of 4d130e5 read 9.4. Fix: the bound is that tolerance,
   50 uV (measure/wilrot.py, STILL), a 12th of a trim step and 7 uV input-referred; the test's
-  moving OUT is now 200 uV, and a 12 uV case is accepted.
+  moving OUT is now 200 uV, and a 12 uV move is accepted.
 - **Control-language variable with a dot (bench slip).** In ngspice's control language `$c.xc`
   reads the dot as part of the variable's name; `{$c}.xc` is meant (benches/core_startup.sp).
 
