@@ -772,9 +772,10 @@ Review of the third cut of the phases block (E-1 to E-5)
        (within 0.002% of the runs with the pacer). The two draws: no gate pulse under 1 us in any
        of the 80 samples; least gaps 232.7 ns (CI's seeds) and 231.5 ns (seed 3); gains 6.99949
        to 6.99983 and 6.99943 to 6.99983, sigma/mean 1.15e-5 and 1.19e-5; offset after trim at
-       most 0.143 and 0.132 mV. Met; the rows left signoff/pending. Sample 17 of CI's seeds was
-       first refused by held()'s stillness bound of E-3 (below), not by a gate; read with the
-       bound of 50 uV its figures are among the above.
+       most 0.143 and 0.132 mV. Met; the rows left signoff/pending. Sample 17 of CI's seeds gave no
+       figures at first: held()'s stillness bound of E-3 (below) refused its offset before trim
+       and stopped the post; with the refusal confined to that figure its other figures are among
+       the above.
    * - E-2
      - No CI bench leaves OFF after RUN; the R-7 and crossings tables predate the rebuilt block.
      - moderate
@@ -802,13 +803,14 @@ Review of the third cut of the phases block (E-1 to E-5)
      - offset_before_mv = (after + held at code 16 - held at the final code) / 7 from the same
        run: the code-16 reading in phi1 of the trim's first cycle, the final-code reading as the
        mean over the zero rotation's RUN cycles at the same point of phi1 (100 ns before the CLK
-       fall, RST closed); no cycle added. held() refuses an OUT - VREF that moved more than 50 uV
-       in the microsecond before the reading, the solver's own tolerance on OUT (reltol 1e-4 of
-       0.5 V): the first bound, 10 uV, refused sample 17 of E-1's draw (CI's seeds), a settled OUT
-       that zigzags by 11.8 uV between ngspice's 1 us steps (9.4 uV in sample 10 of the closing
-       run of 4d130e5), so that reading passed or failed by the solver's steps.
-     - tests/test_measure.py (a known offset, a moving OUT refused, a small drift and a 12 uV
-       move accepted, a wrong final code refused); against a rotation at code 16 (the gain deck with TRIM_LOAD high at
+       fall, RST closed); no cycle added. held() refuses an OUT - VREF that moved more than 10 uV
+       in the microsecond before the reading; a refusal leaves out the offset before trim alone.
+       It refused sample 17 of E-1's draw (CI's seeds): a settled OUT that zigzags by 11.8 uV
+       between ngspice's 1 us steps in phi1 (9.4 uV in sample 10 of the closing run of 4d130e5),
+       below the solver's tolerance on OUT, so the reading passes or fails by the steps (|open|,
+       offset_before_sample17).
+     - tests/test_measure.py (a known offset, a moving OUT refused, a small drift accepted, a
+       refused reading leaving the other figures, a wrong final code refused); against a rotation at code 16 (the gain deck with TRIM_LOAD high at
        code 16, build/lead/h2_rot16_*), nominal runs at each corner, schematic blocks with the
        extracted core.
      - tt 0.0046 mV against 0.0039 mV from the code-16 rotation (the old reading 0.0797);

@@ -11,11 +11,7 @@ from . import rawfile
 UNITS = 8
 LATE = 20e-9     # latest VALID fall after CLK's 50% point
 SETTLED = 1e-6   # the gates hold still this long before a sampling instant
-# OUT - VREF's largest move over SETTLED before a held reading: the solver's own tolerance on OUT
-# (reltol 1e-4 of 0.5 V, plus vntol), a 12th of a trim step. In phi1 ngspice steps 1 us, and a
-# settled OUT zigzags between those points by up to 12 uV (mismatch sample 17, E-1's draw); the
-# 10 uV first used refused that, so the reading passed or failed by the solver's steps.
-STILL = 50e-6
+STILL = 10e-6    # OUT - VREF's largest move over SETTLED before a held reading (a 60th of a trim step)
 Sample = namedtuple("Sample", "out vref unit when moved")
 
 
@@ -264,15 +260,21 @@ def figures_gain(args, raw):
     gain = averaged_gain(zero, signal, args.vx)
     vg_break, out_break = r.breaks(args.zero[0], args.signal[1] - 1)
     off_after = float(np.mean(list(zero.values())))
-    off_before, held16, held_final = r.offset_before(args.before, args.zero, off_after)
+    # a refused held reading leaves out the offset before trim alone, which no other figure uses;
+    # its row then has no value for this run, and the reason goes to stderr (post.log)
+    try:
+        off_before, held16, held_final = r.offset_before(args.before, args.zero, off_after)
+        before = {"offset_before_mv": abs(off_before) / 7 * 1e3, "held16_out_mv": held16 * 1e3,
+                  "held_final_out_mv": held_final * 1e3}
+    except MeasureError as error:
+        print(f"measure.wilrot gain: offset_before_mv not read: {error}", file=sys.stderr)
+        before = {}
     t_sig0, t_sig1 = r.rises[args.signal[0]], r.rises[args.signal[1] + 1]
     return {
         "gain_avg": gain,
         "feedback_units": min(r.units(*args.zero), r.units(*args.signal)),
         "trim_cycles": cycles_to_done(raw, args.release, args.vdd),
-        "offset_before_mv": abs(off_before) / 7 * 1e3,
-        "held16_out_mv": held16 * 1e3,
-        "held_final_out_mv": held_final * 1e3,
+        **before,
         "offset_after_mv": abs(off_after) / 7 * 1e3,
         "out_offset_after_mv": abs(off_after) * 1e3,
         "supply_ma": mean_current_ma(raw, t_sig0, t_sig1),

@@ -242,9 +242,8 @@ def test_offset_before_trim_from_the_command_line(tmp_path, capsys):
 
 
 def test_offset_before_trim_refuses_a_moving_out():
-    # OUT and VG together 200 uV higher over the microsecond before the reading: closed, not
-    # settled (the case read 50 uV while the bound was 10 uV)
-    r = wilrot.Run(trimmed_run(drift=200e-6), synth.VDD, synth.VDDH)
+    # OUT and VG together 50 uV higher over the microsecond before the reading: closed, not settled
+    r = wilrot.Run(trimmed_run(drift=50e-6), synth.VDD, synth.VDDH)
     with pytest.raises(wilrot.MeasureError, match="has not settled"):
         r.held(1)
 
@@ -254,11 +253,18 @@ def test_offset_before_trim_accepts_a_small_drift():
     assert r.held(1) == pytest.approx(2e-3 + 5e-6, abs=1e-9)
 
 
-def test_offset_before_trim_accepts_a_move_within_the_solvers_tolerance():
-    # OUT 12 uV off over the microsecond, as much as a settled OUT moved between two of the
-    # solver's 1 us steps (sample 17 of E-1's draw at ss_cold: 11.8 uV)
-    r = wilrot.Run(trimmed_run(drift=12e-6), synth.VDD, synth.VDDH)
-    assert r.held(1) == pytest.approx(2e-3 + 12e-6, abs=1e-9)
+def test_a_moving_out_leaves_out_the_offset_before_trim_alone(tmp_path, capsys):
+    # the refused reading gives no offset before trim and says why; every other figure is printed
+    synth.write_raw(tmp_path / "moving.raw", trimmed_run(drift=50e-6))
+    code = wilrot.main(["gain", str(tmp_path / "moving.raw"), "--vdd", "1.8", "--vddh", "5", "--vx", "4.088e-3",
+                        "--before", "1", "--zero", "9:16", "--signal", "17:24", "--release", "0"])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert code == 0
+    assert "offset_before_mv" not in printed and "held16_out_mv" not in printed
+    assert "offset_before_mv not read" in captured.err and "has not settled" in captured.err
+    assert float(printed["offset_after_mv"]) == pytest.approx(1e-3 / 7 * 1e3, rel=1e-6)
+    assert "gain_avg" in printed and "short_pulses" in printed
 
 
 def test_final_code_reading_refuses_another_code():

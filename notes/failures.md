@@ -366,14 +366,19 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   window, not the wave's amplitude, set its steps. A first cut with one hold nfet (3.6 uA at
   ff_hot, threshold in about 37 ns of a first-order step) took 1.5% fewer points on that deck
   (25,877, e1s19nop) but kept only 1.4x over the 26 ns; the slower one stays.
-- **A settled OUT refused as moving (measurement).** Symptom: in E-1's draw with CI's seeds
-  (build/lead/e2draw_ci), sample 17 at ss_cold gave no figures: held() read OUT - VREF moving
-  11.8 uV in the microsecond before the code-16 reading (bound 10 uV). Cause: in phi1 ngspice steps
-  1 us, and OUT - VREF zigzags between those points (up 13 uV a us, then down 15) by less than the
-  solver's tolerance on OUT (reltol 1e-4 of 0.5 V, about 50 uV); the other samples read up to
-  6.7 uV, and sample 10 of the closing run of 4d130e5 read 9.4. Fix: the bound is that tolerance,
-  50 uV (measure/wilrot.py, STILL), a 12th of a trim step and 7 uV input-referred; the test's
-  moving OUT is now 200 uV, and a 12 uV move is accepted.
+- **A settled OUT refused as moving (measurement; open).** Symptom: in E-1's draw with CI's seeds
+  (build/lead/e2draw_ci), sample 17 at ss_cold gave no figures at all: held() read OUT - VREF
+  moving 11.8 uV in the microsecond before the code-16 reading (bound 10 uV), and the refusal
+  stopped the whole gain post. Cause: in phi1 ngspice steps 1 us, and OUT - VREF zigzags between
+  those points (up 13 uV a us, then down 15), below the solver's tolerance on OUT (reltol 1e-4 of
+  0.5 V, about 50 uV); the other samples read up to 6.7 uV, and sample 10 of the closing run of
+  4d130e5 read 9.4. Fix, part one: a refused held reading now leaves out the offset before trim
+  alone (measure/wilrot.py, figures_gain), which no other figure uses, and says why in post.log;
+  the bound stays at 10 uV. Sample 17's other figures read the same with either post. Open: the
+  reading itself needs steps that resolve OUT there, for instance a bounded step over the
+  microsecond before each held reading, which changes the gain deck and needs both draws again
+  (signoff/pending, offset_before_sample17). A first cut raised the bound to 50 uV; it was taken
+  back, as it eased a check to get a pass.
 - **Control-language variable with a dot (bench slip).** In ngspice's control language `$c.xc`
   reads the dot as part of the variable's name; `{$c}.xc` is meant (benches/core_startup.sp).
 
