@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from measure import rawfile, wilrot  # noqa: E402
 from decks import ERROR, DeckError, deck_text  # noqa: E402
 
-CMS = [0.5 * i for i in range(10)]
+CMS = [0.5 * i for i in range(10)]  # gain_change_pct over these alone (row cm_gain_change)
 # Runs at once: each ngspice of the whole circuit holds about 640 MB, and signoff runs the three
 # corners' cm benches beside its other runs. WILROT_CM_AT_ONCE sets fewer for a design run.
 AT_ONCE = int(os.environ.get("WILROT_CM_AT_ONCE", "4"))
@@ -44,6 +44,8 @@ def main(argv=None):
         if not vvp.is_file():
             raise SystemExit(f"cm_sweep: {vvp} is missing: run make rtl")
         body = body.replace(f"$ROOT/build/rtl/{name}.vvp", f"./{name}.vvp")
+    # on to VDDH where it lies above the last (D-2)
+    cms = CMS + [vddh] if vddh > CMS[-1] + 1e-9 else list(CMS)
     runs, active = [], {}
 
     def reap():
@@ -54,14 +56,17 @@ def main(argv=None):
         log.write(f"ngspice CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.3f}\n")
         log.close()
 
-    for i, cm in enumerate(CMS):
+    # highest common mode first: the top runs take longest (build/lead/h3_cm_chg15, ss_cold: 540 to
+    # 575 s of CPU at 4 and 4.5 V, 390 to 500 s below)
+    for i in sorted(range(len(cms)), key=lambda i: -cms[i]):
+        cm = cms[i]
         folder = here / f"cm_{i}"
         folder.mkdir(parents=True, exist_ok=True)
         for name, vvp in images.items():
             link = folder / f"{name}.vvp"
             link.unlink(missing_ok=True)
             link.symlink_to(vvp)
-        cm_from = CMS[i - 1] if i else 0.0
+        cm_from = cms[i - 1] if i else 0.0
         text = (f"* Wilrot cm bench, common mode {cm:g} V (from {cm_from:g} V)\n.include {header}\n{options}.include {netlist}\n"
                 f"{body}\n.param vdd={vdd} vddh={vddh} cm_from={cm_from} cm={cm}\n.end\n")
         (folder / "run.sp").write_text(text)
@@ -82,16 +87,24 @@ def main(argv=None):
             failed.append(f"CM {cm:g} V: exit {code}, {errors[:2] or 'no run.raw'} (see {folder}/run.log)")
     if failed:
         raise SystemExit("cm_sweep: " + "; ".join(failed))
-    gains = {}
+    runs.sort(key=lambda run: run[0])
+    gains, each = {}, {}
     try:
         for cm, folder, _ in runs:
             r = wilrot.Run(rawfile.read(folder / "run.raw"), vdd, vddh)
             gains[cm] = wilrot.averaged_gain(r.window(*ZERO), r.window(*SIGNAL), VX)
+            each[cm] = wilrot.run_figures(r, ZERO, SIGNAL)
     except (rawfile.RawError, wilrot.MeasureError) as error:
         raise SystemExit(f"cm_sweep: CM {cm:g} V: {error}")
+    at = lambda name, cm: f"{name}_at_cm_{cm:g}v".replace(".", "p")
     for cm, gain in gains.items():
-        print(f"gain_at_cm_{cm:g}v".replace(".", "p") + f" = {gain:.10g}")
-    print(f"gain_change_pct = {wilrot.spread_pct(gains.values()):.10g}")
+        print(f"{at('gain', cm)} = {gain:.10g}")
+    print(f"gain_change_pct = {wilrot.spread_pct(g for cm, g in gains.items() if cm in CMS):.10g}")
+    print(f"gain_change_to_vddh_pct = {wilrot.spread_pct(gains.values()):.10g}")
+    for name in ("vg_excursion_mv", "vref_charge_reset_pc", "vref_charge_run_fc"):
+        for cm, figures in each.items():
+            print(f"{at(name, cm)} = {figures[name]:.10g}")
+        print(f"{name} = {max(figures[name] for figures in each.values()):.10g}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 * Wilrot gain bench
 
 .param vdd=1.8 vddh=5.0
-.param vcm=2.5 vx=4.088m tstep=213.5u tstop=292u
+.param vcm=2.5 vx=4.088m tstep=173.5u tstop=252u
 .csparam tstop={tstop}
 
 .include ../cells/wilrot.spice
@@ -9,7 +9,7 @@
 xdut vdd vddh 0 vinp vinn vrefp out valid clk rst_n tl ti_lo ti_lo ti_lo ti_lo ti_hi
 + to0 to1 to2 to3 to4 done wilrot
 
-* Vx: mid-phi1 of cycle 21, away from sampling (C-2)
+* Vx: mid-phi1 of cycle 17, away from sampling (C-2)
 vinp  vinp_s 0 pwl(0 {vcm} {tstep} {vcm} {tstep+5n} {vcm+vx/2})
 vinn  vinn_s 0 pwl(0 {vcm} {tstep} {vcm} {tstep+5n} {vcm-vx/2})
 * release; the trim starts at code 16 in cycle 3

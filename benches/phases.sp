@@ -18,8 +18,8 @@ rclk clks clk 1k
 
 * ---- controller: OFF, TRIM (one bit), RUN PTR0..PTR3 to 54 us, then three resets (E-2) ----
 * RST_N low forces MODE to OFF and clears PTR and TPH at once (1 ns edges, from RST_N's half);
-* the mode leaves OFF at the third CLK rise after release: one TRIM bit, then RUN from PTR0.
-* Only the repeats of the TPH 0/1 pair are left out of the trim: the block sees every bit alike.
+* the mode leaves OFF at the third CLK rise after release: one TRIM bit cycle (TPH 1), the last
+* TRIM cycle (TPH 0), then RUN from PTR0. Bits 3 to 0 are left out: the block sees every bit alike.
 * A: 54.5 us, CLK high (phi1 of PTR3), release 59.5 us, TRIM at 82 us, RUN at 102 us
 * B: 119.5 us, CLK low (phi2 of PTR1), release 124.5 us, TRIM at 152 us, RUN at 172 us
 * C: inside the latch window after the CLK rise at 182 us (PTR1), release 189.5 us, TRIM at
@@ -33,9 +33,9 @@ vm1 m1p 0 pwl(0 0 22.0035u 0 22.0045u {vdd} 54.5u {vdd} 54.501u 0 102.0035u 0 10
 + 232.0045u {vdd})
 rm1p m1p mode1s 1
 rm1 mode1s mode1 1k
-vtph tphs 0 pwl(0 0 12.0035u 0 12.0045u {vdd} 22.0035u {vdd} 22.0045u 0
-+ 92.0035u 0 92.0045u {vdd} 102.0035u {vdd} 102.0045u 0 162.0035u 0 162.0045u {vdd} 172.0035u {vdd}
-+ 172.0045u 0 222.0035u 0 222.0045u {vdd} 232.0035u {vdd} 232.0045u 0)
+vtph tphs 0 pwl(0 0 2.0035u 0 2.0045u {vdd} 12.0035u {vdd} 12.0045u 0
++ 82.0035u 0 82.0045u {vdd} 92.0035u {vdd} 92.0045u 0 152.0035u 0 152.0045u {vdd} 162.0035u {vdd}
++ 162.0045u 0 212.0035u 0 212.0045u {vdd} 222.0035u {vdd} 222.0045u 0)
 rtph tphs tph 1k
 vp0 ptr0s 0 pwl(0 0 22.0035u 0 22.0045u {vdd} 32.0035u {vdd} 32.0045u 0
 + 102.0035u 0 102.0045u {vdd} 112.0035u {vdd} 112.0045u 0 172.0035u 0 172.0045u {vdd} 182.0035u {vdd}
@@ -381,21 +381,43 @@ bov ov 0 v=min(v(rst),v(trm))
 .meas tran rs47 param='t_snr47-t_rstf47'
 .meas tran rst_first_ns param='1e9*min(min(rf27,rf37),rf47)'
 .meas tran rst_to_sn_ns param='1e9*min(min(rs27,rs37),rs47)'
-* reset cell: RST fall to TRM rise at 7 us (TPH 0), TRM fall to RST rise at 22 us (TRIM to RUN),
-* and the largest min(RST, TRM) over the run, resets included (both never on: well under VREF + Vth)
+* reset cell: RST fall to TRM rise at 7 us, TRM fall to RST rise at 12 us (the bit's end) and at
+* 22 us (TRIM to RUN), and the largest min(RST, TRM) over the run, resets included (both never on:
+* well under VREF + Vth)
 .meas tran t_rst7 when v(rst)='0.5*vdd' fall=1 td=7u
 .meas tran t_trm7 when v(trm)='0.5*vdd' rise=1 td=7u
 .meas tran rst_to_trm_ns param='1e9*(t_trm7-t_rst7)'
+.meas tran t_trf12 when v(trm)='0.5*vdd' fall=1 td=12u
+.meas tran t_rsr12 when v(rst)='0.5*vdd' rise=1 td=12u
+.meas tran trm_to_rst_bit_ns param='1e9*(t_rsr12-t_trf12)'
 .meas tran t_trf22 when v(trm)='0.5*vdd' fall=1 td=22u
 .meas tran t_rsr22 when v(rst)='0.5*vdd' rise=1 td=22u
 .meas tran trm_to_rst_ns param='1e9*(t_rsr22-t_trf22)'
 .meas tran rst_trm_overlap_v max v(ov) from=1u to=245u
-* TRIM holds every SP and TRM closed through the break between the two cycles of a bit (12 us)
-.meas tran trm_hold_v min v(trm) from=11.9u to=12.5u
+* TRM open at each entry into TRIM until RST has closed and opened (D-3): 2, 82, 152, 212 us
+.meas tran trm_e2 max v(trm) from=2u to=6.99u
+.meas tran trm_e82 max v(trm) from=82u to=86.99u
+.meas tran trm_e152 max v(trm) from=152u to=156.99u
+.meas tran trm_e212 max v(trm) from=212u to=216.99u
+.meas tran trm_entry_v param='max(max(trm_e2,trm_e82),max(trm_e152,trm_e212))'
+* TRM closed through phi2 of the bit cycle; every SP closed through the break after it (12 us)
+.meas tran trm_on_v min v(trm) from=7.3u to=11.99u
 .meas tran sp_hold_v min v(u0) from=11.9u to=12.5u
-* comparator clock high through CLK low of the TPH = 1 cycle
-.meas tran cmpclk_on_v min v(cmpclk) from=17.1u to=21.9u
-.meas tran cmpclk_off_v max v(cmpclk) from=22.1u to=54u
+* comparator clock: high from the CLK rise at 12 us through phi1 to D1 after its fall (the
+* controller reads Q at the fall), low in phi2 and in RUN
+.meas tran t_cmr12 when v(cmpclk)='0.5*vdd' rise=1 td=11.9u
+.meas tran t_clk12 when v(clk)='0.5*vdd' rise=1 td=11.9u
+.meas tran cmpclk_delay_ns param='1e9*(t_cmr12-t_clk12)'
+.meas tran cmpclk_on_v min v(cmpclk) from=12.01u to=17u
+.meas tran t_cmf17 when v(cmpclk)='0.5*vdd' fall=1 td=16.9u
+.meas tran t_clkf17 when v(clk)='0.5*vdd' fall=1 td=16.9u
+.meas tran cmpclk_after_fall_ns param='1e9*(t_cmf17-t_clkf17)'
+.meas tran t_trf12c when v(trm)='0.5*vdd' fall=1 td=11.9u
+.meas tran cmp_before_trm_ns param='1e9*(t_trf12c-t_cmr12)'
+.meas tran cmp_off_a max v(cmpclk) from=17.3u to=21.99u
+.meas tran cmp_off_b max v(cmpclk) from=22.3u to=54u
+.meas tran cmpclk_off_v param='max(cmp_off_a,cmp_off_b)'
+
 
 * feedback unit at each sampling instant (CLK rise - 10 ns): one SO, index 0, 1, 2; VALID high
 .meas tran soc32 find v(soc) at=31992.5n

@@ -71,6 +71,22 @@ VOUT7 out7 0 0
 VVG7 vg7 0 0.5
 x7 vdd 0 out7 vg7 vref7 lo lo wilrot_reset
 
+* x8: the VREFB buffer; VG kicked +0.6 V and -0.4 V about VREF for 300 ns each (RST closing onto a
+* railed OUT); VREF through 1 kohm with 100 nF, VPIN8 reads the pin's current
+VR8 vr8s 0 0.5
+RR8 vr8s vr8 1k
+CR8 vr8 0 100n
+VPIN8 vr8 vref8 0
+VVG8 vg8 0 pwl(0 0.5 1u 0.5 1.002u 1.1 1.3u 1.1 1.302u 0.5 3u 0.5 3.002u 0.1 3.3u 0.1 3.302u 0.5 6u 0.5)
+VOUT8 out8 0 0.5
+x8 vdd 0 out8 vg8 vref8 lo lo wilrot_reset
+
+* x9: the buffer's response, AC on an ideal VREF with VG held
+VR9 vref9 0 0.5 ac 1
+VVG9 vg9 0 0.5
+VOUT9 out9 0 0.5
+x9 vdd 0 out9 vg9 vref9 lo lo wilrot_reset
+
 * abstol 1 fA: at 1e-18 no sweep point converged in its 50 iterations; gmin stepping then left
 * one point at ff_hot in a false state (MID 15 mV off VREF), read as 3.5 pA of leakage
 .options abstol=1e-15
@@ -80,7 +96,8 @@ op
 let ron_rst_ohm = 1e-3/abs(i(VOUT2))
 let clamp_iq_ua = i(VD6)*1e6
 let out_fwd_na = abs(i(VOUT7))*1e9
-print ron_rst_ohm clamp_iq_ua out_fwd_na
+let vrefb_off_mv = (v(x6.vrefb) - v(vref6))*1e3
+print ron_rst_ohm clamp_iq_ua out_fwd_na vrefb_off_mv
 dc VOUT1 0.5 0.675 0.0025
 let ivg = i(VVG1)
 let dil = abs(ivg - ivg[0])
@@ -109,5 +126,25 @@ if $cin > clamp_out_v
 end
 echo "clamp_in_v = $cin"
 print clamp_out_v clamp_v
+* the buffer: VREF pin to VREFB, largest gain over frequency (peaking) and -3 dB point
+ac dec 20 1k 1g
+let vbg = db(v(x9.vrefb))
+let vrefb_peak_db = vecmax(vbg)
+meas ac vrefb_f3db_hz when vbg=-3
+print vrefb_peak_db
+* the kicks: VREFB's excursion and recovery, charge into the pin
+* the kick's transient at 1e-15 A took steps of 0.04 to 0.25 ns in a quiet circuit with the
+* followers' 256 um2 pair (tt, and sample 34 at ff_hot: no end in 10 minutes); 1e-12 bounds its
+* pin charge's error at about 0.006 fC over the 6 us; the DC sweeps above keep 1e-15
+option abstol=1e-12
+tran 1n 6u
+let qpin = integ(i(VPIN8))
+let kick_pin_fc = abs(qpin[length(qpin)-1])*1e15
+meas tran vrefb_hi max v(x8.vrefb) from=1u to=3u
+meas tran vrefb_lo min v(x8.vrefb) from=3u to=6u
+meas tran vrefb_end find v(x8.vrefb) at=5.9u
+let kick_up_mv = (vrefb_hi - 0.5)*1e3
+let kick_dn_mv = (vrefb_lo - 0.5)*1e3
+print kick_pin_fc kick_up_mv kick_dn_mv
 .endc
 .end

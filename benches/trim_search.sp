@@ -1,7 +1,7 @@
 * Wilrot trim-search bench
 
 .param vdd=1.8 vddh=5.0
-.param vcm=2.5 vos=6m tstop=222u
+.param vcm=2.5 vos=6m tstop=182u
 .csparam tstop={tstop}
 
 .include ../cells/wilrot.spice

@@ -30,6 +30,14 @@ xph   VDD VSS CLK PTR0 PTR1 PTR2 PTR3 PTR4 PTR5 PTR6 PTR7 MODE0 MODE1 TPH
 cwout OUT VSS 12f
 cwvg  VG  VSS 5f
 
+* ---- input reservoirs (D-2) ------------------------------------------------------------
+* 4 pF MIM on each input pin supplies the channel charge of the switches closing onto it: near a
+* rail only one device of each gate turns on and nothing cancels its charge; behind 1 kohm the
+* pin then dipped 0.58 V and VG - VREF reached -0.38 V at CM = VDDH (ff_hot), past the VG-side
+* junctions' turn-on. With 4 pF: -0.16 V. Identical on both pins, so common mode only.
+xcinp VINP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=64
+xcinn VINN VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=64
+
 * ---- controller (rtl/wilrot_ctrl.sv in Icarus through d_cosim) ----------------------
 * Inputs read at half the supply; the bridges are the simulator's interface to the logic.
 actl_in [CLK RST_N TRIM_LOAD Q TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4]

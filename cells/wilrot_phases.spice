@@ -22,17 +22,6 @@ XMNB N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps
 XMNC N2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 .ends wilrot_phases_nand3
 
-.subckt wilrot_phases_nand4 A B C D Y VDD VSS
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPD Y D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNB N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNC N2 C N3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMND N3 D VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-.ends wilrot_phases_nand4
-
 .subckt wilrot_phases_nor2 A B Y VDD VSS
 XMPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMPB Y B P1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
@@ -70,16 +59,6 @@ XMNB Y A2 N1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps
 XMNC N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMND N2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 .ends wilrot_phases_oai211
-
-* Y = !((A1 & A2) | B)
-.subckt wilrot_phases_aoi21 A1 A2 B Y VDD VSS
-XMPA P1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMPB P1 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMPC Y B P1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMNA Y A1 N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNB N1 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNC Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends wilrot_phases_aoi21
 
 * Y = !(A | B | S): S trips at ~1.1 V (strong pfet, weak long nfet), for a slow ramp
 .subckt wilrot_phases_norw A B S Y VDD VSS
@@ -235,22 +214,35 @@ XSO7 SORB LB7 SO7 VDD VSS wilrot_phases_nor2
 XSN7 NSNR L7 SN7 VDD VSS wilrot_phases_nor2
 XSP7 NSPR L7 NSPT SP7 VDD VSS wilrot_phases_oai21
 
-* ---- TRM = TRIM & (TPH | !C2) ----
-XTA TPB C2 NSPT TA VDD VSS wilrot_phases_aoi21
+* ---- TRM = TRIM & !RST & (!C1 | !C2 & !GN): closes D1 after the CLK fall, opens as the window
+*      opens after the rise ----
+* RST's step on OUT then comes 94 ns or more after the comparator's decision at the rise, not
+* with C1. At entry into TRIM the latched mode arrives in the window, after GN, with C1 high: TRM
+* stays open until RST has closed and opened again (D-3); RST in the NOR holds it open until RST
+* is off (E-5)
+XTZ C2 GN C1 TZB VDD VSS wilrot_phases_oai21
+XTZI TZB TZ VDD VSS wilrot_phases_inv
+XTA NSPT RST TZ TA VDD VSS wilrot_phases_nor3
 XTB TA TB VDD VSS wilrot_phases_inv
 XTR TB TRM VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
 XTX TRM TRX VDD VSS wilrot_phases_inv
 
 * ---- RST: RUN (live MODE1) from C1, or at once on entering RUN from TRIM (the loop stays closed
-*      through the break, C-1); the TRIM of a TPH = 0 cycle from C2; both open at once at CLK fall ----
-* TRX: RST waits for TRM to open, on both paths (at C2 TRM opens and RST closes)
+*      through the break, C-1); TRIM once TRM has opened in the window (at entry, as the latched
+*      mode arrives); both open at once at CLK fall ----
+* TRX: RST waits for TRM to open, on both paths
 XR1 C1 TRIMG MODE1 TRX RN1 VDD VSS wilrot_phases_oai211
-XR2 C2 TRIMG TPB TRX RN2 VDD VSS wilrot_phases_nand4
+XR2 C1 TRIMG TRX RN2 VDD VSS wilrot_phases_nand3
 XRX RN1 RN2 RX VDD VSS wilrot_phases_nand2
 XRB C0 RX RSB VDD VSS wilrot_phases_nand2
 XRS RSB RST VDD VSS wilrot_phases_inv wn=1.3 wp=2.6
 
-* ---- comparator clock (CLK low of a TPH = 1 cycle) and VALID (falls at CLK rise) ----
-XCMP C0 NSPT TPB CMPCLK VDD VSS wilrot_phases_nor3
+* ---- comparator clock: TRIM & (C0 | C1), from the CLK rise to D1 after the CLK fall ----
+* The comparator decides at the CLK rise and stays latched until the controller has read Q at
+* the CLK fall: read 5 us after a precharge, Q came out wrong with OUT hundreds of mV from VREF
+* (52 ns pulses, notes/failures.md); a precharge after the read changes nothing
+XCT C0 C1 TRIMG CTB VDD VSS wilrot_phases_oai21
+XCMP CTB CMPCLK VDD VSS wilrot_phases_inv wn=0.84 wp=1.68
+* ---- VALID (falls at CLK rise) ----
 XVAL C0 NSNR VALID VDD VSS wilrot_phases_nor2
 .ends wilrot_phases

@@ -1,20 +1,26 @@
 * Wilrot reset switches and VG clamp
 .subckt wilrot_reset VDD VSS OUT VG VREF RST TRM
-* Every diffusion on VG sits in a well at VREF (isolated p-well in deep n-well for the nfets,
-* n-well for the clamp's pfet), so its junction is biased by the offset only, not by 0.5 V (C-3).
+* Every diffusion on VG sits in a well at VREFB, a buffered copy of VREF (isolated p-well in deep
+* n-well for the nfets, n-well for the clamp's pfet), so its junction is biased by the offset only,
+* not by 0.5 V (C-3), and what a junction passes goes to the buffer, not to the VREF pin (D-3, E-4).
+* On the pin: the OTA's INP and the comparator (top level), TRM's source and its dummy, the window's
+* reference, the buffer's input.
 * ---- RST: a T-switch, its dummy, TRM ----
-* Split RST so that no diffusion on OUT sits in the VREF well: OUT falls to VSS in OFF and in the
+* Split RST so that no diffusion on OUT sits in the VREFB well: OUT falls to VSS in OFF and in the
 * trim, and one shared device forward-biased its OUT side into the well (16 uA from VREF at ff_hot).
 * RST OUT side 40/0.3, p-substrate, on RSTD: most of RST's 240 ohm (ff, 125 C, 1.62 V); L 0.3
 * keeps its off current near 1 nA with OUT at a rail
 XMR2 OUT RSTD MID VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* RST VG side 12/0.15, p-well at VREF: off, it sees only VG - VREF, so short L; small, since its
+* RST VG side 12/0.15, p-well at VREFB: off, it sees only VG - VREFB, so short L; small, since its
 * charge is what reaches VG (0.3 to 0.5 mV at OUT, benches/model_inj.sp)
-XMR1 MID RST VG VREF sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* tie: MID held at VREF while RST is off (the VG side then has no voltage across it, R-6)
-XMRT MID RSTX VREF VREF sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half-size dummy of the VG side, gate on RSTB
-XMRD VG RSTB VG VREF sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMR1 MID RST VG VREFB sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tie: MID held at VREFB while RST is off (the VG side then has no voltage across it, R-6);
+* on VREFB: the OUT side's charge and off current leave through it (35 fC a RUN cycle on the pin)
+XMRT MID RSTX VREFB VREFB sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy of the VG side, gate on RSTB: 6.65, not half of 12, centres what RUN adds to the trimmed
+* offset (-0.3 mV at OUT, half a trim step, where the search leaves 0 to +1 step): at 6 it added
+* +0.36 to +1.03 mV once the SN edges stopped drawing charge through the junctions (D-2)
+XMRD VG RSTB VG VREFB sky130_fd_pr__nfet_01v8 w=6.65 l=0.15 ad=1.93 as=1.93 pd=13.88 ps=13.88
 XMIP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RSTD = RST or RST late: the OUT side closes with RST and opens some ns after the VG side, whose
@@ -32,13 +38,23 @@ XMON2 RSTX RL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * drives the OUT side's gate
 XMDP RSTD RSTX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN RSTD RSTX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* TRM 4/0.5: ~1 kohm, 10 ns on 8.3 pF
-XMT VG TRM VREF VREF sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- clamp bias ----
+* TRM 4/0.5: ~1 kohm, 10 ns on 8.3 pF; source on the pin (the trim reference), well on VREFB
+XMT VG TRM VREF VREFB sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half-size dummy on the pin, gate on TRMB: takes back the pin half of TRM's channel charge, which
+* the opening at the entry into RUN left on the pin (about 10 fC at ff_hot)
+XMTD VREF TRMB VREF VREFB sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTIP TRMB TRM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIN TRMB TRM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- clamp and buffer bias ----
 * one unit pfet 1/2 for every ratio below (narrow-width effects cancel)
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 * ~670 kohm: about 1 uA
 XRB PB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+* ---- VREFB (p-well) and VREFN (the clamp pfet's n-well): followers of the pin ----
+* two, not one: VG's p+ lifts the n-well when VG rises, and a shared node then forward-biased
+* TRM's VREF-side n+ in the p-well into the pin (-5.6 pC at ff_hot, CM 2.5 V, TRIM entry)
+XVB VDD VSS VREF VREFB PB wilrot_vrefbuf
+XVBN VDD VSS VREF VREFN PB wilrot_vrefbuf
 * tail: 4x the bias
 XMPT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 * ---- window comparator: VG against VREF ----
@@ -62,13 +78,14 @@ XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XMKH GH NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- clamp outputs: their current runs to VDD and VSS, not to the VREF pin (C-1, R-9) ----
 * low side, in the isolated p-well; off with its gate at VSS (Vgs = -0.5 V)
-XMCL VDD GL VG VREF sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* high side, in an n-well at VREF; off with its gate at VDD
-XMCH VSS GH VG VREF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XMCL VDD GL VG VREFB sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* high side, in an n-well on VREFN; off with its gate at VDD
+XMCH VSS GH VG VREFN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
 * ---- wells (areas estimated until drawn) ----
 * deep n-well on VDD over the substrate
 XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=750 perim=110
 * p-well/deep n-well (kit pw2dn, about 300 um2, 70 um) left out: in ngspice 45 its anode current
 * goes to ground and DC sweeps stop converging; its reverse leakage (about 0.3 nA at 125 C) and
-* about 0.2 pF both run VDD to VREF
+* capacitance both run VDD to VREFB; the capacitance stands in here
+CPW VDD VREFB 0.2p
 .ends wilrot_reset

@@ -675,15 +675,23 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
    * - D-2
      - Gain 6.9892 at CM = VDDH (ff_hot); VG - VREF -0.38 V at the SN edges.
      - serious
-     - Carried by the rail-and-VREF issue.
-     - Rows cm_to_vddh and vg_excursion (that issue).
-     - |open| (cm_to_vddh, vg_excursion).
+     - 4 pF of MIM on each input pin (cells/wilrot.spice), a reservoir for the channel charge of
+       the gates closing onto the pin; see "Issue 19" below.
+     - Rows cm_to_vddh (the cm sweep on to VDDH) and vg_excursion, vg_excursion_cm (gain and cm
+       benches), every corner.
+     - Met: see "Issue 19" below.
    * - D-3
      - Picocoulombs into the VREF pin in reset and trim.
      - serious
-     - Carried by the rail-and-VREF issue.
-     - Rows vref_charge_reset and vref_charge_run (that issue).
-     - |open| (vref_charge_reset, vref_charge_run).
+     - The VG-side wells and the tie on two followers of VREF (VREFB, VREFN) inside the reset
+       cell; TRM held open at the entry into TRIM until RST has closed; a TRM dummy on the pin;
+       see "Issue 19" below.
+     - Rows vref_charge_reset, vref_charge_reset_cm (largest charge in a cycle of reset and trim),
+       every corner.
+     - Met in the gain bench at every corner and in the cm bench from 1.5 V up; not met at the
+       entry into RUN from OFF at a low common mode (0.819 pC at ss_cold, 0.317 pC at tt; |open|,
+       wilrot:spec:vref_charge_reset_cm) and VG at the entry into TRIM (|open|, vg_entry); see
+       below.
    * - D-4
      - The cm figure's numerical error (0.008% at ss_cold) is a sixth of its row, not a tenth.
      - moderate
@@ -719,10 +727,11 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
    * - D-7
      - The first rotation after DONE carries VREF's relaxation.
      - moderate
-     - Carried by the rail-and-VREF issue (D-3's fix; the datasheet's time from DONE to within
-       10 uV).
-     - The gain bench's zero readings after DONE (that issue).
-     - |open| (done_settling).
+     - D-3's fix; the gain post prints done_settling_us and the datasheet gives it at each corner.
+     - The gain bench's zero readings after DONE, every corner.
+     - Met: 10.0 us at tt, ss_cold and ff_hot, the first reading after DONE (build/lead/m2_gain_*,
+       m4_gain_ff_hot); before the fix 10.0, 10.0 and 30.0 us, with the zero readings moving
+       15.9 uV at ff_hot (build/lead/e2g_*, read by the new post).
    * - D-8
      - benches/core_startup.sp was four (in fact six) pasted copies of one harness, 617 lines.
      - minor
@@ -822,9 +831,12 @@ Review of the third cut of the phases block (E-1 to E-5)
      - D-2 and D-3 stand at the low supply and at ss_cold; every RUN cycle draws 18 to 23 fC from
        the VREF pin.
      - serious
-     - Carried by the rail-and-VREF issue.
-     - Rows vref_charge_reset, vref_charge_run, cm_to_vddh (that issue).
-     - |open| (as D-2 and D-3).
+     - D-2's and D-3's fixes; the RUN cycle's charge traced to the tie's source and the p-wells
+       of RST's VG side and its dummy (build/lead/s2_trace), now on VREFB.
+     - Rows vref_charge_run, vref_charge_run_cm (net charge a RUN cycle), every corner and at
+       CM = VDDH; the crossing VDD 1.62 V at CM 5.5 V (short deck).
+     - Met: see "Issue 19" below. The linearity bench with VREF stiff gave no figure
+       (|open|, lin_vref_stiff).
    * - E-5
      - ci_time gave the aim as 45 minutes; XR2 (RST's TRIM path from C2) had no interlock against
        TRM; TRM closes with SP at entry into TRIM; model_blocks seemed to run at three corners;
@@ -832,8 +844,147 @@ Review of the third cut of the phases block (E-1 to E-5)
      - minor
      - signoff/pending's ci_time states the specification's 30 minutes; XR2 is a NAND4 with TRX,
        as XR1 waits for TRM to open (cells/wilrot_phases.spice); TRM at TRIM entry is D-3's and is
-       carried by the rail-and-VREF issue; D-1 to D-8 above.
+       carried by the rail-and-VREF issue; D-1 to D-8 above. Issue 19: TRM also waits for RST
+       (TRM = TRIM and not RST, closing D1 after the CLK fall), so at the entry it stays open until
+       RST has closed and opened.
      - Read. signoff runs a bench only at the corners of the rows that read it, and a fault only
        the rows it names: model_blocks ran at tt alone (build/lead/h2_mb, 77 s), as do model and
        the logic and flow commands; no bench key was needed.
-     - Met, but TRM at TRIM entry (|open|, trm_at_trim_entry).
+     - Met. Phases bench at the three corners (build/lead/s1_ph3_*): TRM's highest value before
+       RST has opened, over four entries, 0.05, 0.06 and 0.36 mV; RST and TRM overlap at most 25,
+       23 and 31 mV; every restart row met.
+
+Issue 19: the input range to VDDH, a quiet VREF pin and the trim rebuilt
+------------------------------------------------------------------------
+
+All runs below are whole-circuit runs of schematic blocks with the extracted core, unless named as
+a block bench; the closing CI of the issue reruns every row (README). "Before" runs are the
+committed cells of b726683 (build/lead/e2g_* read by the new post, build/lead/s3_cm_ff_hot); m2
+runs are the cells of ee4d971, before the RST dummy's retune and the followers' larger pair
+(neither moves a VG or VREF figure by more than a few percent: m4_gain_ff_hot against
+m2_gain_ff_hot).
+
+**D-2, the SN edges near the top rail.** Near a rail only one device of each input gate turns on,
+and nothing cancels its channel charge; behind 1 kohm the pin dips, and the plates and VG with it.
+Fix: 4 pF of MIM from each input pin to VSS at the top level. Slower or staggered pfet gate edges
+would need the drawn core's shifters or the phases block redrawn, and staggering adds time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VG - VREF outside the break
+     - gain
+   * - short deck, ff_hot, CM 5.5 V, TRIM_LOAD, before (build/lead/d2x)
+     - -379.5 mV, 171.5 ns after the CLK fall
+     - (no gain read)
+   * - the same with the reservoirs (d2c4)
+     - -158.2 mV
+     -
+   * - the same at VDD 1.62 V, ff, 125 C (d2c4_x162)
+     - -145.3 mV
+     -
+   * - CM 0 V, before / with the reservoirs (d2x_cm0, d2c4_cm0)
+     - -219.3 / -110.7 mV
+     -
+   * - gain bench ff_hot CM 5.5 V (m1_gain_ff55)
+     - -156.5 mV
+     - 6.99479 (6.9892 in D-2)
+   * - gain bench, CM 2.5 V, tt / ss_cold / ff_hot (m2_gain_*)
+     - -104.9 / -80.5 / -124.4 mV (before: 164.3 / 121.5 / 178.4)
+     - 7.0003 / 7.0001 / 6.9974
+   * - cm bench ff_hot, 0 V to 5.5 V (m2_cm_ff_hot)
+     - 111 to 159 mV, worst at 5.5 V (before: 180 to 381 mV)
+     - 6.9969 to 6.9978 up to 4.5 V, 6.9949 at 5.5 V: cm_to_vddh 0.041% (before 0.134%),
+       cm_gain_change 0.0122% (before 0.0232%)
+
+The rise below 2 V of D-4 is gone at ff_hot (6.9969 at 0 V, 6.9978 at 0.5 V, against 6.9990 and
+6.9992 before); ss_cold is read in the closing CI. The reservoirs also removed a charge that the
+junctions had put on VG at every SN edge at 125 C: the offset in RUN at code 16 moved +0.23 mV at
+OUT at ff_hot (short decks d3A against d3E), which took trim_residual at ff_hot to 1.55 mV; see
+the RST dummy below.
+
+**D-3 and E-4, the VREF pin.** The VG-side wells (RST's VG side, its dummy, the tie, TRM, the
+clamp's low side) on VREFB and the clamp pfet's n-well on VREFN, two followers of the pin inside the
+reset cell (cells/wilrot_vrefbuf.spice); with one node for both, VG's entry lifted the node and
+TRM's pin-side diffusion conducted -5.63 pC (s2_dum_ff_hot). TRM held open at the entry into TRIM
+until RST has closed (cells/wilrot_phases.spice). A half-size TRM dummy on the pin takes back the
+pin half of TRM's channel charge at its last opening (10.4 fC in the first RUN cycle without it,
+s2_comb_ff55).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - largest charge a cycle, reset and trim
+     - net charge a RUN cycle
+   * - before, tt / ss_cold / ff_hot (e2g_*)
+     - 6.81 / 4.52 / 15.94 pC
+     - 22.4 / 19.5 / 28.5 fC
+   * - before, cm bench ff_hot (s3_cm_ff_hot)
+     - 4.07 to 11.21 pC
+     - 26.0 to 26.8 fC
+   * - gain bench tt / ss_cold / ff_hot (m2_gain_*)
+     - 0.044 / 0.049 / 0.036 pC
+     - 0.173 / 0.051 / 0.189 fC
+   * - gain bench ff_hot with the final cell (m4_gain_ff_hot)
+     - 0.038 pC
+     - 0.117 fC
+   * - gain bench ff_hot CM 5.5 V (m1_gain_ff55)
+     - 0.034 pC
+     - 0.111 fC
+   * - cm bench ff_hot, 0 V to 5.5 V (m2_cm_ff_hot, TRIM_LOAD)
+     - 0.00047 pC
+     - 0.013 fC
+
+The gain with VREF held stiff against the rig, ff_hot CM 5.5 V: 6.98940 against 6.98974, 0.005%
+(build/lead/s2_stiff_ff55, before the reservoirs); D-3 gave 0.034%. With VREF quiet the gain at
+ff_hot reads 6.9974, where the committed cells read 7.0003: most of that difference is the
+relaxation that D-3 measured, which no longer enters. The linearity bench with VREF stiff gave no
+figure (s3_lin_stiff, stopped after 35.8 CPU minutes; |open|, lin_vref_stiff); the committed cells'
+linearity at tt on the rig is 0.01205% (s3_lin_tt).
+
+Left open, first: the cm bench enters RUN straight from OFF (TRIM_LOAD high). In .ci/run of 82f46b4
+its runs entering at 0 to 1.0 V put up to 0.819 pC (ss_cold) and 0.317 pC (tt) into the pin: RST
+closes onto OUT left at 1.73 V in OFF, then the new SP and SO gates close onto floating plates and
+VG falls to 1.10 V below VREF (tt, entering at 0.5 V, build/signoff/wilrot/spec/cm/tt/cm_2 of that
+run), so TRM, its gate at VSS, turns on from its VG side and passes about 33 uA from the pin for
+40 ns (|open|, wilrot:spec:vref_charge_reset_cm; next: TRM as a T-switch tied to VREFB while off).
+Second: at the entry into TRIM the plates float from OFF and step onto VINP as RST closes; the
+OTA takes VG back through RST in about 180 ns, but VG peaks at 2.29 V at ff_hot, CM 2.5 V
+(m2_gain_ff_hot; 0.94 V at tt, 0.82 V at ss_cold, 1.23 V at ff_hot CM 5.5 V), above VDD, where the
+wells at the pin had held it at 1.24 V by conducting -15.9 pC into the pin (|open|, vg_entry).
+
+**The followers' offset.** VREFB - VREF adds to every VG-side junction's bias (vg_leakage about
+12 pA a mV at ff_hot). The first follower (8/2 pair, 4/2 mirror) gave 5.39 mV sigma and vg_leak up
+to 221 pA over 40 samples at ff_hot (reset_leak bench, build/lead/m2_rl_mc_ff_hot); with a 32/8
+pair and a 16/8 mirror, 1.37 mV sigma and 12 to 55 pA, one sample of 41 above 50 pA
+(m4_rl_mc_ff_hot; |open|, vrefbuf_mismatch). Nominal: -0.09, +0.19 and -0.53 mV offset, vg_leakage
+0.016, 0.016 and 18.3 pA, -3 dB at 0.79, 0.58 and 1.0 MHz with no peaking (m5_rl_tt, m4_rl_ss_cold,
+m4_rl_ff_hot). Its kick transient stalled at abstol 1e-15 at tt with the larger pair and now runs at
+1e-12 (benches/reset_leak.sp). Stability with the final cell: 74.6, 76.6 and 70.3 degrees
+(m4_loop_*).
+
+**The trim, one cycle a bit (R-5).** RST in phi1 on the previous code, the open-loop integration in
+phi2 on the new one, the comparator's decision at the CLK rise, read at the next CLK fall, where
+the code changes (rtl/wilrot_ctrl.sv, cells/wilrot_phases.spice). The reset on the old code leaves
+an initial condition that the integration's gain (150 to 490 over the phi2) divides: at most 43 uV
+input-referred in cycles 4 to 8 (s1_ts3_*, estimated cycle by cycle from the raw files), a tenth of
+a step. The model's record over 1,000 offsets (make model-records of 2026-12-25, second session,
+build/model/records.txt) shows it: 9 searches end beyond one step, by at most 9.4 uV (0.6349 against a
+step of 0.6255 mV), where the two-cycle search left none. Six TRIM cycles (five bits and one on the final code), DONE at the 9th rise against the
+13th; the gain deck 29 -> 25 cycles, 22,479 time points against 25,009 at tt (s1_gain3_tt against
+s1_gain_before_tt). OUT still rails in the MSB cycle with +-6 mV planted (up to 1.985 V at ff_hot);
+with the wells on the followers, RST's closing onto it reaches the pin as at most 0.05 pC.
+The first two cuts read Q after the comparator's precharge and decided wrong (notes/failures.md);
+CMPCLK now stays high until D1 after the CLK fall (|open|, comp_q_hold: the comparator's hold not
+shown on its own bench).
+
+**RST's dummy retuned.** With the SN edges' junction charge gone, RUN added +0.68, +0.36 and
++1.03 mV at OUT to the trimmed offset (tt, ss_cold, ff_hot; short decks d4t6, d4s6, d3A), where the
+search leaves 0 to +1 step: trim_residual at ff_hot read 1.55 mV (m2_ts_ff_hot, limit 1.5). The
+dummy's width moves it by about 2.0 mV an um at ff_hot and 1.0 at ss_cold (d4f65, d4f7, d4s7); at
+6.65 um (from 6) the addition sits near minus half a step, and trim_residual reads 0.155 / 0.025
+(tt), 0.216 / 0.183 (ss_cold) and 0.234 / 0.093 mV (ff_hot) for +6 / -6 mV (m3_ts_*, codes 24/5,
+25/5, 22/4), against 1.03 / 0.90, 0.44 / 0.84 and 1.27 / 0.97 mV in the closing CI of 2026-12-25.
+The gain bench at ff_hot: OUT offset after trim 0.083 mV (m4_gain_ff_hot), 1.387 before the retune.

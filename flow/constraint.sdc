@@ -21,18 +21,22 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
-# q: comparator latch, set at the CLK fall
-set_input_delay -clock clk -clock_fall -max 1000.0 [get_ports q]
-set_input_delay -clock clk -clock_fall -min 0.0 [get_ports q]
+# q: comparator latch, set at the CLK rise, read at the fall
+set_input_delay -clock clk -max 1000.0 [get_ports q]
+set_input_delay -clock clk -min 0.0 [get_ports q]
 
 # trim inputs: static before release
 set trim_pins [get_ports {trim_load trim_in*}]
 set_input_delay -clock clk -max 1000.0 $trim_pins
 set_input_delay -clock clk -min 0.0 $trim_pins
 
-# outputs settled 50 ns after the rise (the phases latch opens past D1)
-set_output_delay -clock clk -max [expr {$period - 50.0}] [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+# outputs settled 50 ns after the rise (the phases latch opens past D1); the code 50 ns after the
+# fall (TRM closes D1 after it)
+set code_pins [get_ports {trim_out*}]
+set_output_delay -clock clk -max [expr {$period - 50.0}] [delete_from_list [all_outputs] $code_pins]
+set_output_delay -clock clk -min 0.0 [delete_from_list [all_outputs] $code_pins]
+set_output_delay -clock clk -clock_fall -max [expr {$period - 50.0}] $code_pins
+set_output_delay -clock clk -clock_fall -min 0.0 $code_pins
 
 # rst_n: asynchronous assert, release through the synchroniser
 set_input_delay -clock clk 0.0 [get_ports rst_n]

@@ -169,9 +169,96 @@ class Run:
         for n in range(first, last + 1):
             if n + 1 >= len(self.rises):
                 raise MeasureError(f"cycle {n} does not end in the run")
-            grid = np.linspace(self.rises[n], self.rises[n + 1], 20001)
-            worst = max(worst, abs(float(np.trapezoid(np.interp(grid, self.t, i_vref), grid))))
+            # every solver point: a uniform grid missed the break's spikes by up to 1.2 fC
+            worst = max(worst, abs(self.integral(i_vref, self.rises[n], self.rises[n + 1])))
         return worst
+
+    def integral(self, v, t0, t1):
+        """Integral of v from t0 to t1 over every point the solver wrote, trapezoidal."""
+        lo, hi = np.searchsorted(self.t, t0, side="right"), np.searchsorted(self.t, t1, side="left")
+        grid = np.r_[t0, self.t[lo:hi], t1]
+        return float(np.trapezoid(np.r_[np.interp(t0, self.t, v), v[lo:hi], np.interp(t1, self.t, v)], grid))
+
+    def first_run(self):
+        """The first RUN cycle: the one that starts at the CLK rise that raises DONE."""
+        (done,) = need(self.run, "done")
+        ups = crossings(self.t, done, self.vdd / 2, True)
+        if not len(ups):
+            raise MeasureError("DONE never rose: the run has no RUN cycle")
+        n = int(np.argmin(np.abs(self.rises - ups[0])))
+        if abs(self.rises[n] - ups[0]) > 0.05 * self.period:
+            raise MeasureError(f"DONE rose at {ups[0] * 1e6:.3f} us, away from any CLK rise")
+        return n, float(ups[0])
+
+    def vref_charge_reset(self):
+        """Largest |charge into the VREF pin| over one cycle from the start of the run to the end of the
+        first RUN cycle (reset, trim and the entry into RUN, D-3, E-4); the span before the first CLK rise
+        counts as one cycle (-1). Returns (charge in C, cycle)."""
+        (i_vref,) = need(self.run, "i_vref")
+        first, _ = self.first_run()
+        if first + 1 >= len(self.rises):
+            raise MeasureError(f"the first RUN cycle {first} does not end in the run")
+        edges = np.r_[self.t[0], self.rises[: first + 2]]
+        charges = [self.integral(i_vref, a, b) for a, b in zip(edges[:-1], edges[1:])]
+        k = int(np.argmax(np.abs(charges)))
+        return abs(charges[k]), k - 1
+
+    def vref_charge_run(self, zero, signal):
+        """Net charge into the VREF pin a RUN cycle (E-4): the integral over the zero window and over the
+        signal window, each over its number of cycles. Returns (larger magnitude, zero's, signal's) in C."""
+        (i_vref,) = need(self.run, "i_vref")
+        each = []
+        for first, last in (zero, signal):
+            if last + 1 >= len(self.rises):
+                raise MeasureError(f"cycle {last} does not end in the run")
+            each.append(self.integral(i_vref, self.rises[first], self.rises[last + 1]) / (last - first + 1))
+        return max(abs(q) for q in each), each[0], each[1]
+
+    def vg_excursion(self, cycles):
+        """Largest |VG - VREF| in the given cycles outside the break (D-2), at every solver point. The
+        break runs from the CLK rise until the last SP or SO gate that closes after it is above 90% of
+        VDDH; the phi2 edges, where SN closes, are read. Returns (excursion in V, signed, time)."""
+        vg, vref, clk = need(self.run, "vg", "vref", "clk")
+        falls = crossings(self.t, clk, self.vdd / 2, False)
+        closed = 0.9 * self.vddh
+        worst, signed, when = -1.0, 0.0, np.nan
+        for n in cycles:
+            if n + 1 >= len(self.rises):
+                raise MeasureError(f"cycle {n} does not end in the run")
+            start, end = self.rises[n], self.rises[n + 1]
+            fall = falls[(falls > start) & (falls < end)]
+            if not len(fall):
+                raise MeasureError(f"cycle {n} has no CLK fall")
+            ends = {}
+            for kind in ("sp", "so"):
+                ups = [c for j in range(UNITS) for c in crossings(self.t, self.gates[f"{kind}{j}"], closed, True)
+                       if start < c < fall[0]]
+                if not ups:
+                    raise MeasureError(f"cycle {n}: no {kind.upper()} gate closes after its CLK rise: the break's end "
+                                       f"can't be placed")
+                ends[kind] = max(ups)
+            lo, hi = np.searchsorted(self.t, max(ends.values()), side="right"), np.searchsorted(self.t, end, side="right")
+            seg = vg[lo:hi] - vref[lo:hi]
+            if not len(seg):
+                raise MeasureError(f"cycle {n}: no solver point after the break")
+            k = int(np.argmax(np.abs(seg)))
+            if abs(seg[k]) > worst:
+                worst, signed, when = abs(float(seg[k])), float(seg[k]), float(self.t[lo + k])
+        return worst, signed, when
+
+    def done_settling(self, zero, band=10e-6):
+        """Time from DONE's rise until OUT's zero readings (OUT - VREF sampled, cycles zero) stay within
+        `band` of the window's last reading (D-7). Refused where only the last reading is within it."""
+        self.window(*zero)
+        _, rise = self.first_run()
+        cycles = list(range(zero[0], zero[1] + 1))
+        readings = np.array([self.samples[n].out - self.samples[n].vref for n in cycles])
+        outside = np.nonzero(np.abs(readings - readings[-1]) > band)[0]
+        k = int(outside[-1]) + 1 if len(outside) else 0
+        if k >= len(cycles) - 1:
+            raise MeasureError(f"OUT's zero readings do not stay within {band * 1e6:g} uV of the last one (cycle "
+                               f"{cycles[-1]}) before it: cycle {cycles[-2]} reads {(readings[-2] - readings[-1]) * 1e6:+.1f} uV off")
+        return self.samples[cycles[k]].when - rise
 
 
 def averaged_gain(zero, signal, vx):
@@ -269,6 +356,12 @@ def figures_gain(args, raw):
     except MeasureError as error:
         print(f"measure.wilrot gain: offset_before_mv not read: {error}", file=sys.stderr)
         before = {}
+    # D-7's figure is the datasheet's alone: absent, with the reason on stderr, where OUT never settles
+    try:
+        settling = {"done_settling_us": r.done_settling(args.zero) * 1e6}
+    except MeasureError as error:
+        print(f"measure.wilrot gain: done_settling_us not read: {error}", file=sys.stderr)
+        settling = {}
     t_sig0, t_sig1 = r.rises[args.signal[0]], r.rises[args.signal[1] + 1]
     return {
         "gain_avg": gain,
@@ -283,7 +376,26 @@ def figures_gain(args, raw):
         "break_vg_mv": vg_break * 1e3,
         "break_out_mv": out_break * 1e3,
         "vref_charge_pc": r.vref_charge(*args.zero) * 1e12,
+        **run_figures(r, args.zero, args.signal),
+        **settling,
         "samples_checked": len(zero) + len(signal),
+    }
+
+
+def run_figures(r, zero, signal):
+    """The VG excursion and VREF charge figures of a run (D-2, D-3, E-4), shared by the gain and cm benches."""
+    excursion, signed, when = r.vg_excursion([*range(zero[0], zero[1] + 1), *range(signal[0], signal[1] + 1)])
+    reset, cycle = r.vref_charge_reset()
+    run, q_zero, q_signal = r.vref_charge_run(zero, signal)
+    return {
+        "vg_excursion_mv": excursion * 1e3,
+        "vg_excursion_signed_mv": signed * 1e3,
+        "vg_excursion_at_us": when * 1e6,
+        "vref_charge_reset_pc": reset * 1e12,
+        "vref_charge_reset_cycle": cycle,
+        "vref_charge_run_fc": run * 1e15,
+        "vref_charge_zero_fc": q_zero * 1e15,
+        "vref_charge_signal_fc": q_signal * 1e15,
     }
 
 

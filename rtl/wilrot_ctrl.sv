@@ -33,13 +33,17 @@ module wilrot_ctrl (
 );
     localparam logic [1:0] OFF = 2'b00, TRIM = 2'b01, RUN = 2'b10;
 
+    // ---- CLK rise: mode, pointer, TPH, DONE ----
     logic [1:0] sync;          // release synchroniser
     logic [1:0] mode;
     logic [7:0] ptr;
+    logic       phase;         // TPH: this cycle's integration is compared at its end
+    logic       pend;          // the comparator decided at this rise
+    logic       done_q;
+    // ---- CLK fall: the code, read by the OTA from RST's opening on ----
     logic [4:0] code;
     logic [2:0] bit_idx;       // the bit under test, 4 (MSB) down to 0
-    logic       phase;         // TPH
-    logic       done_q;
+    logic       load_q;        // TRIM_LOAD, read once before the mode leaves OFF
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) sync <= 2'b00;
@@ -48,44 +52,61 @@ module wilrot_ctrl (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mode    <= OFF;
-            ptr     <= 8'd0;
-            code    <= 5'd16;
-            bit_idx <= 3'd4;
-            phase   <= 1'b0;
-            done_q  <= 1'b0;
+            mode   <= OFF;
+            ptr    <= 8'd0;
+            phase  <= 1'b0;
+            pend   <= 1'b0;
+            done_q <= 1'b0;
         end else begin
+            pend <= mode == TRIM && phase;
             case (mode)
                 OFF: if (sync[1]) begin
-                    if (trim_load) begin
-                        code   <= {trim_in4, trim_in3, trim_in2, trim_in1, trim_in0};
+                    if (load_q) begin
                         done_q <= 1'b1;
                         mode   <= RUN;
                         ptr    <= 8'd1;
                     end else begin
-                        code    <= 5'b10000;
-                        bit_idx <= 3'd4;
-                        phase   <= 1'b0;
-                        mode    <= TRIM;
+                        phase <= 1'b1;
+                        mode  <= TRIM;
                     end
                 end
-                TRIM: if (!phase) begin
-                    phase <= 1'b1;
+                // one cycle a bit; the cycle after bit 0's integration has no compare
+                TRIM: if (phase) begin
+                    phase <= bit_idx != 3'd0;
                 end else begin
-                    phase <= 1'b0;
-                    if (!q) code[bit_idx] <= 1'b0;
-                    if (bit_idx == 3'd0) begin
-                        done_q <= 1'b1;
-                        mode   <= RUN;
-                        ptr    <= 8'd1;
-                    end else begin
-                        code[bit_idx - 3'd1] <= 1'b1;
-                        bit_idx <= bit_idx - 3'd1;
-                    end
+                    done_q <= 1'b1;
+                    mode   <= RUN;
+                    ptr    <= 8'd1;
                 end
                 RUN: ptr <= {ptr[6:0], ptr[7]};
                 default: mode <= OFF;
             endcase
+        end
+    end
+
+    // the decision of a CLK rise is read at the fall after it: RST has reset on the old code in
+    // phi1, and the integration of phi2 runs on the new one
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code    <= 5'd16;
+            bit_idx <= 3'd4;
+            load_q  <= 1'b0;
+        end else if (mode == OFF) begin
+            // cleared at every fall of OFF as well: a reset held from power-up has no edge
+            if (!sync[1]) begin
+                code    <= 5'd16;
+                bit_idx <= 3'd4;
+                load_q  <= 1'b0;
+            end else begin
+                load_q <= trim_load;
+                if (trim_load) code <= {trim_in4, trim_in3, trim_in2, trim_in1, trim_in0};
+            end
+        end else if (mode == TRIM && pend) begin
+            if (!q) code[bit_idx] <= 1'b0;
+            if (bit_idx != 3'd0) begin
+                code[bit_idx - 3'd1] <= 1'b1;
+                bit_idx <= bit_idx - 3'd1;
+            end
         end
     end
 

@@ -166,15 +166,10 @@ module wilrot_model #(
                 end
             end
             TRIM: begin
-                if (!tph) begin
-                    // reset cycle: OUT = VG = vc; RST opens, TRM takes VG to VREF: integration starts
-                    out_ota = vc;
-                    t_int0 = t_fall;
-                end else begin
-                    // integrate cycle: open loop from RST opening, then the comparator decides
-                    out_ota = clip(vc + A0 * vos_eff * (1.0 - $exp(-(t_fall - t_int0) * 2.0 * PI * GBW / A0)));
-                    q <= (out_ota - vref) > VCMP;
-                end
+                // phi1 reset on the old code: OUT = VG = vc; RST opens, the code moves, TRM takes VG
+                // to VREF, and the open-loop integration of phi2 runs on the new code
+                out_ota = vc;
+                t_int0 = t_fall;
             end
             default: ;
         endcase
@@ -184,6 +179,13 @@ module wilrot_model #(
     always @(posedge clk) begin
         t_rise = $realtime * 1e-9;
         valid <= 1'b0;
+        if (cyc_mode == TRIM && mode == TRIM) begin
+            // phi2 of TRIM: open loop from OUT = VREF + old offset; in a TPH = 1 cycle the comparator
+            // decides at this rise and holds Q until the next decision
+            vos_eff = vos + VOS_DEFAULT - (trim - 15.5) * STEP;
+            out_ota = clip(out_ota + A0 * vos_eff * (1.0 - $exp(-(t_rise - t_int0) * 2.0 * PI * GBW / A0)));
+            if (tph) q <= (out_ota - vref) > VCMP;
+        end
         if (cyc_mode == RUN && mode == RUN) begin
             // phi2: single pole with the amplify load's feedback factor, from the break's end
             settle_err = $exp(-(t_rise - t_fall - T_BREAK) / tau2);

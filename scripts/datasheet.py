@@ -75,7 +75,9 @@ def read_table(path):
     lines = [ln.strip() for ln in need(path).splitlines() if ln.strip()]
     if len(lines) < 2:
         raise SheetError(f"{path}: no table")
-    cells = [[c.strip() for c in ln.strip("|").split("|")] for ln in lines]
+    # a cell may hold an escaped pipe (an about text's |VG - VREF|): split on bare pipes only
+    cells = [[c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", ln.strip()[1:-1] if ln.strip().endswith("|") else ln.strip()[1:])]
+             for ln in lines]
     if cells[0] != TABLE_HEAD:
         raise SheetError(f"{path}: header {cells[0]} is not {TABLE_HEAD}")
     if not all(set(c) <= {"-", ":"} for c in "".join(cells[1]).split()):
@@ -768,7 +770,7 @@ def render(run, config, pending, runname, model, model_name, made, docdir, inter
     w("- In the break between cycles the pointer moves to the next unit; a bottom plate changes connection "
       "only while all three of its switches are open.")
     w("- Reset: RST_N low opens every switch at once; its release passes a two-flop synchroniser, and the "
-      "trim runs 10 cycles (5 bits, two cycles a bit) before DONE rises and RUN starts with unit 0. With "
+      "trim runs 6 cycles (5 bits, one cycle a bit, and one to set the last bit) before DONE rises and RUN starts with unit 0. With "
       "TRIM_LOAD high at the release the code TRIM_IN4..0 is loaded and no search runs. VALID is low "
       "outside RUN.")
     w("")
@@ -787,9 +789,13 @@ def render(run, config, pending, runname, model, model_name, made, docdir, inter
     w("|---|" + "---|" * len(corners(config)))
     for name, what in (("trim_cycles", "CLK cycles from reset release to DONE"),
                        ("gap_min_ns", "least bottom-plate gap after the shifters (ns)"),
-                       ("break_out_mv", "OUT kick in the break, the new feedback unit's plate (mV)")):
+                       ("break_out_mv", "OUT kick in the break, the new feedback unit's plate (mV)"),
+                       ("done_settling_us", "DONE's rise to the first zero reading from which OUT's offset stays "
+                        "within 10 uV of the zero rotation's last reading (us; readings one a cycle)")):
         per = bench_figure(run, "gain", name, config)
-        w(f"| {what} | " + " | ".join(fmt(per[c][-1]) if c in per else "not run" for c in corners(config)) + " |")
+        ran = bench_figure(run, "gain", "gain_avg", config)
+        w(f"| {what} | " + " | ".join(fmt(per[c][-1]) if c in per else "not read (post.log)" if c in ran else "not run"
+                                     for c in corners(config)) + " |")
     w("")
 
     w("## Plots")

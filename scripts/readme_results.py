@@ -18,7 +18,7 @@ def section(runs, name):
         rows = read_table(Path(run) / "spec" / "table.md")
         out += [f"Configuration {Path(run).name} (its spec/table.md):", "",
                 "| " + " | ".join(TABLE_HEAD) + " |", "|" + "---|" * len(TABLE_HEAD)]
-        out += ["| " + " | ".join(row[k] for k in TABLE_HEAD) + " |" for row in rows] + [""]
+        out += ["| " + " | ".join(row[k].replace("|", "\\|") for k in TABLE_HEAD) + " |" for row in rows] + [""]
     return "\n".join(out + [END])
 
 

@@ -14,7 +14,7 @@ module wilrot_ctrl_tb;
     logic clk = 1'b0;
     always #(HALF) clk = ~clk;
 
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;      // high at power-up: the first reset is an assertion, with its edge
     logic       trim_load = 1'b0;
     logic [4:0] trim_in = 5'd0;
     real        vinp = 0.0, vinn = 0.0, vos = 0.0;
@@ -108,7 +108,7 @@ module wilrot_ctrl_tb;
         done_at = 0;
         trim_cycles = 0;
         seen_trim = 0;
-        exp_tph = 1'b0;
+        exp_tph = 1'b1;
         @(negedge clk);
         #(HALF / 2.0);
         rst_n = 1'b1;
@@ -125,7 +125,8 @@ module wilrot_ctrl_tb;
                 check(valid === 1'b0, "TRIM: VALID high");
                 if (trim_cycles == 1)
                     check(code === 5'd16, $sformatf("the search starts from code %0d, not 16", code));
-                exp_tph = ~exp_tph;
+                // five bit cycles, then one with no compare
+                exp_tph = trim_cycles < 5;
             end else if (mode === 2'b10) begin
                 check(done === 1'b1, "RUN without DONE");
                 check(ptr === 8'd1, $sformatf("RUN starts with PTR %b, not unit 0", ptr));
@@ -143,8 +144,8 @@ module wilrot_ctrl_tb;
         check(done_at <= 48, $sformatf("DONE at rise %0d, after 48", done_at));
         check(seen_trim == expect_trim, expect_trim ? "no trim ran" : "a trim ran with TRIM_LOAD");
         if (expect_trim) begin
-            check(trim_cycles == 10, $sformatf("%0d TRIM cycles, not 10", trim_cycles));
-            check(done_at == 13, $sformatf("DONE at rise %0d, not 13", done_at));
+            check(trim_cycles == 6, $sformatf("%0d TRIM cycles, not 6", trim_cycles));
+            check(done_at == 9, $sformatf("DONE at rise %0d, not 9", done_at));
         end else begin
             check(done_at == 3, $sformatf("DONE at rise %0d, not 3", done_at));
         end
@@ -182,13 +183,12 @@ module wilrot_ctrl_tb;
         @(posedge clk);
         #1;
         o_mode = 2'b01;
+        // one cycle a code: reset in phi1 and integration in phi2 on it, Q after the rise
         for (k = 0; k < 32; k++) begin
             o_trim = k[4:0];
-            o_tph = 1'b0;
-            @(posedge clk);
-            #1;
             o_tph = 1'b1;
             @(posedge clk);
+            #1;
             qk = o_q;
             if (qk === 1'b1) last_high = k;
             if (qk !== 1'b0 && qk !== 1'b1) monotone = 0;

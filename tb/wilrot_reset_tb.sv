@@ -68,9 +68,9 @@ module wilrot_reset_tb;
         look("after a CLK fall");
     end
 
-    // the comparator: unknown until its first decision, at the CLK fall of the first TPH = 1 cycle
+    // the comparator: unknown until its first decision, at the CLK rise that ends the first TPH = 1 cycle
     int decisions = 0;
-    always @(negedge clk) if (rst_n === 1'b1 && mode === 2'b01 && tph === 1'b1) begin
+    always @(posedge clk) if (rst_n === 1'b1 && mode === 2'b01 && tph === 1'b1) begin
         q <= decisions[0] ^ decisions[2];
         decisions++;
     end
@@ -125,7 +125,8 @@ module wilrot_reset_tb;
         repeat (2) @(posedge clk);
         #(SETTLE);
         look("at the end");
-        if (trim_cycles < 15 || run_cycles < 20) begin
+        // a whole search (6 TRIM cycles) and five cycles of the broken one
+        if (trim_cycles < 11 || run_cycles < 20) begin
             // no figure: the command bench fails on the missing line
             $display("reset test incomplete: %0d TRIM and %0d RUN cycles seen", trim_cycles, run_cycles);
         end else begin

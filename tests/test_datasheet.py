@@ -218,3 +218,13 @@ def test_missing_values_stop_the_generator(tmp_path):
     (run / "spec" / "values.csv").unlink()
     with pytest.raises(SystemExit, match="values.csv is missing"):
         ds.main([str(run), "--config", str(tmp_path / "wilrot.toml"), "--out", str(tmp_path / "d.md")])
+
+
+def test_escaped_pipe_in_a_row_is_one_cell(tmp_path):
+    head = "| " + " | ".join(ds.TABLE_HEAD) + " |"
+    rule = "|" + "---|" * len(ds.TABLE_HEAD)
+    row = "| Largest \\|VG - VREF\\| outside the break | at most 250 | 123.8 | mV | ff_hot | 80.3 | 123.8 | met on the schematic |"
+    (tmp_path / "table.md").write_text("\n".join([head, rule, row]) + "\n")
+    table = ds.read_table(tmp_path / "table.md")
+    assert len(table) == 1 and table[0]["Row"] == "Largest |VG - VREF| outside the break"
+    assert table[0]["Status"] == "met on the schematic"

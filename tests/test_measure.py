@@ -275,3 +275,182 @@ def test_final_code_reading_refuses_another_code():
     r = wilrot.Run(run, synth.VDD, synth.VDDH)
     with pytest.raises(wilrot.MeasureError, match="is 20, not 21"):
         r.offset_before(1, (9, 16), 1e-3)
+
+
+def flat_vg(run):
+    """The synthetic run with VG at VREF throughout (no break bumps)."""
+    run["vg"] = np.full_like(run["time"], synth.VREF)
+    return run
+
+
+def dip(run, name, t0, t1, depth):
+    t = run["time"]
+    run[name] = np.where((t >= t0) & (t < t1), run[name] + depth, run[name])
+    return run
+
+
+def test_vg_excursion_outside_the_break_is_read():
+    # D-2: -0.4 V inside cycle 5's break (before its gates close at +100 ns) is not read; -0.2 V for 4 ns
+    # just after cycle 6's SN gates close at phi2 is
+    run = flat_vg(gain_run())
+    r5, r6 = synth.T0 + 5 * synth.T, synth.T0 + 6 * synth.T
+    dip(run, "vg", r5 + 40e-9, r5 + 60e-9, -0.4)
+    dip(run, "vg", r6 + synth.T / 2 + 202e-9, r6 + synth.T / 2 + 206e-9, -0.2)
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    worst, signed, when = r.vg_excursion(range(0, 16))
+    assert worst == pytest.approx(0.2, rel=1e-9) and signed == pytest.approx(-0.2, rel=1e-9)
+    assert r6 + synth.T / 2 + 200e-9 < when < r6 + synth.T / 2 + 206e-9
+
+
+def test_vg_excursion_after_the_gates_close_is_read():
+    # the same 0.4 V once cycle 5's SP and SO gates have closed (+150 ns): read
+    run = flat_vg(gain_run())
+    r5 = synth.T0 + 5 * synth.T
+    dip(run, "vg", r5 + 150e-9, r5 + 170e-9, +0.4)
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.vg_excursion(range(0, 16))[:2] == pytest.approx((0.4, 0.4), rel=1e-9)
+
+
+def test_vg_excursion_reads_a_single_solver_point():
+    # one point of 0.3 V in phi2 (2 ns apart from its neighbours): every point the solver wrote is read
+    run = flat_vg(gain_run())
+    k = int(np.searchsorted(run["time"], synth.T0 + 4 * synth.T + 7.3e-6))
+    run["vg"][k] = synth.VREF - 0.3
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.vg_excursion(range(0, 16))[0] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_vg_excursion_break_ends_at_the_last_closing():
+    # unit 5's OUT gate closes at +400 ns in cycle 5: a dip at +300 ns is in the break, one at +450 ns is not
+    run = flat_vg(gain_run())
+    r5 = synth.T0 + 5 * synth.T
+    t = run["time"]
+    run["so5"] = np.where((t >= r5) & (t < r5 + 400e-9), 0.0, run["so5"])
+    dip(run, "vg", r5 + 300e-9, r5 + 320e-9, -0.5)
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.vg_excursion(range(0, 16))[0] == pytest.approx(0.0, abs=1e-12)
+    dip(run, "vg", r5 + 450e-9, r5 + 470e-9, -0.25)
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.vg_excursion(range(0, 16))[0] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_vg_excursion_reads_only_the_cycles_given():
+    run = flat_vg(gain_run())
+    dip(run, "vg", synth.T0 + 16 * synth.T + 3e-6, synth.T0 + 16 * synth.T + 3.1e-6, -0.4)  # cycle 16
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.vg_excursion(range(0, 16))[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_vg_excursion_refuses_a_cycle_with_no_closing():
+    # unit 3's OUT gate never closes: cycle 3's break has no end to place
+    run = flat_vg(gain_run())
+    run["so3"] = np.zeros_like(run["so3"])
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="cycle 3: no SO gate closes"):
+        r.vg_excursion(range(0, 16))
+
+
+def charge_run():
+    """Reset and trim in cycles 0..4, DONE at cycle 5's rise (the first RUN cycle), 1 uA for 100 ns into
+    the pin in every cycle (0.1 pC)."""
+    return synth.make(17, lambda n: 0.0, GAINS, OFFSETS, done_at=synth.T0 + 5 * synth.T + 2e-9)
+
+
+def test_vref_charge_reset_finds_the_pulse():
+    # -2 pC in cycle 3 (-10 uA for 200 ns) on top of its 0.1 pC: 1.9 pC; 3 pC in cycle 7, after the
+    # first RUN cycle (5), is not read
+    run = charge_run()
+    r3, r7 = synth.T0 + 3 * synth.T, synth.T0 + 7 * synth.T
+    dip(run, "i_vref", r3 + 4e-6, r3 + 4.2e-6, -10e-6)
+    dip(run, "i_vref", r7 + 4e-6, r7 + 4.3e-6, 10e-6)
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.first_run()[0] == 5
+    charge, cycle = r.vref_charge_reset()
+    assert charge == pytest.approx(1.9e-12, rel=1e-3) and cycle == 3
+
+
+def test_vref_charge_reset_counts_the_span_before_the_first_rise_and_the_entry():
+    run = charge_run()
+    dip(run, "i_vref", 0.2e-6, 0.7e-6, 6e-6)  # 3 pC before the first CLK rise
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.vref_charge_reset() == (pytest.approx(3e-12, rel=1e-3), -1)
+    r5 = synth.T0 + 5 * synth.T
+    dip(run, "i_vref", r5 + 3e-6, r5 + 3.5e-6, -10e-6)  # -5 pC in the first RUN cycle: -4.9 pC
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    assert r.vref_charge_reset() == (pytest.approx(4.9e-12, rel=1e-3), 5)
+
+
+@pytest.mark.parametrize("extra", [0.8e-12, -2.4e-12])
+def test_vref_charge_run_per_cycle(extra):
+    # 0.1 pC a cycle in the zero window; the signal window's extra charge in cycle 10 gives
+    # (0.8 + extra) / 8: +200 fC or -200 fC, larger than the zero window's 100 fC either way
+    run = gain_run()
+    r10 = synth.T0 + 10 * synth.T
+    dip(run, "i_vref", r10 + 6e-6, r10 + 6.4e-6, extra / 0.4e-6)
+    r = wilrot.Run(run, synth.VDD, synth.VDDH)
+    worst, q_zero, q_signal = r.vref_charge_run((0, 7), (8, 15))
+    assert q_zero == pytest.approx(100e-15, rel=1e-3)
+    assert q_signal == pytest.approx((0.8e-12 + extra) / 8, rel=1e-3)
+    assert worst == pytest.approx(200e-15, rel=1e-3)
+
+
+def settling_run(drift):
+    """trimmed_run's layout (DONE at cycle 9's rise, zero window 9..16) with the zero readings
+    1 mV + drift[k] in cycle 9 + k."""
+    offsets = [0.0] * 8
+    for k, d in enumerate(drift):
+        offsets[(9 + k) % 8] = 1e-3 + d
+    return synth.make(25, lambda n: VX if n >= 17 else 0.0, GAINS, offsets, done_at=synth.T0 + 9 * synth.T + 2e-9)
+
+
+def test_done_settling_of_a_ramp():
+    # within 10 uV of the last reading from cycle 12 on: sampled at cycle 13's rise, 40 us after DONE
+    r = wilrot.Run(settling_run([40e-6, 20e-6, 12e-6, 8e-6, 5e-6, 3e-6, 1e-6, 0.0]), synth.VDD, synth.VDDH)
+    assert r.done_settling((9, 16)) == pytest.approx(40e-6, abs=5e-9)
+
+
+def test_done_settling_waits_for_the_readings_to_stay():
+    # in the band at cycle 12, out again at cycle 13: settled from cycle 14 on, sampled 60 us after DONE
+    r = wilrot.Run(settling_run([40e-6, 20e-6, 12e-6, 8e-6, 15e-6, 3e-6, 1e-6, 0.0]), synth.VDD, synth.VDDH)
+    assert r.done_settling((9, 16)) == pytest.approx(60e-6, abs=5e-9)
+
+
+def test_done_settling_that_never_settles_is_absent(tmp_path, capsys):
+    # only the last reading is within 10 uV of itself: refused, and the gain post leaves the figure out
+    drift = [40e-6, 35e-6, 30e-6, 25e-6, 20e-6, 15e-6, 11e-6, 0.0]
+    r = wilrot.Run(settling_run(drift), synth.VDD, synth.VDDH)
+    with pytest.raises(wilrot.MeasureError, match="do not stay within 10 uV"):
+        r.done_settling((9, 16))
+    synth.write_raw(tmp_path / "drifting.raw", settling_run(drift))
+    code = wilrot.main(["gain", str(tmp_path / "drifting.raw"), "--vdd", "1.8", "--vddh", "5", "--vx", "4.088e-3",
+                        "--before", "1", "--zero", "9:16", "--signal", "17:24", "--release", "0"])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert code == 0 and "done_settling_us" not in printed
+    assert "done_settling_us not read" in captured.err
+    assert "vg_excursion_mv" in printed and "vref_charge_run_fc" in printed
+
+
+def test_new_figures_from_the_command_line(tmp_path, capsys):
+    synth.write_raw(tmp_path / "trimmed.raw", trimmed_run())
+    code = wilrot.main(["gain", str(tmp_path / "trimmed.raw"), "--vdd", "1.8", "--vddh", "5", "--vx", "4.088e-3",
+                        "--before", "1", "--zero", "9:16", "--signal", "17:24", "--release", "0"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(printed["vg_excursion_mv"]) == pytest.approx(abs(synth.BUMP_VG) * 1e3, rel=1e-9)  # after +100 ns
+    assert float(printed["vref_charge_reset_pc"]) == pytest.approx(0.1, rel=1e-3)
+    # one cycle's pulse spans a point more (edges between points 2 ns apart): 100.25 fC
+    assert float(printed["vref_charge_run_fc"]) == pytest.approx(100, rel=5e-3)
+    assert float(printed["done_settling_us"]) == pytest.approx(10, abs=0.01)  # the first reading is settled
+
+
+@pytest.mark.parametrize("vector", ["i_vref", "vg", "done"])
+def test_missing_vector_fails_plainly(tmp_path, capsys, vector):
+    run = trimmed_run()
+    del run[vector]
+    synth.write_raw(tmp_path / "lacking.raw", run)
+    code = wilrot.main(["gain", str(tmp_path / "lacking.raw"), "--vdd", "1.8", "--vddh", "5", "--vx", "4.088e-3",
+                        "--before", "1", "--zero", "9:16", "--signal", "17:24", "--release", "0"])
+    captured = capsys.readouterr()
+    assert code == 1 and captured.out == ""
+    assert f"the raw file lacks the vectors {vector}" in captured.err

@@ -39,20 +39,39 @@ the phases block's latches now hold through a slew limit that no step under abou
 | time | what |
 |---|---|
 | 3 us | RST_N rises with TRIM_LOAD low |
-| cycles 3..12 | TRIM, two cycles a bit, from code 16; phi1 of cycle 3 holds the OTA in unity feedback through RST at code 16; DONE rises at the CLK rise that starts cycle 13 |
-| cycles 13..20 | RUN at Vx = 0 |
-| 213.5 us | Vx steps to 4.088 mV at 2.5 V common mode (mid-phi1 of cycle 21) |
-| cycles 21..28 | RUN at Vx = 4.088 mV |
+| cycles 3..8 | TRIM, one cycle a bit (five bits, then one cycle on the final code), from code 16; phi1 of cycle 3 holds the OTA in unity feedback through RST at code 16; DONE rises at the CLK rise that starts cycle 9 |
+| cycles 9..16 | RUN at Vx = 0 |
+| 173.5 us | Vx steps to 4.088 mV at 2.5 V common mode (mid-phi1 of cycle 17) |
+| cycles 17..24 | RUN at Vx = 4.088 mV (tstop 252 us) |
 
 Figures: gain_avg, feedback_units, trim_cycles (CLK rises from the release to DONE), offset_before_mv
 and offset_after_mv (below), out_offset_after_mv (the offset after trim at OUT), held16_out_mv and
 held_final_out_mv (the two unity-feedback readings below, at OUT), supply_ma (VDD plus VDDH averaged
-over cycles 21..28), gap_min_ns (least break-before-make gap after the shifters from cycle 13 on),
+over cycles 17..24), gap_min_ns (least break-before-make gap after the shifters from cycle 0 on),
 break_vg_mv and break_out_mv (largest |VG - VREF| and |OUT - VREF| in the 1.5 us after each CLK rise
-from cycle 13 to 27: the break, C-1), vref_charge_pc (largest charge into the VREF pin over one cycle
-of 13..20, C-1), short_pulses (the times any unit switch's gate is on for less than 1 us over the whole
+from cycle 9 to 23, the zero window's first to the signal window's last but one: the break, C-1), vref_charge_pc (largest charge into the VREF pin over one cycle
+of the zero window, 9..16, C-1), short_pulses (the times any unit switch's gate is on for less than 1 us over the whole
 run: no switch closes for less than a clock phase by design, so each is a latch in a false state, C-5;
-row false_gate_pulses).
+row false_gate_pulses); and the figures of the high rail and the VREF pin below (D-2, D-3, E-4, D-7).
+
+The high rail and the VREF pin. Each reads every point the solver wrote, not a resampled grid:
+- vg_excursion_mv: the largest |VG - VREF| over the zero and signal windows, outside the break. The
+  break runs from a CLK rise until the last of the SP and SO gates that close after it is above 90% of
+  VDDH; the phi2 edges, where the SN gates close, are read. vg_excursion_signed_mv and
+  vg_excursion_at_us give its sign and time. A read cycle in which no SP or no SO gate closes stops the
+  run: the break's end can't be placed.
+- vref_charge_reset_pc: the largest |integral of i_vref| over one cycle (CLK rise to CLK rise; the span
+  before the first rise counts as cycle -1) from the start of the run to the end of the first RUN
+  cycle, the one that starts at the CLK rise that raises DONE; vref_charge_reset_cycle names the cycle.
+- vref_charge_run_fc: the net charge into the pin a RUN cycle, the integral of i_vref over the zero
+  window and over the signal window, each over its number of cycles, the larger magnitude;
+  vref_charge_zero_fc and vref_charge_signal_fc give both, signed (positive into the pin).
+- done_settling_us (a datasheet figure; no row reads it): the time from DONE's rise to the first
+  sampling instant from which every zero reading (OUT - VREF, cycles 13..20) stays within 10 uV of the
+  window's last reading. The readings come once a cycle, so the figure moves in 10 us steps, and the
+  first reading gives 10 us. Where only the last reading is within 10 uV of itself the figure is not
+  printed and the reason goes to stderr (post.log), as for offset_before_mv; the last reading is itself
+  not a final value while VREF still relaxes.
 
 The offsets. offset_after_mv is the mean of OUT - VREF over the samples of cycles 13..20, over 7: it
 holds the OTA's offset at the final code and what the switches add, RST's charge at its opening (0.3
@@ -82,11 +101,19 @@ cycle. Figure nl_pct = (Gmax - Gmin)/Gavr over the six offset-corrected averaged
 
 ### cm (benches/cm.sp, run by benches/cm_sweep.py)
 
-One run a common mode, 0 to 4.5 V in 0.5 V steps, each run starting at the previous common mode
+One run a common mode, 0 to 4.5 V in 0.5 V steps and then VDDH itself where it lies above 4.5 V
+(5.0 V at tt, 5.5 V at ff_hot; ss_cold's VDDH is 4.5 V), each run starting at the previous common mode
 (the first at 0 V): TRIM_LOAD code 16, RUN from cycle 3, the common-mode step mid-phi1 of cycle 4,
 cycles 4..5 recovery, 6..13 at Vx = 0, 14..21 at 4.088 mV (stepping mid-phi1 of cycle 14). Four runs
-at a time (WILROT_CM_AT_ONCE sets fewer while you design). Figure gain_change_pct = (Gmax - Gmin)/Gavr
-over the ten gains.
+at a time (WILROT_CM_AT_ONCE sets fewer while you design), the highest common mode first, since the
+top runs take longest.
+
+Figures: gain_at_cm_Xv for each common mode; gain_change_pct = (Gmax - Gmin)/Gavr over the ten gains
+of 0 to 4.5 V (row cm_gain_change); gain_change_to_vddh_pct over every gain, 0 V to VDDH (row
+cm_to_vddh); vg_excursion_mv, vref_charge_reset_pc and vref_charge_run_fc as in the gain bench, each
+per common mode (vg_excursion_mv_at_cm_5p5v, ...) and as the worst over them. Here the first RUN cycle
+is cycle 3 (DONE rises at its CLK rise), so vref_charge_reset_pc reads the power-up, cycles -1..3 and
+the entry into RUN, not the common-mode step of cycle 4.
 
 The decks carry `.options chgtol=1e-15` after the configuration's options (OPTIONS in
 benches/cm_sweep.py): at the default chgtol the figure's own error has read from a sixth of its row

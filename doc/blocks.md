@@ -114,36 +114,98 @@ drawn minimum diffusion.
 - Current: the two mirror references and leakage, 3.0 uA at tt, 2.0 uA at ss_cold and 11.1 uA at
   ff_hot (phases bench, runs of 2026-12-24).
 
+## The top level: input reservoirs
+
+cells/wilrot.spice puts 4 pF of MIM from each input pin to VSS. Near either rail only one device of
+each transmission gate turns on, and nothing cancels its channel charge; behind the source's 1 kohm
+the pin dipped 0.58 V at CM = VDDH as seven pfets closed onto it, and VG followed to 0.38 V below
+VREF, past the VG-side junctions' turn-on (D-2). With the reservoirs the dip on VG is 0.16 V at
+ff_hot, CM 5.5 V, and 0.11 V at CM 0 V. They are equal on the two pins, so they carry common mode
+only, and they add about 4 ns to the input's time constant (1 kohm against 7 pF + 4 pF).
+
 ## wilrot_reset: reset switches and VG clamp
 
 RST joins OUT to VG in phi1. It is a T-switch: an OUT-side nfet 40/0.3 in the p-substrate, a
-VG-side nfet 12/0.15 in the isolated p-well at VREF, and a 1/0.15 tie that holds their middle node
-at VREF while RST is off, so that the VG side never has more than VG - VREF across it (R-6). The
+VG-side nfet 12/0.15 in the isolated p-well on VREFB, and a 1/0.15 tie that holds their middle node
+at VREFB while RST is off, so that the VG side never has more than VG - VREFB across it (R-6). The
 OUT side opens some ns after the VG side (its gate is RST or a late copy of RST through a long-L
 pair); opened together, the OUT side (higher threshold, body at VSS) went first and its channel
-charge reached VG through the VG side, 50 mV at OUT at ff_hot. A half-size dummy on the VG side,
-driven by RST's inverse, takes back the VG half of its charge: the charge left on VG gives 0.29 to
-0.54 mV at OUT over the three corners (benches/model_inj.sp, schematic). RST's on-resistance is
-239 ohm at the worst crossing, ff, 125 C, 1.62 V (R-13, at most 300 ohm). TRM joins VG to VREF in
-the trim hold (4/0.5, about 1 kohm, 10 ns on the array's 8.3 pF).
+charge reached VG through the VG side, 50 mV at OUT at ff_hot. A dummy on the VG side, driven by
+RST's inverse, takes back the VG half of its charge and a little more: at 6.65 um, not half of 12,
+what RUN adds to the trimmed offset sits near minus half a trim step, where the one-sided search
+leaves 0 to +1 step. At half size it added +0.36 to +1.03 mV at OUT once the input reservoirs had
+removed the junction charge of the SN edges, and trim_residual read 1.55 mV at ff_hot; each um of
+the dummy moves it by about 2.0 mV at ff_hot and 1.0 mV at ss_cold (doc/design_review.rst,
+issue 19). RST's on-resistance is
+239 ohm at the worst crossing, ff, 125 C, 1.62 V (R-13, at most 300 ohm). TRM joins VG to the VREF
+pin in the trim hold (4/0.5, about 1 kohm, 10 ns on the array's 8.3 pF). A half-size dummy on the
+pin (2/0.5, both ends on VREF, gate on TRM's inverse) takes back the pin half of TRM's channel
+charge: TRM's last opening, at the entry into RUN, left 10.4 fC on the pin at ff_hot, CM 5.5 V,
+and 1.25 fC with the dummy (gain bench, build/lead/s2_comb_ff55 and s2_dum_ff55).
 
-- Wells at VREF (C-3). Every diffusion on VG sits in a well biased at VREF: RST, its dummy, TRM and
-  the clamp's low-side nfet in an isolated p-well inside a deep n-well on VDD, the clamp's high-side
-  pfet in an n-well at VREF. Their junctions then see only the offset, not 0.5 V, and the leakage
-  into VG at ff_hot falls from about 1.5 nA to 15.8 pA (budget 50 pA, row vg_leakage). The
-  deep-n-well/substrate diode (kit ps2dn) is in the schematic; the p-well/deep-n-well diode (kit
-  pw2dn, about 75 to 110 fF and 0.24 nA at 125 C) is not: the kit's combined model loses current to
-  ground when its anode is off ground, and a construct that holds its anode at ground stopped the
-  loop bench's operating point at ss_cold (notes/failures.md). Its leakage and capacitance run from
-  VDD to VREF, not into VG.
-- Active clamp (R-9, C-1). A degenerated lvt pfet pair compares VG with VREF; each side's current is
-  compared with an eighth of the tail, and the two comparisons drive an nfet from VDD into VG and a
-  pfet from VG to VSS. The clamp's current never goes to the VREF pin. It holds VG - VREF at 0.27
-  to 0.47 V with 1 mA pushed in or out (row vg_clamp at most 0.6 V) and draws 4.5 to 13.5 uA.
-- Hazards. The wells at VREF take charge from VG into VREF whenever VG leaves about +-0.3 V at
-  125 C (the R-7 and R-9 runs of doc/design_review.rst); the clamp takes about 100 ns to act, so
-  a fast overload reaches 0.82 to 0.95 V before it. No diffusion on OUT sits in the VREF well: in the
-  first cut of this cell RST's OUT-side diffusion did, and with OUT at VSS (in the reset and the
-  trim) it passed 16.6 uA from VREF at ff_hot, which pulled VREF by about 1 mV and drifted the
-  rotations' offset (notes/failures.md); with the T-switch the same test passes 0.85 nA (reset_leak bench at ff, 125 C, 1.62 V). The clamp's
-  low side starts to conduct by -0.2 V at ss_cold, at the edge of the architecture's +-0.2 V.
+- Wells on VREFB (C-3, D-3, E-4). Every diffusion on VG sits in a well biased at VREFB, a buffered
+  copy of VREF from wilrot_vrefbuf inside this cell: RST's VG side, its dummy, the tie, TRM and the
+  clamp's low-side nfet in an isolated p-well inside a deep n-well on VDD, the clamp's high-side
+  pfet in an n-well on VREFN, a second copy from a second buffer. With one node for both wells, VG's
+  p+ diffusions lifted the n-well when VG rose at the entry into TRIM (+1.44 V at ff_hot, CM 2.5 V),
+  the p-well went up with it, and TRM's VREF-side n+ in the p-well passed -5.6 pC into the pin
+  (build/lead/s2_dum_ff_hot). Their junctions see only the offset (and the buffer's), not 0.5 V, and
+  whatever they pass, when VG leaves VREF by a few hundred mV in the reset and the trim or at the
+  RUN break, goes to the buffer and not to the VREF pin. The VREF pin carries only gates and TRM's
+  source: the OTA's INP and the trim comparator's INN (top level), TRM's source and its dummy (the
+  trim reference), the clamp window's reference input and the buffer's input. The tie is on VREFB too:
+  on the pin, it passed about 35 fC a RUN cycle at ff_hot, CM 5.5 V, and 0.43 nA in OFF (the OUT
+  side's off current with OUT at a rail). Leakage into VG at ff_hot: 16.6 pA (row vg_leakage,
+  budget 50 pA; 11.9 pA with the wells on the pin), which grows by about 12 pA for each mV of
+  buffer offset. The deep-n-well/substrate diode (kit ps2dn) is in the schematic; the
+  p-well/deep-n-well diode (kit pw2dn, about 75 to 110 fF and 0.24 nA at 125 C) is not: the kit's
+  combined model loses current to ground when its anode is off ground, and a construct that holds
+  its anode at ground stopped the loop bench's operating point at ss_cold (notes/failures.md). A
+  0.2 pF capacitor from VDD to VREFB stands in for its capacitance; its leakage runs from VDD to
+  VREFB, into the buffer.
+- Active clamp (R-9, C-1). A degenerated lvt pfet pair compares VG with the VREF pin (not VREFB,
+  which a junction can pull toward VG in an overload); each side's current is compared with an
+  eighth of the tail, and the two comparisons drive an nfet from VDD into VG and a pfet from VG to
+  VSS. The clamp's current never goes to the VREF pin. It holds VG - VREF at 0.27 to 0.47 V with
+  1 mA pushed in or out (row vg_clamp at most 0.6 V). The cell, clamp and both buffers, draws
+  8.7 uA at ss_cold, 15.6 uA at tt and 26.5 uA at ff_hot (build/lead/s2_rl4).
+- Hazards. With the wells on VREFB the junctions no longer hold VG near the stiff pin: a kick of
+  VG that forward-biases them lifts or drops VREFB instead (0.6 V on VG for 300 ns moves VREFB by
+  +0.12 V at ff_hot, back at its DC value 2.6 us after the kick), and only the clamp limits VG. The clamp takes
+  about 100 ns to act, so a fast overload reaches 0.82 to 0.95 V before it (the R-7 and R-9 runs
+  of doc/design_review.rst, made with the wells on the pin). No diffusion on OUT sits in the VREFB
+  well: in the first cut of this cell RST's OUT-side diffusion did, and with OUT at VSS (in the
+  reset and the trim) it passed 16.6 uA from the well at ff_hot, which pulled VREF by about 1 mV
+  and drifted the rotations' offset (notes/failures.md); with the T-switch the same test passes
+  0.85 nA (reset_leak bench at ff, 125 C, 1.62 V). The clamp's low side starts to conduct by -0.2 V
+  at ss_cold, at the edge of the architecture's +-0.2 V.
+
+## wilrot_vrefbuf: VREF well buffer
+
+A unity-gain follower that makes VREFB, the bias of the wells under the VG-side devices, from the
+VREF pin, so that the charge their junctions pass goes to VDD and VSS instead of the pin. The reset
+cell holds two: VREFB for the isolated p-well and the tie, VREFN for the clamp pfet's n-well. It is
+a five-transistor stage: an lvt pfet pair 32/8 (bodies on its tail) on a tail of eight of the reset
+cell's 1/2 bias pfets, an lvt nfet mirror 16/8, and the output tied to the inverting input. The lvt
+mirror's diode sits near 0.5 V, the level of the output, so both sides of the stage have one VDS;
+an nfet_01v8 mirror sat at 0.73 V at ff_hot, left the pair 0.19 V of VSD and gave 18 mV of offset.
+A 4 pF MIM capacitor on VREFB sets the dominant pole, above the mirror's pole (about 1.5 pF at its
+diode), and takes the first charge of a junction's kick. The devices are large for the offset, not
+the speed: VREFB only biases wells.
+
+- Offset (VREFB - VREF): -0.09 mV at tt, +0.19 mV at ss_cold, -0.53 mV at ff_hot, no mismatch.
+  It adds to the VG-side junctions' bias: vg_leakage rises by about 12 pA a mV at ff_hot. Over 40
+  mismatch samples at ff_hot: 1.37 mV sigma, vg_leak 12 to 55 pA, one sample above the row's
+  50 pA, which reads the corners only (signoff/pending, vrefbuf_mismatch). The first cut's 8/2 pair
+  and 4/2 mirror gave 5.39 mV sigma and up to 221 pA.
+- Current: 2.1 uA at ss_cold, 3.7 uA at tt, 6.2 uA at ff_hot each (its tail follows the reset
+  cell's resistor bias).
+- Response: from the VREF pin to VREFB, -3 dB at 0.58 MHz (ss_cold) to 1.0 MHz (ff_hot) with no
+  peaking above the DC gain. A 0.6 V kick of VG for 300 ns lifts VREFB by 2.6 to 3.5 mV, a 0.4 V
+  dip lowers it by 2.7 mV (tt, ss_cold) to 49 mV (ff_hot), and the pin takes 0.01 to 0.12 fC.
+- What the pin sees of it: the gate of its input pfet, 256 um2.
+
+Figures: benches/reset_leak.sp (x6, x8, x9) at the three corners, schematic, runs
+build/lead/m5_rl_tt, m4_rl_ss_cold and m4_rl_ff_hot; the mismatch draws build/lead/m2_rl_mc_ff_hot
+(first cut) and m4_rl_mc_ff_hot. The transient of x8 runs at abstol 1e-12: at the DC sweeps'
+1e-15 it stalled at tt with the larger pair.

@@ -329,6 +329,30 @@ the gain runs take about 1% fewer points than with the pacer. The rest is not tr
 stage the machine ran twelve cm decks beside the trim search and the phases bench (load 15 to 16
 on 8 cores), so part of it may be contention, which this run does not separate.
 
+## What issue 19 adds and pays (2026-12-25, second session)
+
+Cycles a landing, before and after (runs as in "Cycles a landing"; the gain deck was 29 cycles
+since the sixth attempt):
+
+| bench | runs before -> after | cycles a run before -> after | cycles before -> after |
+|---|---|---|---|
+| gain (3 corners, 40 samples) | 43 -> 43 | 29 -> 25 | 1,247 -> 1,075 |
+| cm | 30 -> 32 (CM = VDDH at tt and ff_hot) | 22 | 660 -> 704 |
+| trim_search | 6 | 22 -> 18 | 132 -> 108 |
+| linearity, model | 5 | as before | 220 |
+| all | 84 -> 86 | | 2,259 -> 2,107 |
+
+- Paid: the trim at one cycle a bit (DONE at the 9th rise, not the 13th) takes four cycles from
+  every gain and trim_search run: 196 cycles a landing. A gain run at tt took 22,479 time points
+  against 25,009 (build/lead/s1_gain3_tt against s1_gain_before_tt), 10% fewer.
+- Added: the cm sweep's CM = VDDH run at tt and ff_hot, 44 cycles; the 5.5 V run at ff_hot took
+  384 s, the longest of its corner (build/lead/s3_cm_ff_hot). cm_sweep.py starts the highest
+  common modes first, so the longest runs do not start last.
+- The reservoirs on the input pins cost no time points (4,548 against 4,619 in an 8-cycle deck at
+  ff_hot, build/lead/d2c4 against d2x); the followers add 10 transistors and two nodes on wells.
+- Net: 152 fewer whole-circuit cycles, about 7% of the landing's cycles; at 15.8 CPU s a cycle,
+  about 40 CPU minutes. The closing CI's figures are below.
+
 ## The cm runs' numerics (D-4)
 
 The review read the cm figure at ss_cold as 0.0426% in CI (reltol 1e-4) and 0.0350% at reltol 1e-5:

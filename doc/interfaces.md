@@ -8,7 +8,7 @@ the review table (doc/design_review.rst) that set a port or an edge are named by
 | port | direction | what |
 |---|---|---|
 | VDD, VDDH, VSS | supply | core 1.62 to 1.98 V; input switches 4.5 to 5.5 V; ground |
-| VINP, VINN | in | differential input, common mode 0 V to VDDH |
+| VINP, VINN | in | differential input, common mode 0 V to VDDH; each pin carries 4 pF of MIM to VSS (the input reservoirs, D-2) |
 | VREF | in | 0.5 V reference from outside; every figure of this project assumes it behind 1 kohm with 100 nF to ground (a 100 us time constant) |
 | OUT | out | VREF + 7 Vx in phi2; drives the next stage (2 pF in the benches) |
 | VALID | out | high in phi2 of RUN; its fall, at the CLK rise, is the sampling instant |
@@ -36,11 +36,15 @@ The top level wraps wilrot_amp, which brings the OTA's non-inverting input out o
 | wilrot_tg | A B EN ENB VDDH VSS |
 | wilrot_core | VDD VDDH VSS VINP VINN OUT VG SP0..SP7 SN0..SN7 SO0..SO7 |
 | wilrot_reset | VDD VSS OUT VG VREF RST TRM |
+| wilrot_vrefbuf | VDD VSS VREF VREFB PB |
 | wilrot_comp | VDD VSS INP INN CLK Q |
 | wilrot_phases | VDD VSS CLK PTR0..PTR7 MODE0 MODE1 TPH SP0..SP7 SN0..SN7 SO0..SO7 RST TRM CMPCLK VALID |
 
 Connections at the top: OTA INN = VG, INP = VREF, OUT = OUT. Comparator INP = OUT, INN = VREF,
-CLK = CMPCLK. Reset cell between OUT, VG and VREF. Core SPj/SNj/SOj from the phases block (1.8 V logic,
+CLK = CMPCLK. Reset cell between OUT, VG and VREF; inside it two followers of VREF (wilrot_vrefbuf, PB from the
+clamp's bias) drive VREFB (the isolated p-well of the VG-side nfets and the tie) and VREFN (the clamp
+pfet's n-well), so that nothing but gates, TRM's source and its dummy sits on the pin. VINP and VINN each
+carry 4 pF of MIM to VSS at the top level (D-2). Core SPj/SNj/SOj from the phases block (1.8 V logic,
 active high = switch closed); the core's own shifters take them to VDDH.
 
 ## Trim polarity (OTA and controller agree on this)
@@ -53,13 +57,27 @@ too low, so the search keeps the bit under test.
 ## Modes (MODE1 MODE0 from the controller, changed at CLK rise)
 - 00 OFF: every switch open (SP, SN, SO, RST, TRM all low). Asynchronous reset forces it (R-7).
 - 01 TRIM: every unit on VINP (SPj high, SNj, SOj low), with no break: no plate changes connection
-  within TRIM. TPH from the controller:
-  - TPH = 0 cycle: phi1 (CLK high) RST on, TRM off; at CLK fall RST opens, then after the gap TRM closes.
-  - TPH = 1 cycle: RST off, TRM on for the whole cycle, closed without a break from the TPH = 0
-    cycle's phi2 on, so that nothing disturbs the open-loop integration (notes/failures.md);
-    CMPCLK = high during CLK low of this cycle
-    (the comparator decides at CLK fall, 10 us after RST opened, and its latch holds Q until the
-    controller reads it at the next CLK rise, R-5).
+  within TRIM. One cycle a trim bit:
+  - phi1 (CLK high): RST on, TRM off: OUT = VG = VREF + the OTA's offset at the code of the last
+    cycle.
+  - At CLK fall: RST opens at once, the controller moves the code (see Controller below), and after
+    D1 TRM closes (TRM = TRIM, RST off, and C1 low, or C2 and GN low): the OTA integrates its
+    offset at the new code open loop through phi2, 150 to 490 times it by the CLK rise. OUT starts
+    from the offset at the old code, which reaches the decision as that offset over the same
+    factor: 43 uV at most in the trim-search runs (cycle 4 at ff_hot with -6 mV, run
+    build/lead/s1_ts3_ff_hot, schematic with the extracted core), under a tenth of a step.
+  - At CLK rise: CMPCLK rises (CMPCLK = TRIM and (C0 or C1)) while TRM still holds VG: the
+    comparator decides at the rise and stays latched through phi1, and the controller reads Q at
+    the next CLK fall, 5 us later (R-5); CMPCLK falls D1 after that fall, so a false set of the
+    comparator's SR latch as it precharges comes after the read (notes/failures.md). TRM stays
+    closed past C1 and opens as the latch window opens (its NOR, GN), and RST closes after it
+    (TRX).
+  - CMPCLK also rises in the entry cycle's window and at the CLK rise that leaves TRIM for RUN
+    (until that window); the controller reads neither decision.
+  - At entry into TRIM the latched mode arrives in the window, after GN and with C1 already high:
+    RST closes then, with the SP, and TRM stays open until RST has opened at the CLK fall (D-3).
+  - TPH is 1 in the five bit cycles and 0 in the sixth, whose phi2 runs on the final code and is
+    not read; the block latches TPH but no gate uses it now.
 - 10 RUN: unit p = the one-hot PTR is the feedback unit.
   - phi1 (CLK high): RST on; SOp on; SPi on for i != p.
   - At CLK fall: RST opens at once; after D1 the SPi open; after D2 the SNi close (i != p) and VALID
@@ -78,6 +96,9 @@ too low, so the search keeps the bit under test.
     to OUT at C2, which the closed loop takes back (break_out_mv about 150 mV at the three corners).
 - Leaving TRIM for RUN: the live MODE0 opens every SP and TRM 1 ns after the CLK rise, and RST closes
   0.3 ns after TRM has opened; nothing is joined to VREF when the plates move.
+- RST and TRM interlock both ways: RST waits for TRM to be off (TRX, on the RUN and TRIM paths) and
+  TRM waits for RST to be off (RST in TRM's gate), so the two are never on together whatever the
+  edges do (E-5).
 - OFF opens every switch at once, whatever the clock does.
 
 | delay or gap | tt | ss_cold | ff_hot |
@@ -88,10 +109,17 @@ too low, so the search keeps the bit under test.
 | CLK fall: RST's fall to the SP enables' fall | 53.7 ns | 85.6 ns | 43.7 ns |
 | CLK fall: RST's fall to the SN enables' rise | 205.1 ns | 332.0 ns | 167.4 ns |
 | least bottom-plate gap after the shifters | 152 ns | 247 ns | 124 ns |
+| TRIM, CLK fall: RST's fall to TRM's rise | 53.8 ns | 85.9 ns | 43.8 ns |
+| TRIM: CMPCLK's fall after the CLK fall | 54.3 ns | 86.8 ns | 44.1 ns |
+| TRIM, CLK rise: CMPCLK's rise to TRM's fall | 156 ns | 275 ns | 94 ns |
+| TRIM, CLK rise: TRM's fall to RST's rise | 0.06 ns | 0.08 ns | 0.05 ns |
+| TRM at entry into TRIM, highest before RST has opened | 0.05 mV | 0.06 mV | 0.36 mV |
 
 Figures of the phases bench (benches/phases.sp, schematic, its outputs loaded by 24 real level
 shifters, a reset cell and a comparator), runs of 2026-12-24 (`signoff sim signoff/wilrot.toml
-phases --corner CORNER`) with the one-stage delays. In OFF the block idles once a window has latched OFF: the
+phases --corner CORNER`) with the one-stage delays; the four TRIM rows and the rest again on the
+block of one cycle a bit, runs build/lead/s1_ph3_tt, s1_ph3_ss_cold and s1_ph3_ff_hot (schematic),
+which moved the first six rows by under 1 ns. In OFF the block idles once a window has latched OFF: the
 first C0 edge after OFF comes about 2 ns after its CLK rise.
 
 - Gaps: a bottom plate changes connection only while all three of its switches are off, with at least
@@ -101,19 +129,24 @@ first C0 edge after OFF comes about 2 ns after its CLK rise.
 
 ## Controller (rtl/wilrot_ctrl.sv)
 Outputs PTR0..7, MODE0..1, TPH, T0..T4 (the code, also TRIM_OUT0..4) and DONE; inputs CLK, RST_N,
-TRIM_LOAD, TRIM_IN0..4 and Q. Every output changes just after a CLK rise; the phases block latches
-PTR, MODE and TPH only in the break, long after they have settled (R-1).
+TRIM_LOAD, TRIM_IN0..4 and Q. PTR, MODE, TPH and DONE change just after a CLK rise; the phases block
+latches PTR, MODE and TPH only in the break, long after they have settled (R-1). The code changes
+just after a CLK fall, after RST has opened and before TRM closes; the OTA reads it directly.
 
 - RST_N low puts the controller in OFF at once (asynchronous), with the code at 16, PTR cleared and
-  DONE low. Its release passes a two-flop synchroniser: the mode leaves OFF at the third CLK rise
-  after RST_N rises.
-- With TRIM_LOAD high at that rise, the code is TRIM_IN4..0, DONE rises and RUN starts with unit 0 as
-  the feedback unit; no search runs.
-- With TRIM_LOAD low, TRIM runs a 5-bit successive-approximation search from code 16, MSB first, two
-  cycles a bit (TPH = 0 then 1). At the CLK rise that ends a bit's TPH = 1 cycle the bit is cleared
-  if Q is low (OUT below VREF after the open-loop integration: the code is too high), and the next
-  bit is set. After bit 0, DONE rises and RUN starts with unit 0: 10 cycles of TRIM, DONE 13 CLK rises
-  after the release (row trim_cycles, at most 48).
+  DONE low (the code is also set to 16 at every CLK fall of OFF before the release has passed the
+  synchroniser). Its release passes a two-flop synchroniser: the mode leaves OFF at the third CLK
+  rise after RST_N rises.
+- TRIM_LOAD and TRIM_IN are read once, at the CLK fall before that rise (the fall after the second
+  rise): with TRIM_LOAD high the code becomes TRIM_IN4..0 there, and at the third rise DONE rises and
+  RUN starts with unit 0 as the feedback unit; no search runs.
+- With TRIM_LOAD low, TRIM runs a 5-bit successive-approximation search from code 16, MSB first, one
+  cycle a bit. The code changes only at a CLK fall, the rest of the outputs only at a CLK rise. At
+  the CLK fall after the comparator's decision the bit under test is cleared if Q is low (OUT below
+  VREF after the open-loop integration: the code is too high), and the next bit is set. TPH is 1 in
+  the five bit cycles and 0 in the sixth, whose phi2 runs on the final code. Then DONE rises and RUN
+  starts with unit 0: 6 cycles of TRIM, DONE 9 CLK rises after the release (row trim_cycles, at
+  most 48).
 - In RUN, PTR rotates one unit a cycle (unit j+1 after unit j, unit 0 after unit 7).
 
 ## Loads the benches use

@@ -416,3 +416,86 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   the window counts open from GN's first tenth (benches/phases_restart.py). The bench's own start
   also showed eight SN pulses of 51 ns at tt: it entered TRIM at the first CLK rise from latches left
   by the operating point in RUN; they now start from OFF (.ic), as the controller's reset leaves them.
+
+## Issue 19, part 2: a quiet VREF pin (D-3, E-4)
+- **Wells at VREF took the VG-side junctions' charge into the pin.** Symptom: gain bench, ff_hot,
+  CM 5.5 V (build/lead/s2_base_ff55, schematic blocks, extracted core): -4.82 pC into the VREF pin
+  at the entry into TRIM, +1.20, -6.14 and -0.90 pC at the next three RST closings, and about
+  70 fC net in every RUN cycle; ss_cold, CM 2.5 V (build/lead/s2_base_ss): +4.53 pC at the entry,
+  6 to 30 fC a RUN cycle. Cause, from a copy of the deck with a 0 V source in series with each VREF
+  connection (build/lead/s2_trace): in the RST closings the clamp pfet's n-well (-6.17 pC) and the
+  p-well under RST's VG side, its dummy and the clamp's low side (+1.1 pC) conducted as VG left
+  VREF by 0.45 to 0.62 V; in RUN the tie's source (about 35 fC a cycle) and the p-well junctions of
+  RST's VG side and its dummy (about 27 fC at VG - VREF = -0.38 V). Fix: the wells and the tie on
+  VREFB, a follower of the pin (cells/wilrot_vrefbuf.spice) inside the reset cell; on the pin stay
+  the OTA's INP, the comparator's INN, TRM's source and the clamp window's reference, all gates
+  but TRM. RUN cycles then take under 0.2 fC at ff_hot CM 5.5 V and tt (build/lead/s2_gain_*).
+- **A buffer with an nfet_01v8 mirror: 18 mV of offset at ff_hot.** Symptom: VREFB 18.4 mV above
+  VREF at ff_hot, DC gain 0.77 (block bench, build/lead/s2_vb_run). Cause: the 2/4 mirror diode sat
+  at 0.73 V, leaving the input pfet 0.19 V of VSD (triode). Fix: lvt mirror 4/2 with its diode near
+  0.5 V: +0.36, +0.99, -0.42 mV (build/lead/s2_rl2).
+- **Clamp window's reference kept on the pin.** Moving it to VREFB looks free (a gate), but a forward
+  junction can pull VREFB toward VG in an overload, and the window would move with it; it stays on
+  the VREF pin.
+- **Per-cycle charge read on a uniform grid.** Symptom: a 40001-point grid over a RUN cycle gave
+  -1.2 to +0.5 fC at tt where the solver's own points give -0.1 to +0.1 fC. Cause: the pin's current
+  carries about +-520 fC in and out in each break in spikes shorter than the grid's 0.25 ns. Fix:
+  integrate over every point the solver wrote (measure/wilrot.py's integral does).
+- **The entry into TRIM, before the phases block's fix.** With the wells alone the entry into TRIM
+  still put -4.30 pC (ff_hot, CM 5.5 V), -15.3 pC (ff_hot, CM 2.5 V; -15.9 pC on the committed
+  cell, build/lead/s2_base_ff_hot), +6.80 pC (tt) and +4.50 pC (ss_cold) into the pin, through TRM,
+  closed while the plates stepped (build/lead/s2_gain_*). With TRM held off until RST has closed
+  (cells/wilrot_phases.spice of the same day) every reset and trim cycle takes at most 35 fC at
+  ff_hot, CM 5.5 V, and 50 fC at ss_cold (build/lead/s2_comb_ff55, s2_comb_ss).
+- **TRM's opening at the entry into RUN.** Symptom: the first RUN cycle took 7.0 fC (ss_cold) to
+  10.4 fC (ff_hot, CM 5.5 V) from the pin, which the 8-cycle mean of row vref_charge_run counts
+  (0.87 and 1.31 fC against 1 fC). Cause: the pin half of TRM's channel charge at its last opening,
+  never taken back (each earlier opening is followed by a closing within the trim). Fix: a
+  half-size dummy on the pin, gate on TRMB: 1.25 fC in that cycle, row 0.16 fC at ff_hot, CM 5.5 V
+  (build/lead/s2_dum_ff55).
+- **One shared well node let VG's entry reach the pin again.** Symptom: with every VG-side well on
+  one VREFB, the entry into TRIM at ff_hot, CM 2.5 V, put -5.63 pC into the pin
+  (build/lead/s2_dum_ff_hot). Cause: VG rose 1.44 V above VREF; the clamp pfet's p+ on VG lifted
+  the shared node through its n-well, and TRM's pin-side n+ in the p-well on that node then
+  conducted into the pin. Fix: the clamp pfet's n-well on a second follower (VREFN): 35.9 fC
+  (build/lead/s2_two_ff_hot).
+
+## Issue 19, parts 1 and 3: the input range to VDDH and one cycle a trim bit
+- **VG 0.38 V below VREF at the SN edges at CM = VDDH (D-2).** Symptom: short decks at ff_hot,
+  TRIM_LOAD, CM 5.5 V: VG - VREF -379.5 mV at 171.5 ns after the CLK fall, in every RUN cycle; the
+  pins dipped 0.58 V (build/lead/d2x, schematic blocks, extracted core). Cause: near the top rail
+  only the pfet of each input gate turns on; nothing cancels its channel charge, which the pin
+  behind 1 kohm supplies by dipping, and the plates and VG follow. Fix: 4 pF of MIM on each input
+  pin at the top level, a reservoir for that charge: -158.2 mV (build/lead/d2c4), -145.3 mV at
+  VDD 1.62 V (d2c4_x162), -110.7 mV at CM 0 (against -219.3, d2c4_cm0, d2x_cm0). Slower or
+  staggered pfet gate edges would need the drawn core's shifters or phases redrawn; the reservoir
+  is outside the core and costs no time points (4,548 against 4,619 in the short deck).
+- **Wrong trim decisions with OUT far from VREF (one cycle a bit, first and second cuts).**
+  Symptom: trim_search at tt ended at code 25 for -6 mV (11.59 mV, build/lead/s1_ts_tt) and at code
+  23 for +6 mV (1.65 mV); Q read 1 with OUT at 10 mV and 0 with OUT 102 mV above VREF; the same deck
+  rerun with Q saved took other steps and decided right (s1_dbg_q, s1_dbg_q2). Cause: CMPCLK was a
+  52 ns pulse from the CLK rise to C1, and the controller read Q 5 us later, after the comparator's
+  precharge; the two-cycle scheme read Q at the edge where CMPCLK fell. The mechanism (the
+  precharge setting the SR latch by the solver's steps) was not caught in a saved waveform. First
+  attempt: TRM's opening and RST's closing moved from C1 to the latch window (s1_ts2_tt: code 20 at
+  -6 mV): not cured. Fix: CMPCLK stays high from the CLK rise until D1 after the CLK fall, after Q
+  has been read (s1_ts3_*: all six searches converge, 0.44 to 1.26 mV). The comparator itself
+  still lets a precharge move Q; see signoff/pending (comp_q_hold).
+- **Trim code never reset in ngspice runs.** Symptom: TRIM_OUT4 rose only at the first CLK fall
+  (6 us). Cause: RST_N is low from time 0, so the code's fall-edge register sees no reset edge, and
+  its first fall comes after the release. Fix: the code is also set to 16 at every CLK fall of OFF
+  before the synchroniser has passed the release.
+- **Self-checking bench, first reset.** Symptom: the code unknown at 7.5 us. Cause: RST_N started at
+  0 and no fall had clocked the code yet. Fix: the bench starts with RST_N high, so the first reset
+  is an assertion with its edge.
+- **Linearity with VREF held stiff through 0 ohm: no figure.** Symptom: the run saved about 350
+  points a minute near its end and was stopped after 35.8 CPU minutes (build/lead/s3_lin_stiff).
+  Cause not traced. A stiff VREF through 1 mohm, as s2_stiff_ff55 ran the gain deck, is the next try.
+- **The entry into RUN from OFF at a low common mode: TRM conducts from its VG side.** Symptom:
+  .ci/run of 82f46b4, cm bench (TRIM_LOAD high, RUN straight from OFF): 0.819 pC into the VREF pin
+  at ss_cold entering at 0 V, 0.317 pC at tt entering at 0.5 V (row vref_charge_reset_cm, 0.1 pC).
+  Cause: RST closes onto OUT left at 1.73 V in OFF, then the new SP and SO gates close onto floating
+  plates and VG falls to 1.1 to 1.2 V below VREF, about -0.6 V; TRM, its gate at VSS, turns on from
+  its VG side and passes about 33 uA from the pin for 40 ns. Fix, tried in a test copy only: TRM as
+  a T-switch with its middle tied to VREFB while off, 0.0002 pC (build/lead/t1_cm05_tsw); not in the
+  cells until a full CI has run on it (signoff/pending).
