@@ -38,11 +38,16 @@ XMON2 RSTX RL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * drives the OUT side's gate
 XMDP RSTD RSTX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN RSTD RSTX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* TRM 4/0.5: ~1 kohm, 10 ns on 8.3 pF; source on the pin (the trim reference), well on VREFB
-XMT VG TRM VREF VREFB sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half-size dummy on the pin, gate on TRMB: takes back the pin half of TRM's channel charge, which
-* the opening at the entry into RUN left on the pin (about 10 fC at ff_hot)
-XMTD VREF TRMB VREF VREFB sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* TRM: a T-switch, two 8/0.5 in series (~1 kohm, 10 ns on 8.3 pF), wells on VREFB. Split it so that
+* VG below VSS pulls on the tie, not the pin: entering RUN from OFF at a low common mode, VG fell to
+* -0.6 V and a single TRM with its gate at VSS passed 0.82 pC from the pin (ss_cold, D-3)
+XMT1 VG TRM TM VREFB sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2 TM TRM VREF VREFB sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tie: TM held at VREFB while TRM is off
+XMTT TM TRMB VREFB VREFB sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy on the pin, gate on TRMB: 7, not half of 8, since the VG side's share on the middle node
+* also leaves through the pin side as TRM opens (entry into RUN: +1.73 fC a cycle at 4, -0.72 at 8)
+XMTD VREF TRMB VREF VREFB sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMTIP TRMB TRM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIN TRMB TRM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ---- clamp and buffer bias ----

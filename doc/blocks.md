@@ -138,10 +138,14 @@ removed the junction charge of the SN edges, and trim_residual read 1.55 mV at f
 the dummy moves it by about 2.0 mV at ff_hot and 1.0 mV at ss_cold (doc/design_review.rst,
 issue 19). RST's on-resistance is
 239 ohm at the worst crossing, ff, 125 C, 1.62 V (R-13, at most 300 ohm). TRM joins VG to the VREF
-pin in the trim hold (4/0.5, about 1 kohm, 10 ns on the array's 8.3 pF). A half-size dummy on the
-pin (2/0.5, both ends on VREF, gate on TRM's inverse) takes back the pin half of TRM's channel
-charge: TRM's last opening, at the entry into RUN, left 10.4 fC on the pin at ff_hot, CM 5.5 V,
-and 1.25 fC with the dummy (gain bench, build/lead/s2_comb_ff55 and s2_dum_ff55).
+pin in the trim hold: a T-switch of two 8/0.5 nfets in series (about 1 kohm, 10 ns on the array's
+8.3 pF), their middle tied to VREFB by a 1/0.15 nfet on TRM's inverse while TRM is off. A single
+4/0.5 TRM, its gate at VSS, turned on from its VG side whenever VG fell below VSS by more than a
+threshold: entering RUN straight from OFF at a low common mode, VG fell to about -0.6 V and TRM
+passed 0.82 pC from the pin at ss_cold (the closing run of issue 19's first attempt); in the
+T-switch that current comes from the tie, that is from the follower, and the pin-side device has
+no voltage across it. A dummy on the pin (both ends on VREF, gate on TRM's inverse) takes back the
+channel charge that TRM's last opening, at the entry into RUN, leaves on the pin: DUMMYTEXT
 
 - Wells on VREFB (C-3, D-3, E-4). Every diffusion on VG sits in a well biased at VREFB, a buffered
   copy of VREF from wilrot_vrefbuf inside this cell: RST's VG side, its dummy, the tie, TRM and the

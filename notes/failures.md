@@ -496,6 +496,13 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   at ss_cold entering at 0 V, 0.317 pC at tt entering at 0.5 V (row vref_charge_reset_cm, 0.1 pC).
   Cause: RST closes onto OUT left at 1.73 V in OFF, then the new SP and SO gates close onto floating
   plates and VG falls to 1.1 to 1.2 V below VREF, about -0.6 V; TRM, its gate at VSS, turns on from
-  its VG side and passes about 33 uA from the pin for 40 ns. Fix, tried in a test copy only: TRM as
-  a T-switch with its middle tied to VREFB while off, 0.0002 pC (build/lead/t1_cm05_tsw); not in the
-  cells until a full CI has run on it (signoff/pending).
+  its VG side and passes about 33 uA from the pin for 40 ns. Fix: TRM as a T-switch, two 8/0.5 in
+  series with their middle tied to VREFB by a 1/0.15 nfet on TRMB while TRM is off (0.0002 pC in a
+  test copy, build/lead/t1_cm05_tsw; cells/wilrot_reset.spice, 2026-12-25, third session).
+- **The T-switch TRM: the pin's charge a RUN cycle rose.** Symptom: with the T-switch and the pin
+  dummy at half of one side (4/0.5), vref_charge_run read 1.73 fC at ff_hot and 1.31 fC at tt (limit
+  1), all of it in the zero window, the cycles after the entry into RUN (build/lead/v1_gain_*).
+  Cause: as TRM opens, the VG side's channel charge on the middle node leaves through the pin side,
+  which is still on, so the pin takes about two halves, not one. Fix: the dummy sized on the runs,
+  +1.73 fC a cycle at 4 um, +0.51 at 6 and -0.72 at 8 (ff_hot; v1_gain_ff_hot, v2d6_gain_ff_hot,
+  v2_gain_ff_hot): 7 um.
