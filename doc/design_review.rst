@@ -835,8 +835,8 @@ Review of the third cut of the phases block (E-1 to E-5)
        of RST's VG side and its dummy (build/lead/s2_trace), now on VREFB.
      - Rows vref_charge_run, vref_charge_run_cm (net charge a RUN cycle), every corner and at
        CM = VDDH; the crossing VDD 1.62 V at CM 5.5 V (short deck).
-     - Met: see "Issue 19" below. The linearity bench with VREF stiff gave no figure
-       (|open|, lin_vref_stiff).
+     - Met: see "Issue 19" below. The linearity bench with VREF stiff through 1 mohm: 0.01320% at
+       tt (build/lead/v2_lin_stiff_tt), the 1/Vx term unchanged.
    * - E-5
      - ci_time gave the aim as 45 minutes; XR2 (RST's TRIM path from C2) had no interlock against
        TRM; TRM closes with SP at entry into TRIM; model_blocks seemed to run at three corners;
@@ -940,9 +940,14 @@ s2_comb_ff55).
 The gain with VREF held stiff against the rig, ff_hot CM 5.5 V: 6.98940 against 6.98974, 0.005%
 (build/lead/s2_stiff_ff55, before the reservoirs); D-3 gave 0.034%. With VREF quiet the gain at
 ff_hot reads 6.9974, where the committed cells read 7.0003: most of that difference is the
-relaxation that D-3 measured, which no longer enters. The linearity bench with VREF stiff gave no
-figure (s3_lin_stiff, stopped after 35.8 CPU minutes; |open|, lin_vref_stiff); the committed cells'
-linearity at tt on the rig is 0.01205% (s3_lin_tt).
+relaxation that D-3 measured, which no longer enters. The linearity bench with VREF stiff through
+0 ohm gave no figure (s3_lin_stiff, stopped after 35.8 CPU minutes, cause not traced); through
+1 mohm, with the T-switch TRM below, it gave 0.01320% at tt, the gain 7.0005 at 2.5 mV falling to
+6.9996 from 10 mV up (build/lead/v2_lin_stiff_tt, 2,057 s, 59,901 time points), against 0.01205%
+for the cells of b726683 on the rig (s3_lin_tt) and the rig's figure of the closing run of this
+issue (README). VREF held stiff leaves the 1/Vx term where it was: it is not the pin's drift, but an
+offset of about 2 uV at OUT between the zero reading and the signal readings whose cause is not
+traced; the model's curve stays flat to 0.001% because the model has no such term.
 
 Left open, first: the cm bench enters RUN straight from OFF (TRIM_LOAD high). In .ci/run of 82f46b4
 its runs entering at 0 to 1.0 V put up to 0.819 pC (ss_cold) and 0.317 pC (tt) into the pin: RST

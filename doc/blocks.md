@@ -145,7 +145,12 @@ threshold: entering RUN straight from OFF at a low common mode, VG fell to about
 passed 0.82 pC from the pin at ss_cold (the closing run of issue 19's first attempt); in the
 T-switch that current comes from the tie, that is from the follower, and the pin-side device has
 no voltage across it. A dummy on the pin (both ends on VREF, gate on TRM's inverse) takes back the
-channel charge that TRM's last opening, at the entry into RUN, leaves on the pin: DUMMYTEXT
+channel charge that TRM's last opening, at the entry into RUN, leaves on the pin: as TRM opens, the pin side
+still conducts while the VG side's share lands on the middle node, so the pin takes about two
+halves, and the dummy is 7/0.5, not half of one side: the charge a cycle in the cycles after the
+entry into RUN read +1.73 fC with a 4/0.5 dummy, +0.51 with 6/0.5 and -0.72 with 8/0.5 at ff_hot,
+and -0.083 fC with 7/0.5 (gain bench, build/lead/v1_gain_ff_hot, v2d6_gain_ff_hot, v2_gain_ff_hot,
+v3_gain_ff_hot; schematic blocks with the extracted core).
 
 - Wells on VREFB (C-3, D-3, E-4). Every diffusion on VG sits in a well biased at VREFB, a buffered
   copy of VREF from wilrot_vrefbuf inside this cell: RST's VG side, its dummy, the tie, TRM and the

@@ -490,7 +490,8 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   is an assertion with its edge.
 - **Linearity with VREF held stiff through 0 ohm: no figure.** Symptom: the run saved about 350
   points a minute near its end and was stopped after 35.8 CPU minutes (build/lead/s3_lin_stiff).
-  Cause not traced. A stiff VREF through 1 mohm, as s2_stiff_ff55 ran the gain deck, is the next try.
+  Cause not traced. Through 1 mohm, as s2_stiff_ff55 ran the gain deck, the run ends: 0.0132% at tt
+  in 59,901 time points (build/lead/v2_lin_stiff_tt).
 - **The entry into RUN from OFF at a low common mode: TRM conducts from its VG side.** Symptom:
   .ci/run of 82f46b4, cm bench (TRIM_LOAD high, RUN straight from OFF): 0.819 pC into the VREF pin
   at ss_cold entering at 0 V, 0.317 pC at tt entering at 0.5 V (row vref_charge_reset_cm, 0.1 pC).
