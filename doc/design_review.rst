@@ -862,7 +862,9 @@ a block bench; the closing CI of the issue reruns every row (README). "Before" r
 committed cells of b726683 (build/lead/e2g_* read by the new post, build/lead/s3_cm_ff_hot); m2
 runs are the cells of ee4d971, before the RST dummy's retune and the followers' larger pair
 (neither moves a VG or VREF figure by more than a few percent: m4_gain_ff_hot against
-m2_gain_ff_hot).
+m2_gain_ff_hot). ee4d971 and 82f46b4 were commits of the second session of 2026-12-25, whose work
+did not land as commits; that work stands in db94a09. v-runs (v1 to v4)
+are of the third session, with the T-switch TRM.
 
 **D-2, the SN edges near the top rail.** Near a rail only one device of each input gate turns on,
 and nothing cancels its channel charge; behind 1 kohm the pin dips, and the plates and VG with it.
