@@ -684,14 +684,13 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
      - Picocoulombs into the VREF pin in reset and trim.
      - serious
      - The VG-side wells and the tie on two followers of VREF (VREFB, VREFN) inside the reset
-       cell; TRM held open at the entry into TRIM until RST has closed; a TRM dummy on the pin;
-       see "Issue 19" below.
+       cell; TRM held open at the entry into TRIM until RST has closed; TRM a T-switch tied to
+       VREFB while off, with a dummy on the pin; see "Issue 19" below.
      - Rows vref_charge_reset, vref_charge_reset_cm (largest charge in a cycle of reset and trim),
        every corner.
-     - Met in the gain bench at every corner and in the cm bench from 1.5 V up; not met at the
-       entry into RUN from OFF at a low common mode (0.819 pC at ss_cold, 0.317 pC at tt; |open|,
-       wilrot:spec:vref_charge_reset_cm) and VG at the entry into TRIM (|open|, vg_entry); see
-       below.
+     - Met at every corner in the gain and cm benches with TRM as a T-switch (0.073 pC worst,
+       gain bench at tt; build/lead/v3_gain_*, v4_cmlow); VG at the entry into TRIM is open
+       (|open|, vg_entry); see below.
    * - D-4
      - The cm figure's numerical error (0.008% at ss_cold) is a sixth of its row, not a tenth.
      - moderate
@@ -951,13 +950,61 @@ issue (README). VREF held stiff leaves the 1/Vx term where it was: it is not the
 offset of about 2 uV at OUT between the zero reading and the signal readings whose cause is not
 traced; the model's curve stays flat to 0.001% because the model has no such term.
 
-Left open, first: the cm bench enters RUN straight from OFF (TRIM_LOAD high). In .ci/run of 82f46b4
-its runs entering at 0 to 1.0 V put up to 0.819 pC (ss_cold) and 0.317 pC (tt) into the pin: RST
-closes onto OUT left at 1.73 V in OFF, then the new SP and SO gates close onto floating plates and
-VG falls to 1.10 V below VREF (tt, entering at 0.5 V, build/signoff/wilrot/spec/cm/tt/cm_2 of that
-run), so TRM, its gate at VSS, turns on from its VG side and passes about 33 uA from the pin for
-40 ns (|open|, wilrot:spec:vref_charge_reset_cm; next: TRM as a T-switch tied to VREFB while off).
-Second: at the entry into TRIM the plates float from OFF and step onto VINP as RST closes; the
+**TRM as a T-switch (third session).** The cm bench enters RUN straight from OFF (TRIM_LOAD high).
+In .ci/run of 82f46b4 its runs entering at 0 to 1.0 V put up to 0.819 pC (ss_cold) and 0.317 pC
+(tt) into the pin: RST closes onto OUT left at 1.73 V in OFF, then the new SP and SO gates close
+onto floating plates and VG falls to 1.10 V below VREF (tt, entering at 0.5 V), so TRM, its gate at
+VSS, turned on from its VG side and passed about 33 uA from the pin for 40 ns. Fix: TRM as two
+8/0.5 nfets in series, their middle tied to VREFB by a 1/0.15 nfet on TRM's inverse while TRM is
+off; what VG below VSS draws now comes from the follower. As TRM opens at the entry into RUN, the
+pin side still conducts while the VG side's share lands on the middle node, so the pin dummy is
+7/0.5, set on the runs (notes/failures.md). Runs with the final cell: v3_gain_* (gain bench), the
+cm runs of v4_cmlow (0 to 2.0 V) with v2_cm_ss_cold, v2_cm_tt and v3_cm_ff_hot above (the cm runs
+hold TRM open throughout, so the dummy's size does not enter them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cm bench, largest charge a cycle, single TRM (.ci/run of 82f46b4)
+     - 0.317 pC
+     - 0.819 pC
+     - 0.00047 pC
+   * - the same, T-switch
+     - 0.00039 pC
+     - 0.00026 pC
+     - 0.00045 pC
+   * - cm bench: cm_gain_change / cm_to_vddh, T-switch
+     - 0.0016% / 0.0020%
+     - 0.0046% / 0.0046%
+     - 0.0129% / 0.0401%
+   * - gain bench: vref_charge_reset, single TRM (m2_gain_*) / T-switch
+     - 0.044 / 0.073 pC
+     - 0.049 / 0.072 pC
+     - 0.036 / 0.070 pC
+   * - gain bench: vref_charge_run, T-switch with a 4/0.5 dummy (v1_gain_*) / 7/0.5
+     - 1.31 / 0.14 fC
+     - 0.82 / 0.22 fC
+     - 1.73 / 0.14 fC
+   * - gain, T-switch (v3_gain_*)
+     - 7.0003
+     - 7.0001
+     - 6.9974
+   * - reset_leak: vg_leakage (v3_rl_*)
+     - 0.016 pA
+     - 0.016 pA
+     - 19.8 pA (18.3 with the single TRM)
+
+The largest charge of a trim cycle doubled with the T-switch (its two devices hold four times the
+single TRM's gate area) and stays within the row's 0.1 pC; the loop bench reads 74.6, 76.6 and
+70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*, v1_trim_search_*), as before. The rise
+below 2 V of D-4 is gone from 0.5 V up; a step at CM 0 V alone stays (ff_hot 6.99676 against
+6.99735 to 6.99766 from 0.5 to 4.5 V; |open|, cm_low_cm_rise).
+
+Left open: at the entry into TRIM the plates float from OFF and step onto VINP as RST closes; the
 OTA takes VG back through RST in about 180 ns, but VG peaks at 2.29 V at ff_hot, CM 2.5 V
 (m2_gain_ff_hot; 0.94 V at tt, 0.82 V at ss_cold, 1.23 V at ff_hot CM 5.5 V), above VDD, where the
 wells at the pin had held it at 1.24 V by conducting -15.9 pC into the pin (|open|, vg_entry).

@@ -161,11 +161,12 @@ v3_gain_ff_hot; schematic blocks with the extracted core).
   (build/lead/s2_dum_ff_hot). Their junctions see only the offset (and the buffer's), not 0.5 V, and
   whatever they pass, when VG leaves VREF by a few hundred mV in the reset and the trim or at the
   RUN break, goes to the buffer and not to the VREF pin. The VREF pin carries only gates and TRM's
-  source: the OTA's INP and the trim comparator's INN (top level), TRM's source and its dummy (the
+  pin side: the OTA's INP and the trim comparator's INN (top level), TRM's pin side and its dummy (the
   trim reference), the clamp window's reference input and the buffer's input. The tie is on VREFB too:
   on the pin, it passed about 35 fC a RUN cycle at ff_hot, CM 5.5 V, and 0.43 nA in OFF (the OUT
-  side's off current with OUT at a rail). Leakage into VG at ff_hot: 16.6 pA (row vg_leakage,
-  budget 50 pA; 11.9 pA with the wells on the pin), which grows by about 12 pA for each mV of
+  side's off current with OUT at a rail). Leakage into VG at ff_hot: 19.8 pA with the T-switch TRM (row
+  vg_leakage, budget 50 pA, build/lead/v3_rl_ff_hot; 16.6 pA with the single TRM, 11.9 pA with the
+  wells on the pin), which grows by about 12 pA for each mV of
   buffer offset. The deep-n-well/substrate diode (kit ps2dn) is in the schematic; the
   p-well/deep-n-well diode (kit pw2dn, about 75 to 110 fF and 0.24 nA at 125 C) is not: the kit's
   combined model loses current to ground when its anode is off ground, and a construct that holds

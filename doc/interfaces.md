@@ -43,7 +43,7 @@ The top level wraps wilrot_amp, which brings the OTA's non-inverting input out o
 Connections at the top: OTA INN = VG, INP = VREF, OUT = OUT. Comparator INP = OUT, INN = VREF,
 CLK = CMPCLK. Reset cell between OUT, VG and VREF; inside it two followers of VREF (wilrot_vrefbuf, PB from the
 clamp's bias) drive VREFB (the isolated p-well of the VG-side nfets and the tie) and VREFN (the clamp
-pfet's n-well), so that nothing but gates, TRM's source and its dummy sits on the pin. VINP and VINN each
+pfet's n-well), so that nothing but gates, TRM's pin side and its dummy sits on the pin. VINP and VINN each
 carry 4 pF of MIM to VSS at the top level (D-2). Core SPj/SNj/SOj from the phases block (1.8 V logic,
 active high = switch closed); the core's own shifters take them to VDDH.
 
