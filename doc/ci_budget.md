@@ -413,3 +413,9 @@ in VREF's recovery from the entry into RUN, which is what the low levels of this
 (notes/failures.md, cm bench), so it would change the figure, not only its cost. The pacer of e80e5a1
 bounds the step after each CLK edge and may change the numerical error; the sweeps have not been
 rerun on it.
+
+## TRM as a T-switch (2026-12-25, third session)
+
+The T-switch TRM of D-3 (doc/design_review.rst, issue 19) adds three transistors and one node to
+the reset cell and no cycles to any run. Its cost in time points was not measured on its own: the
+design runs beside it ran under loads of 10 to 15 on 8 cores. The closing run is below.
