@@ -1000,7 +1000,8 @@ hold TRM open throughout, so the dummy's size does not enter them).
 
 The largest charge of a trim cycle doubled with the T-switch (its two devices hold four times the
 single TRM's gate area) and stays within the row's 0.1 pC; the loop bench reads 74.6, 76.6 and
-70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*, v1_trim_search_*), as before. The rise
+70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*; v1_trim_search_*, run with the 4/0.5
+dummy, which sits on the pin and not on VG), as before. The rise
 below 2 V of D-4 is gone from 0.5 V up; a step at CM 0 V alone stays (ff_hot 6.99676 against
 6.99735 to 6.99766 from 0.5 to 4.5 V; |open|, cm_low_cm_rise).
 
