@@ -418,4 +418,16 @@ rerun on it.
 
 The T-switch TRM of D-3 (doc/design_review.rst, issue 19) adds three transistors and one node to
 the reset cell and no cycles to any run. Its cost in time points was not measured on its own: the
-design runs beside it ran under loads of 10 to 15 on 8 cores. The closing run is below.
+design runs beside it ran under loads of 10 to 15 on 8 cores.
+
+The closing run of this session (.ci/run in a fresh clone of bbc8ba9, from 14:19, alone but for
+make model-records from 15:58) ran on a machine about half as fast as the one of the runs above:
+a gain run took 692 to 783 s of ngspice time with eight at once (tt: 22,445 time points, 94,605
+iterations, 7.3 ms an iteration, against 3.7 ms lightly loaded and about 5.6 ms under CI's load in
+issue 6), so the 43 gain runs alone took until about 15:45. The three 60-cycle linearity runs and
+the three cm commands (four ngspice each) started only after them, ran with 15 to 17 ngspice on
+8 cores, and the linearity runs (at cycle 55 of 60) and the cm commands of tt and ss_cold reached
+their 60-minute time-outs at about 16:22: SIGNOFF FAIL on time-outs, not on a figure; its CPU
+total was not read. signoff/wilrot.toml now doubles every time-out (patience 2). On such a machine
+a whole run takes over two hours; the tail, the long commands starting after the gain runs, is
+what a reordering would shorten, and the cycles a landing are what must fall.
