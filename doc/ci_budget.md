@@ -430,4 +430,10 @@ the three cm commands (four ngspice each) started only after them, ran with 15 t
 their 60-minute time-outs at about 16:22: SIGNOFF FAIL on time-outs, not on a figure; its CPU
 total was not read. signoff/wilrot.toml now doubles every time-out (patience 2). On such a machine
 a whole run takes over two hours; the tail, the long commands starting after the gain runs, is
-what a reordering would shorten, and the cycles a landing are what must fall.
+what a reordering would shorten, and the cycles a landing are what must fall. In that run the
+benches started in the order of the first rows that read them, the locked rows first: gain,
+linearity, cm, trim, loop, startup, model, logic, flow, noise, then the project's own (phases,
+trim_search); the bench blocks' order in signoff/wilrot.toml did not set it (trim, loop and
+startup stand before gain there). So the long linearity and cm commands cannot be started ahead
+of the gain runs by the project's configuration; that start order was read from the run folders'
+times, not from signoff's documentation.
