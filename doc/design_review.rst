@@ -689,8 +689,9 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
      - Rows vref_charge_reset, vref_charge_reset_cm (largest charge in a cycle of reset and trim),
        every corner.
      - Met at every corner in the gain and cm benches with TRM as a T-switch (0.073 pC worst,
-       gain bench at tt; build/lead/v3_gain_*, v4_cmlow); VG at the entry into TRIM is open
-       (|open|, vg_entry); see below.
+       gain bench at tt; build/lead/v3_gain_*, v4_cmlow), design runs only: no CI has read the
+       cm bench with the T-switch and no mismatch draw reads it (|open|, vref_charge_reset_cm);
+       VG at the entry into TRIM is open (|open|, vg_entry); see below.
    * - D-4
      - The cm figure's numerical error (0.008% at ss_cold) is a sixth of its row, not a tenth.
      - moderate
@@ -835,7 +836,8 @@ Review of the third cut of the phases block (E-1 to E-5)
      - Rows vref_charge_run, vref_charge_run_cm (net charge a RUN cycle), every corner and at
        CM = VDDH; the crossing VDD 1.62 V at CM 5.5 V (short deck).
      - Met: see "Issue 19" below. The linearity bench with VREF stiff through 1 mohm: 0.01320% at
-       tt (build/lead/v2_lin_stiff_tt), the 1/Vx term unchanged.
+       tt (build/lead/v2_lin_stiff_tt), the 1/Vx term unchanged; its cause and the 0 ohm stall
+       are not traced (|open|, lin_vref_stiff).
    * - E-5
      - ci_time gave the aim as 45 minutes; XR2 (RST's TRIM path from C2) had no interlock against
        TRM; TRM closes with SP at entry into TRIM; model_blocks seemed to run at three corners;

@@ -429,7 +429,8 @@ the three cm commands (four ngspice each) started only after them, ran with 15 t
 8 cores, and the linearity runs (at cycle 55 of 60) and the cm commands of tt and ss_cold reached
 their 60-minute time-outs at about 16:22: SIGNOFF FAIL on time-outs, not on a figure (spec 38 of
 44 items in 8,502 s, the six failed being nonlinearity and the five cm rows; faults 3 of 3;
-wilrot_core SIGNOFF PASS; make test ended at 16:44, so CI printed no CPU total). signoff/wilrot.toml now doubles every time-out (patience 2). On such a machine
+wilrot_core SIGNOFF PASS; make test ended at 16:44, so CI printed no CPU total). The time-outs stay at 60 minutes: doubling them would only turn a time-out into a run past
+CI's 120 minutes, and the cause is the run's cost, not the time-out. On such a machine
 a whole run takes over two hours; the tail, the long commands starting after the gain runs, is
 what a reordering would shorten, and the cycles a landing are what must fall. In that run the
 benches started in the order of the first rows that read them, the locked rows first: gain,
