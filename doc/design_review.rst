@@ -1000,9 +1000,46 @@ hold TRM open throughout, so the dummy's size does not enter them).
      - 0.016 pA
      - 19.8 pA (18.3 with the single TRM)
 
-The largest charge of a trim cycle doubled with the T-switch (its two devices hold four times the
-single TRM's gate area) and stays within the row's 0.1 pC; the loop bench reads 74.6, 76.6 and
-70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*; v1_trim_search_*, run with the 4/0.5
+The largest charge of a trim cycle rose from 0.036 to 0.049 pC to 0.070 to 0.073 pC with the
+T-switch and stays within the row's 0.1 pC. Split by phase (scripts/vref_charge_phases.py on the
+gain bench at tt of `make sim`, 2026-12-25 fourth session, the cells of v3_gain_tt): every TRIM
+cycle from 4 to 8 draws -13.5 to -15.1 fC in phi1 and -16.2 fC in phi2, and phi2 adds about 8.6 pF
+times VG's rise above where it sat in cycles 3 and 4 (-0.56 mV) as TRM pulls VG back onto the pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cycle
+     - phi1
+     - phi2
+     - VG - VREF before the CLK fall
+   * - 4 (TRIM entry)
+     - -15.09 fC
+     - -16.21 fC
+     - -0.560 mV
+   * - 5 (MSB)
+     - -13.48 fC
+     - -59.26 fC
+     - 4.445 mV
+   * - 6
+     - -13.70 fC
+     - -37.49 fC
+     - 1.940 mV
+   * - 7
+     - -15.10 fC
+     - -27.06 fC
+     - 0.687 mV
+   * - 8
+     - -14.87 fC
+     - -21.56 fC
+     - 0.064 mV
+
+The largest cycle is therefore the MSB's, and it grows with the offset at the MSB's trial code
+(about 9 fC a mV), which is why the mismatch draws spread it (0.029 to 0.093 pC in CI's draw). The
+single TRM's runs were not split this way, so the share of the rise that is the T-switch's own was
+not separated. A small switch that takes VG onto VREFB before TRM closes in phi2 would send the
+C_VG term to the follower and leave the pin the follower's offset times C_VG (not built, |open|,
+vref_charge_reset). With the T-switch the loop bench reads 74.6, 76.6 and 70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*; v1_trim_search_*, run with the 4/0.5
 dummy, which sits on the pin and not on VG), as before. The rise
 below 2 V of D-4 is gone from 0.5 V up; a step at CM 0 V alone stays (ff_hot 6.99676 against
 6.99735 to 6.99766 from 0.5 to 4.5 V; |open|, cm_low_cm_rise).
