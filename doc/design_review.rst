@@ -1038,8 +1038,9 @@ The largest cycle is therefore the MSB's, and it grows with the offset at the MS
 (about 9 fC a mV), which is why the mismatch draws spread it (0.029 to 0.093 pC in CI's draw). The
 single TRM's runs were not split this way, so the share of the rise that is the T-switch's own was
 not separated. A small switch that takes VG onto VREFB before TRM closes in phi2 would send the
-C_VG term to the follower and leave the pin the follower's offset times C_VG (not built, |open|,
-vref_charge_reset). With the T-switch the loop bench reads 74.6, 76.6 and 70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*; v1_trim_search_*, run with the 4/0.5
+C_VG term to the follower and leave the pin the follower's offset times C_VG (not built: the row is
+met over both 40-sample draws, at most 0.093 pC in CI's of bbc8ba9 and 0.080 pC with seed 3,
+build/lead/d2_draw). With the T-switch the loop bench reads 74.6, 76.6 and 70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*; v1_trim_search_*, run with the 4/0.5
 dummy, which sits on the pin and not on VG), as before. The rise
 below 2 V of D-4 is gone from 0.5 V up; a step at CM 0 V alone stays (ff_hot 6.99676 against
 6.99735 to 6.99766 from 0.5 to 4.5 V; |open|, cm_low_cm_rise).
@@ -1082,3 +1083,43 @@ dummy's width moves it by about 2.0 mV an um at ff_hot and 1.0 at ss_cold (d4f65
 (tt), 0.216 / 0.183 (ss_cold) and 0.234 / 0.093 mV (ff_hot) for +6 / -6 mV (m3_ts_*, codes 24/5,
 25/5, 22/4), against 1.03 / 0.90, 0.44 / 0.84 and 1.27 / 0.97 mV in the closing CI of 2026-12-25.
 The gain bench at ff_hot: OUT offset after trim 0.083 mV (m4_gain_ff_hot), 1.387 before the retune.
+
+**Two mismatch draws (fourth session).** The gain bench at ss_cold over 40 samples, the cells of
+the T-switch TRM: CI's draw in the closing run of the third session (fresh clone of bbc8ba9) and a
+second draw with seed 3 (`signoff sim signoff/wilrot.toml gain --corner ss_cold --samples 40
+--seed 3`, build/lead/d2_draw, 2026-12-25 fourth session, 34 minutes on 8 cores). Every sample of
+both gave every gain figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (row)
+     - CI's seeds (bbc8ba9)
+     - seed 3 (d2_draw)
+   * - gain sigma/mean (gain_sigma)
+     - 5.4e-6
+     - 5.4e-6 (population), 5.5e-6 (sample)
+   * - offset after trim, input-referred (offset)
+     - at most 0.087 mV
+     - at most 0.077 mV
+   * - largest charge a cycle into the pin, reset and trim (vref_charge_reset)
+     - 0.029 to 0.093 pC
+     - 0.027 to 0.080 pC
+   * - net charge a RUN cycle (vref_charge_run)
+     - 0.135 to 0.271 fC
+     - 0.152 to 0.278 fC
+   * - VG - VREF outside the break (vg_excursion)
+     - 79 to 81 mV (the samples)
+     - 79.2 to 80.4 mV
+   * - DONE until OUT's offset is within 10 uV (D-7)
+     - 9.9985 to 9.9988 us
+     - 9.9984 to 9.9990 us
+   * - least gap, short pulses
+     - at least 231 ns, none
+     - at least 234.9 ns, none
+   * - offset before trim (stretch)
+     - 39 of 40 read
+     - 40 of 40 read, 0.0074 to 0.935 mV
+
+With both draws and the three corners, vg_excursion, vref_charge_reset, vref_charge_run and the
+datasheet's DONE settling left signoff/pending. The cm bench's rows are read at the corners only.
