@@ -1109,8 +1109,8 @@ both gave every gain figure:
      - 0.135 to 0.271 fC
      - 0.152 to 0.278 fC
    * - VG - VREF outside the break (vg_excursion)
-     - 79 to 81 mV (the samples)
-     - 79.2 to 80.4 mV
+     - 79 to 123 mV over its 43 runs, corners included (123 at ff_hot)
+     - 79.2 to 80.4 mV (ss_cold and its 40 samples)
    * - DONE until OUT's offset is within 10 uV (D-7)
      - 9.9985 to 9.9988 us
      - 9.9984 to 9.9990 us
