@@ -6,8 +6,11 @@ import sys
 from pathlib import Path
 
 PERIOD = 10e-6
-FIELDS = {"cpu_s": r"Total analysis time \(seconds\) = (\S+)", "points": r"Transient timepoints = (\d+)",
+# ngspice's rusage gives the analysis's wall time, not its CPU: under load the two part (a cm run in
+# CI: 881 s of analysis, 545 s of CPU). Only benches/cm_sweep.py's logs carry the CPU, from wait4.
+FIELDS = {"wall_s": r"Total analysis time \(seconds\) = (\S+)", "points": r"Transient timepoints = (\d+)",
           "iterations": r"Transient iterations = (\d+)"}
+CPU = r"ngspice CPU time \(seconds\) = (\S+)"
 
 
 def tstop(deck):
@@ -24,7 +27,10 @@ def runs(top):
         if not all(found.values()):
             continue
         bench = log.relative_to(top).parts[1]
-        yield bench, log.parent.name, tstop(log.parent / "run.sp"), {k: float(m[1]) for k, m in found.items()}
+        figures = {k: float(m[1]) for k, m in found.items()}
+        cpu = re.search(CPU, text)
+        figures["cpu_s"] = float(cpu[1]) if cpu else None
+        yield bench, log.parent.name, tstop(log.parent / "run.sp"), figures
 
 
 def main(argv=None):
@@ -34,22 +40,29 @@ def main(argv=None):
     args = ap.parse_args(argv)
     table = {}
     for bench, _, cycles, fig in runs(args.out):
-        row = table.setdefault(bench, {"runs": 0, "cycles": 0.0, "cpu_s": 0.0, "points": 0.0, "iterations": 0.0})
+        row = table.setdefault(bench, {"runs": 0, "cycles": 0.0, "wall_s": 0.0, "cpu_s": 0.0, "cpu_runs": 0,
+                                       "points": 0.0, "iterations": 0.0})
         row["runs"] += 1
         row["cycles"] += cycles or 0
-        for k in ("cpu_s", "points", "iterations"):
+        for k in ("wall_s", "points", "iterations"):
             row[k] += fig[k]
+        if fig["cpu_s"] is not None:
+            row["cpu_s"] += fig["cpu_s"]
+            row["cpu_runs"] += 1
     if not table:
         sys.exit(f"ci_budget: no run.log with ngspice's rusage under {args.out}")
-    print(f"| bench | runs | cycles | CPU s | time points | iterations | CPU s a cycle | points a cycle |  {args.title}")
-    print("|---|---|---|---|---|---|---|---|")
-    total = 0.0
-    for bench, r in sorted(table.items(), key=lambda kv: -kv[1]["cpu_s"]):
-        per = (lambda v: f"{v / r['cycles']:.1f}") if r["cycles"] else (lambda v: "")
-        print(f"| {bench} | {r['runs']} | {r['cycles']:.0f} | {r['cpu_s']:.0f} | {r['points']:.0f} | {r['iterations']:.0f} "
-              f"| {per(r['cpu_s'])} | {per(r['points'])} |")
-        total += r["cpu_s"]
-    print(f"| all | | | {total:.0f} ({total / 60:.0f} min) | | | | |")
+    print(f"| bench | runs | cycles | analysis s (wall) | CPU s | time points | iterations | iterations a cycle | points a cycle |  {args.title}")
+    print("|---|---|---|---|---|---|---|---|---|")
+    total = {"wall_s": 0.0, "iterations": 0.0}
+    for bench, r in sorted(table.items(), key=lambda kv: -kv[1]["iterations"]):
+        per = (lambda v: f"{v / r['cycles']:.0f}") if r["cycles"] else (lambda v: "")
+        # CPU only where every run's log carries it
+        cpu = f"{r['cpu_s']:.0f}" if r["cpu_runs"] == r["runs"] else "not in the logs"
+        print(f"| {bench} | {r['runs']} | {r['cycles']:.0f} | {r['wall_s']:.0f} | {cpu} | {r['points']:.0f} | {r['iterations']:.0f} "
+              f"| {per(r['iterations'])} | {per(r['points'])} |")
+        for k in total:
+            total[k] += r[k]
+    print(f"| all | | | {total['wall_s']:.0f} | | | {total['iterations']:.0f} | | |")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,13 @@ one thread a run, on the 8-core machine of this project.
 ## How you measure it
 
 Every whole-circuit deck ends its transient with `rusage all` (benches/probe.inc), so each run.log
-carries ngspice's CPU seconds, time points and iterations, and the controller's image prints
-"progress: cycle N" every five cycles. Two scripts read them:
+carries ngspice's analysis time, time points and iterations, and the controller's image prints
+"progress: cycle N" every five cycles. The analysis time is wall time, not CPU: ngspice 45's rusage
+gives no CPU figure, and under CI's load the two part (a cm run of the closing CI of 2026-12-25,
+fourth session: 881 s of analysis, 545 s of CPU). Only the cm runs' logs carry their CPU, which
+benches/cm_sweep.py writes from wait4; CI prints the CPU total of everything that it ran. Tables
+below this page's fourth-session section that give "CPU s" from run.log read that analysis time:
+near the CPU on a lightly loaded machine, above it under CI's load. Two scripts read them:
 
     python3 scripts/ci_budget.py build/signoff/wilrot      # a table by bench, from a signoff run
     python3 scripts/cycle_points.py RUN/run.raw            # time points of one run by part of a cycle
@@ -439,3 +444,36 @@ trim_search); the bench blocks' order in signoff/wilrot.toml did not set it (tri
 startup stand before gain there). So the long linearity and cm commands cannot be started ahead
 of the gain runs by the project's configuration; that start order was read from the run folders'
 times, not from signoff's documentation.
+
+## The closing CI of 2026-12-25, fourth session
+
+.ci/run in a fresh clone of d3aed4b with an empty HOME, 19:04 to 20:34, alone on the machine: make
+test took 5,436 s (90.6 minutes) of wall time and 687 CPU minutes; spec 5,341 s; SIGNOFF PASS on
+both configurations. The cells, benches and rows are those of the third session's closing run
+(bbc8ba9), which reached its time-outs on a machine about half as fast. This machine ran a gain run
+at tt alone (`make sim`, the same day) in 220 s of CPU: 95,094 iterations, 2.3 ms an iteration.
+
+scripts/ci_budget.py on the run (build/signoff/wilrot of the clone):
+
+| bench | runs | cycles | analysis s (wall) | CPU s | time points | iterations | iterations a cycle | points a cycle |
+|---|---|---|---|---|---|---|---|---|
+| gain | 43 | 1084 | 16329 | not in the logs | 1017682 | 4341946 | 4007 | 939 |
+| cm | 32 | 710 | 35325 | 18506 | 1177619 | 4141867 | 5830 | 1658 |
+| linearity | 3 | 181 | 6907 | not in the logs | 181353 | 762237 | 4221 | 1004 |
+| trim_search | 6 | 109 | 3131 | not in the logs | 93133 | 396060 | 3627 | 853 |
+| model | 1 | 20 | 759 | not in the logs | 18556 | 77444 | 3834 | 919 |
+| all | | | 62449 | | | 9719554 | | |
+
+- The cm bench took 18,506 CPU s (308 minutes), 45% of the run's 687 CPU minutes, for 33% of its
+  whole-circuit cycles: 5,830 iterations a cycle against the gain bench's 4,007. chgtol 1e-15 (D-4)
+  accounts for about 19% more iterations; the rest is not traced. Each cm run took 457 to 652 CPU s
+  (ss_cold 544 to 652, tt 542 to 599, ff_hot 457 to 581; the runs at 0 to 1.0 V the cheapest at
+  each corner), about 4.5 ms an iteration under that load.
+- CPU is the bound: 687 CPU minutes over 90.6 minutes is 7.6 cores on average. Reordering would
+  not bring the run under 75 minutes; about 125 CPU minutes must go, and the cm bench is where they
+  are.
+- Timeline (the run folders' file times): the last gain run ended at 19:46; the linearity runs
+  ran from about 19:37 to 20:11 to 20:14, the trim-search runs ended 20:20 to 20:28, and the cm
+  commands ended at 20:29 (tt), 20:31 (ss_cold) and 20:33 (ff_hot), with 15 to 17 ngspice on 8
+  cores until about 20:20. The ff_hot cm command (19:44 to 20:33, its 11 runs in waves of four,
+  four and three) came within 11 minutes of its 60-minute time-out.
