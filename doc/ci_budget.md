@@ -477,3 +477,23 @@ scripts/ci_budget.py on the run (build/signoff/wilrot of the clone):
   commands ended at 20:29 (tt), 20:31 (ss_cold) and 20:33 (ff_hot), with 15 to 17 ngspice on 8
   cores until about 20:20. The ff_hot cm command (19:44 to 20:33, its 11 runs in waves of four,
   four and three) came within 11 minutes of its 60-minute time-out.
+
+## What chgtol 1e-15 costs on today's cells (2026-12-25, fourth session)
+
+The cm run at tt, 2.5 V (from 2.0 V) of the closing CI, cut to its first nine cycles (tstop 92 us),
+run alone on the machine with and without the cm decks' `.options chgtol=1e-15`, the
+configuration's init (xtrtol 3, one thread) in the folder's .spiceinit (build/lead/cmx/chg and
+nochg):
+
+| setting | time points | accepted | iterations | CPU s | accepted points a RUN cycle, after the rise / after the fall |
+|---|---|---|---|---|---|
+| chgtol 1e-15 (committed) | 12,481 | 9,044 | 43,504 | 103.5 | 733 to 741 / 529 to 535 |
+| default chgtol (1e-14) | 7,222 | 5,308 | 30,143 | 73.7 | 405 to 433 / 307 to 315 |
+
+With the setting the copy gave the same points a cycle as the CI's run (735 / 531). Without it a cm
+RUN cycle costs what a gain-bench RUN cycle costs (405 / 308). On today's cells chgtol 1e-15 adds
+73% of time points, 44% of iterations and 41% of CPU a cm run, where "The cm runs' numerics" above
+measured 24% and 19% on the cells of 0dbb02e. Over the landing's 32 cm runs that is about 90 of the
+closing CI's 687 CPU minutes. The setting is there for R-11 (the cm figure's numerical error under
+a tenth of its row); whether the default setting meets that on today's cells is what a cheaper cm
+bench needs first (below).
