@@ -497,3 +497,46 @@ measured 24% and 19% on the cells of 0dbb02e. Over the landing's 32 cm runs that
 closing CI's 687 CPU minutes. The setting is there for R-11 (the cm figure's numerical error under
 a tenth of its row); whether the default setting meets that on today's cells is what a cheaper cm
 bench needs first (below).
+
+### R-11 on today's cells: chgtol 1e-15 stays
+
+The cm sweep at ss_cold three ways, each through benches/cm_sweep.py with `--options` on the CI's
+netlist and header (build/lead/acc_def with no options, acc_tight with `chgtol=1e-15 reltol=1e-5`),
+against the CI's own sweep (chgtol 1e-15); the gain at each level as cm_sweep.py reads it:
+
+| CM V | committed (chgtol 1e-15) | default chgtol | tight (reltol 1e-5, chgtol 1e-15) | committed - tight | default - tight |
+|---|---|---|---|---|---|
+| 0 | 6.999404 | 6.999635 | 6.999570 | -0.0024% | +0.0009% |
+| 0.5 | 6.999638 | 6.999604 | 6.999643 | -0.0001% | -0.0005% |
+| 1 | 6.999708 | 7.000060 | 6.999672 | +0.0005% | +0.0056% |
+| 1.5 | 6.999718 | 7.000011 | 6.999638 | +0.0011% | +0.0053% |
+| 2 | 6.999719 | 7.000061 | 6.999647 | +0.0010% | +0.0059% |
+| 2.5 | 6.999722 | 7.000054 | 6.999639 | +0.0012% | +0.0059% |
+| 3 | 6.999713 | 7.000041 | 6.999654 | +0.0008% | +0.0055% |
+| 3.5 | 6.999722 | 7.000059 | 6.999673 | +0.0007% | +0.0055% |
+| 4 | 6.999714 | 7.000084 | 6.999647 | +0.0010% | +0.0063% |
+| 4.5 | 6.999719 | 7.000050 | 6.999661 | +0.0008% | +0.0056% |
+| cm_gain_change | 0.00454% | 0.00686% | 0.00147% | +0.0031 points | +0.0054 points |
+| vref_charge_run_cm | 0.0021 fC | 0.2368 fC | 0.0016 fC | +0.0004 | +0.2352 |
+| vref_charge_reset_cm | 0.00026 pC | 0.00034 pC | 0.00025 pC | | |
+
+Runs a sweep, means of ten: default 22,023 time points, 93,177 iterations, 321 CPU s; committed
+(CI's runs) 39,305 points and 138,718 iterations; tight 80,672 points, 316,221 iterations, 1,087
+CPU s (the machine loaded 8 to 14).
+
+- The default setting misses R-11's tenth at ss_cold on the cm figure (0.0054 points against
+  0.005) and by far on vref_charge_run_cm (0.235 fC of a 1 fC row). At tt its cm figure moves from
+  0.0017% to 0.0100% (+0.0083 points) and at ff_hot from 0.0129% to 0.0130% (cm_to_vddh 0.0401% to
+  0.0448%), against the CI's sweeps (build/lead/acc_def_tt and acc_def_ff_hot; no tight run at those
+  corners). So chgtol 1e-15 stays: the cm bench's cost has to come from elsewhere (fewer cycles a
+  run or fewer runs), not from the setting.
+- The committed setting meets the tenth at ss_cold: +0.0031 points on a 0.05% row.
+- The step at CM 0 V (cm_low_cm_rise) is mostly the solver's at ss_cold: -0.0045% against the
+  levels above in the committed run, -0.0010% in the tight one.
+
+The gain deck at tt with chgtol 1e-15 added (build/lead/gchg_tt, the CI's run.sp with the line
+added): gain 6.99965 against 7.00031 (-0.0094%), vref_charge_run 0.142 fC against 0.141 (the zero
+window's figure in both), vref_charge_reset 0.0638 against 0.0727 pC, for 40,184 time points and
+141,855 iterations against 22,445 and 95,094. The tenth of each row that reads the gain bench's
+gain is wider than that 0.0094% (the gain row's 0.04%, model_agreement's 0.01%), so the gain deck
+keeps the default; gain_sigma's samples were not rerun at this setting.
