@@ -1043,7 +1043,9 @@ met over both 40-sample draws, at most 0.093 pC in CI's of bbc8ba9 and 0.080 pC 
 build/lead/d2_draw). With the T-switch the loop bench reads 74.6, 76.6 and 70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*; v1_trim_search_*, run with the 4/0.5
 dummy, which sits on the pin and not on VG), as before. The rise
 below 2 V of D-4 is gone from 0.5 V up; a step at CM 0 V alone stays (ff_hot 6.99676 against
-6.99735 to 6.99766 from 0.5 to 4.5 V; |open|, cm_low_cm_rise).
+6.99735 to 6.99766 from 0.5 to 4.5 V; |open|, cm_low_cm_rise). At ss_cold a sweep at reltol 1e-5
+reads that step as -0.0010% where the CI's sweep reads -0.0045% (build/lead/acc_tight against the
+closing CI of the fourth session, doc/ci_budget.md): there it is mostly the solver's.
 
 Left open: at the entry into TRIM the plates float from OFF and step onto VINP as RST closes; the
 OTA takes VG back through RST in about 180 ns, but VG peaks at 2.29 V at ff_hot, CM 2.5 V
