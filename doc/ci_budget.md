@@ -540,3 +540,35 @@ window's figure in both), vref_charge_reset 0.0638 against 0.0727 pC, for 40,184
 141,855 iterations against 22,445 and 95,094. The tenth of each row that reads the gain bench's
 gain is wider than that 0.0094% (the gain row's 0.04%, model_agreement's 0.01%), so the gain deck
 keeps the default; gain_sigma's samples were not rerun at this setting.
+
+### A middle setting at tt: chgtol 3e-15
+
+The cm sweep at tt four ways (the CI's sweep, chgtol 1e-15; build/lead/acc_c3_tt at chgtol 3e-15;
+acc_def_tt at the default; acc_tight_tt at reltol 1e-5 with chgtol 1e-15), the gain at each level
+as cm_sweep.py reads it:
+
+| CM V | committed (chgtol 1e-15) | chgtol 3e-15 | default chgtol | tight | committed - tight | 3e-15 - tight | default - tight |
+|---|---|---|---|---|---|---|---|
+| 0 | 6.999478 | 6.999641 | 6.999702 | 6.999611 | -0.0019% | +0.0004% | +0.0013% |
+| 0.5 | 6.999587 | 6.999615 | 6.999587 | 6.999598 | -0.0001% | +0.0002% | -0.0001% |
+| 1 | 6.999566 | 6.999659 | 7.000259 | 6.999567 | -0.0000% | +0.0013% | +0.0099% |
+| 1.5 | 6.999570 | 6.999641 | 7.000286 | 6.999623 | -0.0008% | +0.0003% | +0.0095% |
+| 2 | 6.999577 | 6.999637 | 7.000278 | 6.999658 | -0.0012% | -0.0003% | +0.0088% |
+| 2.5 | 6.999580 | 6.999614 | 7.000274 | 6.999648 | -0.0010% | -0.0005% | +0.0089% |
+| 3 | 6.999570 | 6.999607 | 7.000229 | 6.999637 | -0.0010% | -0.0004% | +0.0085% |
+| 3.5 | 6.999542 | 6.999607 | 7.000237 | 6.999621 | -0.0011% | -0.0002% | +0.0088% |
+| 4 | 6.999592 | 6.999629 | 7.000038 | 6.999659 | -0.0010% | -0.0004% | +0.0054% |
+| 4.5 | 6.999598 | 6.999644 | 7.000282 | 6.999666 | -0.0010% | -0.0003% | +0.0088% |
+| 5 | 6.999444 | 6.999499 | 7.000146 | 6.999515 | -0.0010% | -0.0002% | +0.0090% |
+| cm_gain_change | 0.00172% | 0.00075% | 0.00998% | 0.00141% | +0.0003 points | -0.0007 points | +0.0086 points |
+| cm_to_vddh | 0.00220% | 0.00228% | 0.00998% | 0.00216% | +0.0000 points | +0.0001 points | +0.0078 points |
+| vref_charge_run_cm | 0.0037 fC | 0.0119 fC | 0.1351 fC | 0.0015 fC | +0.0022 | +0.0104 | +0.1336 |
+| vref_charge_reset_cm | 0.00039 pC | 0.00045 pC | 0.00049 pC | 0.00039 pC | -0.000001 | +0.00006 | +0.00010 |
+
+Means a run: chgtol 3e-15 28,571 time points and 106,642 iterations; committed (the CI's runs)
+36,310 and 127,159; default 20,917 and 88,192; tight 77,375 and 301,406. At tt, chgtol 3e-15 keeps
+every cm row's error within a tenth of its row (0.0007 points of 0.05%, 0.010 fC of 1 fC) for 16%
+fewer iterations and 21% fewer time points than the committed setting: about 50 CPU minutes a
+landing if the other corners agree. It was not run at ss_cold or ff_hot; the setting is unchanged
+until those two corners show the same against a tight sweep (ss_cold's tight sweep is
+build/lead/acc_tight).
