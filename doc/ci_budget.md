@@ -569,6 +569,15 @@ Means a run: chgtol 3e-15 28,571 time points and 106,642 iterations; committed (
 36,310 and 127,159; default 20,917 and 88,192; tight 77,375 and 301,406. At tt, chgtol 3e-15 keeps
 every cm row's error within a tenth of its row (0.0007 points of 0.05%, 0.010 fC of 1 fC) for 16%
 fewer iterations and 21% fewer time points than the committed setting: about 50 CPU minutes a
-landing if the other corners agree. It was not run at ss_cold or ff_hot; the setting is unchanged
-until those two corners show the same against a tight sweep (ss_cold's tight sweep is
-build/lead/acc_tight).
+landing if the other corners agree.
+
+At ss_cold (build/lead/acc_c3_ss_cold against the tight sweep acc_tight) chgtol 3e-15 reads
+cm_gain_change 0.00402% (+0.0026 points against tight, where the committed setting is +0.0031),
+vref_charge_run_cm 0.0070 fC (+0.0053), vref_charge_reset_cm 0.00027 pC, every level within
+0.0007% of tight but 0 V (-0.0023%, as the committed setting's -0.0024%), for 30,360 time points and
+113,408 iterations a run against the CI's 39,305 and 138,718 (18% fewer iterations). At ff_hot
+(build/lead/acc_c3_ff_hot) it was run against the CI's sweep only, with no tight sweep: levels
+-0.0026% to +0.0016% from the CI's, cm_gain_change 0.0117% (CI 0.0129%), cm_to_vddh 0.0416% (CI
+0.0401%), vref_charge_run_cm 0.039 fC (CI 0.035), 103,217 iterations a run against 123,266 (16%
+fewer).
+The cm decks keep chgtol 1e-15 until ff_hot has a tight sweep and a CI has run the new setting.
