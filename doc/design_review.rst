@@ -1040,7 +1040,8 @@ single TRM's runs were not split this way, so the share of the rise that is the 
 not separated. A small switch that takes VG onto VREFB before TRM closes in phi2 would send the
 C_VG term to the follower and leave the pin the follower's offset times C_VG (not built: the row is
 met over both 40-sample draws, at most 0.093 pC in CI's of bbc8ba9 and 0.080 pC with seed 3,
-build/lead/d2_draw). With the T-switch the loop bench reads 74.6, 76.6 and 70.3 degrees and trim_search 0.03 to 0.25 mV (v3_loop_*; v1_trim_search_*, run with the 4/0.5
+build/lead/d2_draw). With the T-switch the loop bench reads 74.6, 76.6 and 70.3 degrees and
+trim_search 0.03 to 0.25 mV (v3_loop_*; v1_trim_search_*, run with the 4/0.5
 dummy, which sits on the pin and not on VG), as before. The rise
 below 2 V of D-4 is gone from 0.5 V up; a step at CM 0 V alone stays (ff_hot 6.99676 against
 6.99735 to 6.99766 from 0.5 to 4.5 V; |open|, cm_low_cm_rise). At ss_cold a sweep at reltol 1e-5
@@ -1120,7 +1121,8 @@ both gave every gain figure:
      - at least 231 ns, none
      - at least 234.9 ns, none
    * - offset before trim (stretch)
-     - 39 of 40 read
+     - 40 of 40 read in the closing CI of the fourth session (d3aed4b: the same seeds and deck),
+       0.014 to 1.50 mV
      - 40 of 40 read, 0.0074 to 0.935 mV
 
 With both draws and the three corners, vg_excursion, vref_charge_reset, vref_charge_run and the
