@@ -27,8 +27,9 @@ set num_threads=1
 dc vcode 0 31 1
 let vos = (v(out) - v(inp))*1000
 let zero = (vos[15] + vos[16])/2
-let span_lo = vos[0] - zero
-let span_hi = zero - vos[31]
+* span from 0 V, not from the mid code's offset
+let span_lo = vos[0]
+let span_hi = -vos[31]
 echo "span_mv = $&span_lo"
 echo "span_mv = $&span_hi"
 let k = 0

@@ -1127,3 +1127,23 @@ both gave every gain figure:
 
 With both draws and the three corners, vg_excursion, vref_charge_reset, vref_charge_run and the
 datasheet's DONE settling left signoff/pending. The cm bench's rows are read at the corners only.
+
+Issue 27: the trim span
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result (run)
+   * - F-1
+     - trim_range read the span from the mid code's offset, not from 0 V.
+     - moderate
+     - span_mv reads vos(0) and -vos(31).
+     - Trim bench, three corners.
+     - README (CI); 8.69 mV at ff_hot (trim ff_hot, schematic).

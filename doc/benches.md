@@ -155,8 +155,9 @@ in both orders, broken inputs).
 
 Bias and OTA in unity gain (INP = 0.5 V through 1 kohm, OUT tied to INN), loaded by the next stage
 (2 pF). The code is swept 0..31 as a DC source decoded to T0..T4 at logic levels through 1 kohm;
-vos(k) = V(OUT) - V(INP). Figures: span_mv (twice: vos(0) - zero and zero - vos(31), with
-zero = (vos(15) + vos(16))/2), step_mv (31 times: vos(k) - vos(k+1)), vos0_mv, vos31_mv, zero_mv.
+vos(k) = V(OUT) - V(INP). Figures: span_mv (twice: vos(0) and -vos(31), the OTA offsets that the
+trim can null on each side of 0 V), step_mv (31 times: vos(k) - vos(k+1)), vos0_mv, vos31_mv and
+zero_mv, the offset at the mid code, (vos(15) + vos(16))/2.
 
 ### startup (benches/startup.sp)
 
