@@ -581,3 +581,13 @@ vref_charge_run_cm 0.0070 fC (+0.0053), vref_charge_reset_cm 0.00027 pC, every l
 0.0401%), vref_charge_run_cm 0.039 fC (CI 0.035), 103,217 iterations a run against 123,266 (16%
 fewer).
 The cm decks keep chgtol 1e-15 until ff_hot has a tight sweep and a CI has run the new setting.
+
+## The closing CI of 2026-12-26 (issue 27)
+
+.ci/run in a fresh clone of ba95525 with an empty HOME, 12:33 to 14:01, alone on the machine: make
+test took 5,251 s (87.5 minutes) of wall time and 668 CPU minutes; spec 5,118 s; SIGNOFF PASS on
+both configurations. Issue 27 changed only two figures of the trim bench (about 4 s a corner), so
+it adds nothing to price. scripts/ci_budget.py reads the same time points and iterations in every
+bench as the fourth session's run (d3aed4b), to the count; the cm bench took 17,196 CPU s (287
+minutes) against 18,506. The 19 CPU minutes between the two runs are the machine's, not the
+design's.
