@@ -27,10 +27,11 @@ set num_threads=1
 dc vcode 0 31 1
 let vos = (v(out) - v(inp))*1000
 let zero = (vos[15] + vos[16])/2
+let v0 = vos[0]
+let v31 = vos[31]
 * span from 0 V, not from the mid code's offset
-let span_lo = vos[0]
-let span_hi = -vos[31]
-echo "span_mv = $&span_lo"
+let span_hi = -v31
+echo "span_mv = $&v0"
 echo "span_mv = $&span_hi"
 let k = 0
 while k < 31
@@ -38,8 +39,6 @@ while k < 31
   echo "step_mv = $&st"
   let k = k + 1
 end
-let v0 = vos[0]
-let v31 = vos[31]
 echo "vos0_mv = $&v0"
 echo "vos31_mv = $&v31"
 echo "zero_mv = $&zero"

@@ -589,5 +589,6 @@ test took 5,251 s (87.5 minutes) of wall time and 668 CPU minutes; spec 5,118 s;
 both configurations. Issue 27 changed only two figures of the trim bench (about 4 s a corner), so
 it adds nothing to price. scripts/ci_budget.py reads the same time points and iterations in every
 bench as the fourth session's run (d3aed4b), to the count; the cm bench took 17,196 CPU s (287
-minutes) against 18,506. The 19 CPU minutes between the two runs are the machine's, not the
-design's.
+minutes) against 18,506. A second fresh-clone run of 16f36ca (the same benches, 14:07 to 15:37)
+took 89.7 minutes and 691 CPU minutes, so the 19 to 23 CPU minutes between these runs are the
+machine's spread, not the design's.
