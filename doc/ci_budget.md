@@ -434,8 +434,8 @@ the three cm commands (four ngspice each) started only after them, ran with 15 t
 8 cores, and the linearity runs (at cycle 55 of 60) and the cm commands of tt and ss_cold reached
 their 60-minute time-outs at about 16:22: SIGNOFF FAIL on time-outs, not on a figure (spec 38 of
 44 items in 8,502 s, the six failed being nonlinearity and the five cm rows; faults 3 of 3;
-wilrot_core SIGNOFF PASS; make test ended at 16:44, so CI printed no CPU total). The time-outs stay at 60 minutes: doubling them would only turn a time-out into a run past
-CI's 120 minutes, and the cause is the run's cost, not the time-out. On such a machine
+wilrot_core SIGNOFF PASS; make test ended at 16:44, so CI printed no CPU total). The cause is the runs' cost; the time-outs were
+then 60 minutes (what they are now: "Slower machines" below). On such a machine
 a whole run takes over two hours; the tail, the long commands starting after the gain runs, is
 what a reordering would shorten, and the cycles a landing are what must fall. In that run the
 benches started in the order of the first rows that read them, the locked rows first: gain,
@@ -592,3 +592,48 @@ bench as the fourth session's run (d3aed4b), to the count; the cm bench took 17,
 minutes) against 18,506. A second fresh-clone run of 16f36ca (the same benches, 14:07 to 15:37)
 took 89.7 minutes and 691 CPU minutes, so the 19 to 23 CPU minutes between these runs are the
 machine's spread, not the design's.
+
+## Slower machines (2026-12-27, issue 30)
+
+.ci/run in a fresh clone of be8a51a with an empty HOME, on the machine of 2026-12-27 (8 cores),
+alone on it until its faults stage, 09:05 to 11:23: SIGNOFF FAIL on signoff/wilrot.toml, spec 38 of
+44 items in 8,062 s. The six items that failed gave no value: the linearity runs (row nonlinearity;
+the stretch row nonlinearity_stretch was not measured either) and the cm commands (rows
+cm_gain_change, cm_to_vddh, vg_excursion_cm, vref_charge_reset_cm and vref_charge_run_cm) had not
+finished after their 60-minute time-outs. Faults 3 of 3 passed and wilrot_core SIGNOFF PASS; make
+test failed at the signoff target, so CI printed no CPU total. Every worst figure that the run gave
+equals README's results (the closing CI of ba95525) at the digits printed there, and
+scripts/ci_budget.py reads the same time points and iterations in the gain, trim_search and model
+benches, to the count: the design ran as before, only slower.
+
+| bench | runs | analysis s (wall) | the same on the machine of 2026-12-25 (d3aed4b) |
+|---|---|---|---|
+| gain | 43 | 29,832 (694 s a run, 1,228 s the longest) | 16,329 |
+| trim_search | 6 | 4,567 | 3,131 |
+| model | 1 | 1,422 | 759 |
+| cm, the 12 runs that ended | 12 | 24,824 (1,027 CPU s a run) | 578 CPU s a run |
+
+A gain run at tt took 95,094 iterations and 7.0 ms an iteration (503 s of it loading the devices),
+against 2.3 ms alone on the machine of 2026-12-25; the 7.3 ms an iteration of the third session's
+machine of 2026-12-25 (the run of bbc8ba9 above, which failed on the same time-outs). The machine's
+cores are not shared: the gain deck cut to 60 us (2,842 time points, signoff's start-up file, plain
+ngspice in /tmp work folders) took 97 CPU s alone and 99 to 107 s each with eight copies at once. A
+core of this machine is about 1.8 times slower for these runs.
+
+Timeline (the run folders' file times): the 43 gain runs, eight at once, from 09:04 to about 10:18;
+the three linearity runs and the cm commands of tt and ss_cold from 09:59, the cm command of ff_hot
+from 10:18, with 15 to 17 ngspice on 8 cores until the time-outs; a linearity run had reached cycle
+55 of 60 at its time-out, and each cm command had ended its first wave of four runs (after 31 to 38
+minutes) of its three. The phases bench took 18 to 24 minutes a corner (its default time-out is 30)
+and the model bench 23 (its minutes are 30).
+
+The time-outs were tighter than CI's own 120 minutes: on the faster machine the ff_hot cm command
+came within 11 minutes of its 60 (the fourth session's run above), so a machine a fifth slower
+would fail a row on a time-out, not on a figure. signoff/wilrot.toml now sets `patience = 3`: every
+time-out is three times its bench's minutes (cm and linearity 180, gain and trim_search 180, the
+model bench 90, and 90 where no minutes are set), above CI's 120 minutes, so a run that hangs still
+fails CI and a slow one is judged on its figure.
+
+That does not bring CI under 120 minutes on such a machine. At 1.8 times the CPU of the last landing
+(668 CPU minutes there) a run needs about 1,200 CPU minutes, 150 minutes on 8 cores with none idle;
+the signed-off figures and their limits stand, so ci_time (signoff/pending) carries it.

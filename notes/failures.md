@@ -507,3 +507,16 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   which is still on, so the pin takes about two halves, not one. Fix: the dummy sized on the runs,
   +1.73 fC a cycle at 4 um, +0.51 at 6 and -0.72 at 8 (ff_hot; v1_gain_ff_hot, v2d6_gain_ff_hot,
   v2_gain_ff_hot): 7 um.
+
+## Issue 30: time-outs on slower machines
+
+- **Rows without a value on a slower machine (time-outs fixed; CI time open).** Symptom: .ci/run
+  of be8a51a on the machine of 2026-12-27 ended SIGNOFF FAIL, spec 38 of 44: nonlinearity and the
+  five cm rows gave no value, the linearity runs and the cm commands having run past their
+  60-minute time-outs; every other figure was the landing's. Cause: a core of that machine runs
+  these decks about 1.8 times slower, and the long benches start after the 43 gain runs, with 15
+  to 17 ngspice on 8 cores, so a linearity run needs about 66 minutes and a cm command (three
+  waves of four runs) about 95; the time-outs sat below CI's own 120 minutes. Fix: `patience = 3`
+  in signoff/wilrot.toml, every time-out three times its bench's minutes, above CI's limit. CI on
+  such a machine still needs about 150 minutes (doc/ci_budget.md, "Slower machines"; ci_time in
+  signoff/pending).
