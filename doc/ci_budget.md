@@ -634,6 +634,15 @@ time-out is three times its bench's minutes (cm and linearity 180, gain and trim
 model bench 90, and 90 where no minutes are set), above CI's 120 minutes, so a run that hangs still
 fails CI and a slow one is judged on its figure.
 
+The benches that had timed out, run again on the same machine with the new time-outs and a load like
+CI's tail: `signoff sim signoff/wilrot.toml cm linearity phases --corner tt,ss_cold,ff_hot --samples
+0 -j 8`, with the model bench at tt beside it (build/v30, 11:33 to 13:12, 15 to 19 ngspice on 8
+cores until 12:50). The cm commands took 93 to 99 minutes (1,125 CPU s a run, 32 runs), the
+linearity runs 72 to 76, the phases bench 21 to 26 a corner and the model bench 26; each of the rows
+they feed (nonlinearity, the five cm rows, the phases rows, model_agreement) was met, at README's
+figures to the digits printed there (cm_gain_change 0.012902% and cm_to_vddh 0.040132% at ff_hot,
+nonlinearity 0.013078% at tt).
+
 That does not bring CI under 120 minutes on such a machine. At 1.8 times the CPU of the last landing
 (668 CPU minutes there) a run needs about 1,200 CPU minutes, 150 minutes on 8 cores with none idle;
 the signed-off figures and their limits stand, so ci_time (signoff/pending) carries it.
