@@ -614,7 +614,7 @@ benches, to the count: the design ran as before, only slower.
 | cm, the 12 runs that ended | 12 | 24,824 (1,027 CPU s a run) | 578 CPU s a run |
 
 A gain run at tt took 95,094 iterations and 7.0 ms an iteration (503 s of it loading the devices),
-against 2.3 ms alone on the machine of 2026-12-25; the 7.3 ms an iteration of the third session's
+against 2.3 ms alone on the machine of 2026-12-25 and close to the 7.3 ms of the third session's
 machine of 2026-12-25 (the run of bbc8ba9 above, which failed on the same time-outs). The machine's
 cores are not shared: the gain deck cut to 60 us (2,842 time points, signoff's start-up file, plain
 ngspice in /tmp work folders) took 97 CPU s alone and 99 to 107 s each with eight copies at once. A

@@ -515,8 +515,8 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   five cm rows gave no value, the linearity runs and the cm commands having run past their
   60-minute time-outs; every other figure was the landing's. Cause: a core of that machine runs
   these decks about 1.8 times slower, and the long benches start after the 43 gain runs, with 15
-  to 17 ngspice on 8 cores, so a linearity run needs about 66 minutes and a cm command (three
-  waves of four runs) about 95; the time-outs sat below CI's own 120 minutes. Fix: `patience = 3`
+  to 17 ngspice on 8 cores, so a linearity run takes 72 to 76 minutes and a cm command (three
+  waves of four runs) 93 to 99 in a rerun under a like load; the time-outs sat below CI's own 120 minutes. Fix: `patience = 3`
   in signoff/wilrot.toml, every time-out three times its bench's minutes, above CI's limit. CI on
   such a machine still needs about 150 minutes (doc/ci_budget.md, "Slower machines"; ci_time in
   signoff/pending).
