@@ -695,7 +695,7 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
    * - D-4
      - The cm figure's numerical error (0.008% at ss_cold) is a sixth of its row, not a tenth.
      - moderate
-     - The cm decks carry chgtol 1e-15 after the configuration's options (OPTIONS in
+     - The cm decks carry chgtol 3e-15 after the configuration's options (OPTIONS in
        benches/cm_sweep.py), for the cm runs alone. The rise below 2 V traced: the entry into RUN
        steps seven plates by about 3 V onto a floating VG (0.9 V below VREF), the VG-side wells at
        VREF draw about 10.5 pC from the pin, and VREF's 100 us recovery enters every phi2; its fix
@@ -707,10 +707,17 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
      - Met for the numerics: chgtol 1e-15 alone reads 0.03572% against the tight run's
        0.03547% (each level within 0.0006%); the setting before it read 0.03683% on the same
        cells (within 0.0014% a level, build/lead/h3_cm_base) and 0.0426% in the closing CI of
-       2026-12-24, so its error moves with the cells, and chgtol 1e-15 stays; about 25% more time points a cm run, some 38 CPU minutes a
+       2026-12-24, so its error moves with the cells, and a chgtol below the default stays (3e-15 now, below); chgtol 1e-15 cost about 25% more time points a cm run, some 38 CPU minutes a
        landing (doc/ci_budget.md). The rise itself stays until D-3's fix: with 7 dVREF(phi2) taken
        out of each level the tight run reads 0.0013%. The pacer of E-1 came after these runs and
        went again with E-1's latch; the cm figures of the closing CI are on the committed cells.
+       On the cells of the T-switch TRM, chgtol 3e-15 against sweeps at reltol 1e-5 with
+       chgtol 1e-15, one at each corner: cm_gain_change +0.0026, -0.0007 and -0.0003 points at
+       ss_cold, tt and ff_hot, cm_to_vddh +0.0001 (tt) and +0.0011 points (ff_hot),
+       vref_charge_run_cm within 0.011 fC, every level within 0.0025% (build/lead/acc_c3_ss_cold,
+       acc_c3_tt and c3_ff_hot against acc_tight, acc_tight_tt and acc_tight_ff_hot;
+       doc/ci_budget.md), each under a tenth of its row, for 16 to 18% fewer iterations a cm
+       run than chgtol 1e-15; so the decks carry 3e-15.
    * - D-5
      - The noise stretch row misses (2.78 uV at tt) and was not listed.
      - moderate

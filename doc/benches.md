@@ -115,10 +115,11 @@ per common mode (vg_excursion_mv_at_cm_5p5v, ...) and as the worst over them. He
 is cycle 3 (DONE rises at its CLK rise), so vref_charge_reset_pc reads the power-up, cycles -1..3 and
 the entry into RUN, not the common-mode step of cycle 4.
 
-The decks carry `.options chgtol=1e-15` after the configuration's options (OPTIONS in
+The decks carry `.options chgtol=3e-15` after the configuration's options (OPTIONS in
 benches/cm_sweep.py): at the default chgtol the figure's own error has read from a sixth of its row
-to a 37th as the cells changed, with it under a hundredth (doc/ci_budget.md, "The cm runs' numerics
-(D-4)"). `--options TEXT` runs the sweep at other settings, `--options ''` at the configuration's
+to a 37th as the cells changed; at 3e-15 it is within a 19th of its row at each corner against a
+sweep at reltol 1e-5 (doc/ci_budget.md, "The cm runs' numerics (D-4)" and "chgtol 3e-15 in the cm
+decks"). `--options TEXT` runs the sweep at other settings, `--options ''` at the configuration's
 alone.
 
 Below 2 V the figure reads VREF's recovery from the entry into RUN, not a common-mode effect of the

@@ -520,3 +520,8 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   in signoff/wilrot.toml, every time-out three times its bench's minutes, above CI's limit. CI on
   such a machine still needs about 150 minutes (doc/ci_budget.md, "Slower machines"; ci_time in
   signoff/pending).
+- **Device bypass moves the gain.** Symptom: `.options bypass=1` in the gain deck at tt read gain
+  7.4486 against 7.0003 and an OUT offset after trim of 3.55 mV against 0.22 mV
+  (build/lead/gb_tt), where a 60 us cut of the same deck had run 15% faster. Cause not traced:
+  bypass lets a transistor keep its last evaluation while its voltages move less than the
+  tolerances. Not kept (doc/ci_budget.md, "chgtol 3e-15 in the cm decks").
