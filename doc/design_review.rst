@@ -711,13 +711,13 @@ rail-and-VREF issue, D-5 by the drawn-blocks issue; each is listed in signoff/pe
        landing (doc/ci_budget.md). The rise itself stays until D-3's fix: with 7 dVREF(phi2) taken
        out of each level the tight run reads 0.0013%. The pacer of E-1 came after these runs and
        went again with E-1's latch; the cm figures of the closing CI are on the committed cells.
-       On the cells of the T-switch TRM, chgtol 3e-15 against sweeps at reltol 1e-5 with
-       chgtol 1e-15, one at each corner: cm_gain_change +0.0026, -0.0007 and -0.0003 points at
-       ss_cold, tt and ff_hot, cm_to_vddh +0.0001 (tt) and +0.0011 points (ff_hot),
-       vref_charge_run_cm within 0.011 fC, every level within 0.0025% (build/lead/acc_c3_ss_cold,
-       acc_c3_tt and c3_ff_hot against acc_tight, acc_tight_tt and acc_tight_ff_hot;
-       doc/ci_budget.md), each under a tenth of its row, for 16 to 18% fewer iterations a cm
-       run than chgtol 1e-15; so the decks carry 3e-15.
+       On the cells of the T-switch TRM, the cm sweeps of .ci/run in a fresh clone of d13bd3b
+       (chgtol 3e-15) against sweeps at reltol 1e-5 with chgtol 1e-15, one at each corner
+       (build/lead/acc_tight, acc_tight_tt and acc_tight_ff_hot): cm_gain_change +0.0029, -0.0004
+       and -0.0003 points at ss_cold, tt and ff_hot, cm_to_vddh +0.0000 (tt) and +0.0011 points
+       (ff_hot), vref_charge_run_cm within 0.009 fC, every level within 0.0025%
+       (doc/ci_budget.md), each under a tenth of its row, for 17% fewer iterations in the cm
+       bench than chgtol 1e-15; so the decks carry 3e-15.
    * - D-5
      - The noise stretch row misses (2.78 uV at tt) and was not listed.
      - moderate

@@ -117,7 +117,7 @@ the entry into RUN, not the common-mode step of cycle 4.
 
 The decks carry `.options chgtol=3e-15` after the configuration's options (OPTIONS in
 benches/cm_sweep.py): at the default chgtol the figure's own error has read from a sixth of its row
-to a 37th as the cells changed; at 3e-15 it is within a 19th of its row at each corner against a
+to a 37th as the cells changed; at 3e-15 it is within a 17th of its row at each corner against a
 sweep at reltol 1e-5 (doc/ci_budget.md, "The cm runs' numerics (D-4)" and "chgtol 3e-15 in the cm
 decks"). `--options TEXT` runs the sweep at other settings, `--options ''` at the configuration's
 alone.

@@ -616,10 +616,11 @@ benches, to the count: the design ran as before, only slower.
 
 A gain run at tt took 95,094 iterations and 7.0 ms an iteration (503 s of it loading the devices),
 against 2.3 ms alone on the machine of 2026-12-25 and close to the 7.3 ms of the third session's
-machine of 2026-12-25 (the run of bbc8ba9 above, which failed on the same time-outs). The machine's
-cores are not shared: the gain deck cut to 60 us (2,842 time points, signoff's start-up file, plain
-ngspice in /tmp work folders) took 97 CPU s alone and 99 to 107 s each with eight copies at once. A
-core of this machine is about 1.8 times slower for these runs.
+machine of 2026-12-25 (the run of bbc8ba9 above, which failed on the same time-outs). Eight runs
+at once cost each about what one costs alone: the gain deck cut to 60 us (2,842 time points, signoff's start-up file, plain
+ngspice in /tmp work folders) took 97 CPU s alone and 99 to 107 s each with eight copies at once. In
+that morning a core of this machine ran these decks about 1.8 times slower than the landings' machine;
+in its afternoon it ran them about 1.7 times faster than in its morning (next section).
 
 Timeline (the run folders' file times): the 43 gain runs, eight at once, from 09:04 to about 10:18;
 the three linearity runs and the cm commands of tt and ss_cold from 09:59, the cm command of ff_hot
@@ -644,9 +645,10 @@ they feed (nonlinearity, the five cm rows, the phases rows, model_agreement) was
 figures to the digits printed there (cm_gain_change 0.012902% and cm_to_vddh 0.040132% at ff_hot,
 nonlinearity 0.013078% at tt).
 
-That does not bring CI under 120 minutes on such a machine. At 1.8 times the CPU of the last landing
-(668 CPU minutes there) a run needs about 1,200 CPU minutes, 150 minutes on 8 cores with none idle;
-the signed-off figures and their limits stand, so ci_time (signoff/pending) carries it.
+That does not bring CI under 120 minutes at that speed. At 1.8 times the CPU of the last landing
+(668 CPU minutes there) a run needed about 1,200 CPU minutes, 150 minutes on 8 cores with none
+idle; with the cm decks at chgtol 3e-15 (next section) it needs about 1,100, over 130 minutes. The
+signed-off figures and their limits stand, so ci_time (signoff/pending) carries it.
 
 ## chgtol 3e-15 in the cm decks (2026-12-27)
 
@@ -678,11 +680,49 @@ reads it:
 Means a run: chgtol 3e-15 27,702 time points and 103,477 iterations (384 CPU s); chgtol 1e-15
 35,014 and 123,475; tight 73,187 and 287,310 (1,193 CPU s; the three sweeps were not run under the
 same load, so compare their iterations, not their CPU). At ff_hot, as at tt and ss_cold above,
-chgtol 3e-15 keeps every cm figure within a tenth of its row against the tight sweep (at most
-0.0026 points of 0.05%, at ss_cold, and 0.0104 fC of 1 fC, at tt), for 16 to 18% fewer iterations
-a run than chgtol 1e-15, so the cm decks carry it (OPTIONS in benches/cm_sweep.py). Over the 32 cm
-runs of a landing (4.14 million iterations in the closing CI of 2026-12-25, fourth session) that is
-about 0.7 million of the landing's 9.7 million whole-circuit iterations, some 7%.
+chgtol 3e-15 keeps every cm figure within a tenth of its row against the tight sweep, for 16 to 18%
+fewer iterations a run than chgtol 1e-15, so the cm decks carry it (OPTIONS in
+benches/cm_sweep.py).
+
+The CI that ran it (.ci/run in a fresh clone of d13bd3b with an empty HOME, 16:17 to 17:39, alone
+on the machine but for the docs being written) against the tight sweeps at each corner (ss_cold
+and tt: the tables above, acc_tight and acc_tight_tt; ff_hot: acc_tight_ff_hot):
+
+| row | ss_cold | tt | ff_hot | a tenth of the row |
+|---|---|---|---|---|
+| cm_gain_change | 0.00441% (+0.0029 points) | 0.00104% (-0.0004) | 0.01241% (-0.0003) | 0.005 points |
+| cm_to_vddh | 0.00441% (+0.0029) | 0.00218% (+0.0000) | 0.04158% (+0.0011) | 0.005 points |
+| vref_charge_run_cm | 0.0044 fC (+0.0028) | 0.0059 fC (+0.0044) | 0.0419 fC (+0.0081) | 0.1 fC |
+| vref_charge_reset_cm | 0.00026 pC (+0.00001) | 0.00039 pC (+0.00000) | 0.00047 pC (+0.00003) | 0.01 pC |
+| the levels | within 0.0024% | within 0.0012% | within 0.0025% | |
+
+Its ff_hot sweep equals c3_ff_hot to every digit. Its tt and ss_cold sweeps read 0.0003 to 0.0004
+points from the design sweeps acc_c3_tt and acc_c3_ss_cold of 2026-12-25 (cm_gain_change 0.00104%
+against 0.00075%, 0.00441% against 0.00402%) on the same cells; what differed between those runs
+is not traced. Every other row of README's results reads as in the run of ba95525.
+
+scripts/ci_budget.py on the run (build/signoff/wilrot of the clone):
+
+| bench | runs | cycles | analysis s (wall) | CPU s | time points | iterations | iterations a cycle | points a cycle |
+|---|---|---|---|---|---|---|---|---|
+| gain | 43 | 1084 | 16457 | not in the logs | 1017682 | 4341946 | 4007 | 939 |
+| cm | 32 | 710 | 29310 | 15004 | 922804 | 3445416 | 4850 | 1299 |
+| linearity | 3 | 181 | 7124 | not in the logs | 181353 | 762237 | 4221 | 1004 |
+| trim_search | 6 | 109 | 2055 | not in the logs | 93133 | 396060 | 3627 | 853 |
+| model | 1 | 20 | 890 | not in the logs | 18556 | 77444 | 3834 | 919 |
+| all | | | 55836 | | | 9023103 | | |
+
+- make test took 4,897 s (81.6 minutes) of wall time and 630 CPU minutes; SIGNOFF PASS on both
+  configurations, spec 44 of 44 items (4,783 s), faults 3 of 3. The stretch row noise was missed
+  at 2.78 uV.
+- The cm bench took 3.45 million iterations against 4.14 million in the closing CI of 2026-12-25,
+  fourth session (-17%), and the landing 9.02 million against 9.72 million (-7%); the other benches
+  took the same iterations to the count.
+- Timeline (the run folders' file times, each a run's end): the gain runs ended from 16:23 to
+  17:00, the cm runs from 17:06 to 17:37, the linearity runs from 17:25 to 17:28, the phases bench
+  from 17:19 to 17:28 and the trim search from 17:31 to 17:35.
+- At the machine's speed of its morning (above), the same run would need about 1.7 times the CPU,
+  over 130 minutes on 8 cores: over CI's 120.
 
 Tried the same day and not kept, each on a copy of a CI deck in /tmp, signoff's start-up file:
 

@@ -518,8 +518,8 @@ ngspice runs (signoff sim or plain ngspice in a work folder) during the first cu
   to 17 ngspice on 8 cores, so a linearity run takes 72 to 76 minutes and a cm command (three
   waves of four runs) 93 to 99 in a rerun under a like load; the time-outs sat below CI's own 120 minutes. Fix: `patience = 3`
   in signoff/wilrot.toml, every time-out three times its bench's minutes, above CI's limit. CI on
-  such a machine still needs about 150 minutes (doc/ci_budget.md, "Slower machines"; ci_time in
-  signoff/pending).
+  such a machine still needs over 130 minutes with the cm decks at chgtol 3e-15 (doc/ci_budget.md,
+  "Slower machines" and "chgtol 3e-15 in the cm decks"; ci_time in signoff/pending).
 - **Device bypass moves the gain.** Symptom: `.options bypass=1` in the gain deck at tt read gain
   7.4486 against 7.0003 and an OUT offset after trim of 3.55 mV against 0.22 mV
   (build/lead/gb_tt), where a 60 us cut of the same deck had run 15% faster. Cause not traced:
