@@ -617,10 +617,11 @@ benches, to the count: the design ran as before, only slower.
 A gain run at tt took 95,094 iterations and 7.0 ms an iteration (503 s of it loading the devices),
 against 2.3 ms alone on the machine of 2026-12-25 and close to the 7.3 ms of the third session's
 machine of 2026-12-25 (the run of bbc8ba9 above, which failed on the same time-outs). Eight runs
-at once cost each about what one costs alone: the gain deck cut to 60 us (2,842 time points, signoff's start-up file, plain
-ngspice in /tmp work folders) took 97 CPU s alone and 99 to 107 s each with eight copies at once. In
-that morning a core of this machine ran these decks about 1.8 times slower than the landings' machine;
-in its afternoon it ran them about 1.7 times faster than in its morning (next section).
+at once cost each about what one costs alone: the gain deck cut to 60 us (2,842 time points,
+signoff's start-up file, plain ngspice in /tmp work folders) took 97 CPU s alone and 99 to 107 s
+each with eight copies at once. In that morning a core of this machine ran these decks about 1.8
+times slower than the landings' machine; in its afternoon it ran them about 1.7 times faster than
+in its morning (next section).
 
 Timeline (the run folders' file times): the 43 gain runs, eight at once, from 09:04 to about 10:18;
 the three linearity runs and the cm commands of tt and ss_cold from 09:59, the cm command of ff_hot
