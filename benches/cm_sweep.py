@@ -15,9 +15,9 @@ CMS = [0.5 * i for i in range(10)]  # gain_change_pct over these alone (row cm_g
 # Runs at once: each ngspice of the whole circuit holds about 640 MB, and signoff runs the three
 # corners' cm benches beside its other runs. WILROT_CM_AT_ONCE sets fewer for a design run.
 AT_ONCE = int(os.environ.get("WILROT_CM_AT_ONCE", "4"))
-# The cm decks' own settings, after the configuration's: chgtol a third of the default. At the
-# default the cm figure's own error misses R-11's tenth of its row (D-4); at 3e-15 it is within
-# 0.003 points of a reltol 1e-5 sweep at every corner (doc/ci_budget.md).
+# The cm decks' own settings, after the configuration's: chgtol under the default 1e-14, at which
+# the cm figure's own error misses R-11's tenth of its row (D-4); at 3e-15 it is within 0.003
+# points of a reltol 1e-5 sweep at every corner (doc/ci_budget.md).
 OPTIONS = "chgtol=3e-15"
 VX = 4.088e-3
 ZERO, SIGNAL = (6, 13), (14, 21)

@@ -723,11 +723,11 @@ scripts/ci_budget.py on the run (build/signoff/wilrot of the clone):
   17:00, the cm runs from 17:06 to 17:37, the linearity runs from 17:25 to 17:28, the phases bench
   from 17:19 to 17:28 and the trim search from 17:31 to 17:35.
 - A second run, .ci/run in a fresh clone of bbe2a30 (the same benches and settings; between the
-  two only pages, plots, pending, README and one comment of benches/cm_sweep.py changed), 17:45 to 19:01, alone on the machine: make test 4,522 s (75.4 minutes) and 568 CPU
-  minutes, SIGNOFF PASS, spec/values.csv equal to the first run's in every figure. The 62 CPU
-  minutes between the two runs are the machine's, not the design's.
-- At the machine's speed of its morning (above), the same run would need about 1.7 times the CPU,
-  over 130 minutes on 8 cores: over CI's 120.
+  two only pages, plots, pending, README and one comment of benches/cm_sweep.py changed), 17:45 to
+  19:01, alone on the machine: make test 4,522 s (75.4 minutes) and 568 CPU minutes, SIGNOFF PASS,
+  spec/values.csv equal to the first run's in every figure. The 62 CPU minutes between the two
+  runs are the machine's, not the design's; at its morning's speed the run needs over 130 minutes
+  ("Slower machines" above).
 
 Tried the same day and not kept, each on a copy of a CI deck in /tmp, signoff's start-up file:
 
